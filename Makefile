@@ -1,0 +1,51 @@
+# CABO build and runs
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := cabo_pair cabo_varactor cabo_bank cabo_bias cabo_tap cabo_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/cabo.toml
+CORES ?= $(shell nproc)
+BAND ?= 3
+VTUNE ?= 0.6
+
+.PHONY: all netlists typ corners openloop pushing test signoff layout model datasheet clean
+all: netlists
+netlists: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit line
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
+	@! grep -qi 'error\|not found' build/xschem/$*.log || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# whole VCO, one 30 ns transient at typical
+typ: netlists
+	signoff sim $(CONFIG) tran --corner tt --at band=$(BAND) --out build/runs/typ -j $(CORES)
+
+# transients and open-loop sweeps at every corner
+corners: netlists
+	signoff sim $(CONFIG) tran openloop --corner tt,ss_cold,ff_hot --samples 0 --out build/runs/corners -j $(CORES)
+
+# open-loop figures of one band code at typical
+openloop: netlists
+	signoff sim $(CONFIG) openloop --corner tt --samples 0 --out build/runs/openloop -j $(CORES) \
+		| tr ',' '\n' | grep -E 'band$(BAND)_|tank_noise' | sed 's/^.*: //'
+
+# frequency at both supply ends
+pushing: netlists
+	signoff sim $(CONFIG) pushing --corner tt --at vtune=$(VTUNE) --out build/runs/pushing -j $(CORES)
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run $(CONFIG) -j $(CORES)
+
+layout model datasheet:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,65 @@
+CABO openloop: loop gain, zero-phase frequency and loaded Q at every band code and both tune ends
+.include ../spice/cabo.sp
+.include openloop.inc
+.param code=0 tune_high=0 drive_n=-0.5
+vsup vdd 0 {vdd}
+vb2 b2_src 0 {vdd * floor(code / 4)}
+vb1 b1_src 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vb0 b0_src 0 {vdd * (code - 2 * floor(code / 2))}
+rb2 b2_src b2 200
+rb1 b1_src b1 200
+rb0 b0_src b0 200
+vvtune vtune_src 0 {tune_high * vdd}
+rvtune vtune_src vtune 100
+x1 vdd 0 b2 b1 b0 vtune cabo_openloop drive_n={drive_n}
+
+* zero-AC probe across the tank, the input of the .noise run
+itank x1.tp x1.tn dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(x1.tp) v(x1.tn) v(x1.emp) v(x1.emn)
+
+* differential loop at every code and both tune ends
+foreach code 0 1 2 3 4 5 6 7
+  foreach tune 0 1
+    alterparam code=$code
+    alterparam tune_high=$tune
+    reset
+    ac lin 901 3.5g 8g
+    let loop = v(x1.tp) - v(x1.emp) - v(x1.tn) + v(x1.emn)
+    wrdata loop_{$code}_{$tune}.txt loop
+  end
+end
+
+* tuning curve of code 3 in tenths of the supply
+alterparam code=3
+foreach fraction 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1
+  alterparam tune_high=$fraction
+  reset
+  ac lin 901 3.5g 8g
+  let loop = v(x1.tp) - v(x1.emp) - v(x1.tn) + v(x1.emn)
+  wrdata tune_{$fraction}.txt loop
+end
+
+* in-phase loop at every code, tune low
+alterparam tune_high=0
+alterparam drive_n=0.5
+foreach code 0 1 2 3 4 5 6 7
+  alterparam code=$code
+  reset
+  ac dec 40 10meg 20g
+  let loop = v(x1.tp) - v(x1.emp) + v(x1.tn) - v(x1.emn)
+  wrdata common_{$code}.txt loop
+end
+
+* tank noise as a differential current at 5.5 GHz, which sizes the transient benches' kick
+alterparam code=3
+alterparam drive_n=-0.5
+reset
+noise v(x1.tp, x1.tn) itank lin 2 5.5g 5.6g
+let tank_noise_pa = inoise_total / sqrt(0.1g) / 1e-12
+print tank_noise_pa
+.endc
+.end

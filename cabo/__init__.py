@@ -1,0 +1,1 @@
+"""CABO measurements: waveform and open-loop figures for the sign-off benches."""

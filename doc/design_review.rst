@@ -1,0 +1,107 @@
+CABO design review
+==================
+
+The plan was reviewed before any circuit existed, by reviewers who had only the
+specification and the plan. They worked concrete cases by hand from the kit's model
+parameters. A second reading of the fixed plan added cases 10 to 12. Every case below held
+for the plan it was found in. The table keeps each failing case, its severity, what was
+changed, and the row, test or run that now covers it. Rows named here are sign-off rows of
+``signoff/cabo.toml`` and its locked limits; figures are in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Breaking only Q1's base leaves Q2's loop closed, so the bench read A/(2-A): a true
+       4.2 dB showed as 13 to 15 dB, and the zero-phase point sat 0.6 to 1.4% off the
+       oscillation.
+     - high
+     - Both pairs are broken at once with equal and opposite drives, and the tank is loaded
+       by a copy of each pair's base current (``benches/openloop.inc``). An in-phase run at
+       every code checks the common mode.
+     - rows ``tran_agreement`` (codes 0, 3, 7; missed at code 7, see the pending list) and
+       ``common_mode``
+   * - 2
+     - Code 0 at ss_cold with 2 x 3 mA gave 1.4 dB of loop gain at 85 C.
+     - high
+     - 5 mA a side on 40 emitters, C1 1.36 pF and C2 2.06 pF plus the tail's capacitance,
+       and 0.9 ohm of emitter resistor so that it adds no loss in series with the tail's
+       drain capacitance.
+     - row ``loop_gain`` (ss_cold at -40 and 85 C, every code at both tune ends), figure
+       ``openloop.q_min``
+   * - 3
+     - Start-up took 22 ns at ss_cold code 0 from a kT/C-sized kick, and never came at ss
+       hot.
+     - high
+     - Core current as in case 2. The transients start from a seeded Gaussian current
+       across the tank sized from the open-loop bench's ``.noise`` (``tank_noise_pa``),
+       never from ``.ic``.
+     - row ``startup`` (codes 0, 3, 7); the ss hot crossing run is still to be made
+   * - 4
+     - With the bases at VDD, the emitter node and its junctions moved 0.24 V over the
+       supply range and pushed 15 to 25 MHz/V.
+     - high
+     - The coil's centre tap is regulated to Vbe + 0.137 V of a replica (``cabo_tap``), so
+       the emitters do not follow VDD. The enable switch sits between the emitter resistor
+       and the tail, see case 12.
+     - rows ``pushing`` (missed: two further causes are open, ``doc/notes/supply-pushing.md``)
+       and ``tap_stability``
+   * - 5
+     - The 0.35 V base swing was out of reach, and the buffer sized from it gave -23 dBm at
+       ss_cold.
+     - medium to high
+     - The swing is budgeted from the current, and the buffer is sized from the smallest
+       emitter swing. Its input divider and 20 ohm of degeneration keep it linear at the
+       largest swing, which held its current near 2.2 mA a side.
+     - rows ``output`` (codes 0, 3, 7) and ``power``
+   * - 6
+     - VREF and the varactor's bias resistors frequency-modulate the carrier to about
+       -105 dBc/Hz at 1 MHz.
+     - medium
+     - VREF is filtered at 67 kHz and the tune node is fed through under 1 kohm. The
+       model's term for this noise comes with the model.
+     - row ``phase_noise`` (pending until the model is built)
+   * - 7
+     - At ff_hot the cap_cmim corner moved the bottom of the range to 5.11 GHz.
+     - medium
+     - Coverage is 4.79 to 6.29 GHz at tt, which leaves 2% at ff_hot and ss_cold.
+     - rows ``coverage_low`` and ``coverage_high`` at every corner; the passive-opposite
+       crossing runs are still to be made
+   * - 8
+     - At ss_cold the band overlap of codes 0 and 1 was 50 to 54 MHz before mismatch.
+     - medium
+     - A 61 fF step and a varactor span of at least 118 fF.
+     - rows ``overlap`` and ``overlap_mismatch`` (10 samples)
+   * - 9
+     - Code 000 gave the highest frequency, against the pin table.
+     - low
+     - A bit at 1 switches its capacitor out.
+     - the overlap measurement fails unless every code lies above the one before
+   * - 10
+     - Driving the base against ground includes the emitter follower's own feedback, so no
+       current gives 6 dB, and the zero-phase point lies 4 to 5% above the oscillation.
+     - high
+     - The loop is broken at the base-emitter junction, as in the Anderson paper's open-loop
+       design: each base takes v(be) from its own emitter plus the test source.
+     - rows ``loop_gain`` and ``tran_agreement``
+   * - 11
+     - With the gates at VREF (0.7 V) and the channel at VTUNE, the varactor tunes only
+       below about 0.5 V, and no row sees it.
+     - high
+     - The gates are joined at the tune node and the channels sit at low levels set from
+       VREF, which centres the C-V near mid-range. Kvco is therefore negative.
+     - row ``upper_half_tuning`` and the tank bench's C-V slope
+   * - 12
+     - The enable edge and the start of oscillation kick the filtered tail bias, and the
+       30 ns transient calls the disturbed amplitude final.
+     - medium
+     - A second transient starts with ENABLE high from its operating point and gives the
+       settled amplitude, frequency and power. The switch sits above the tail and the VBT
+       filter holds 54 pF. The kick itself, 9 mV, stays on the pending list.
+     - rows ``startup``, ``output`` and ``power``; figure ``tran.edge_amplitude_pct``

@@ -1,0 +1,132 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p0 lab=VDD}
+C {devices/iopin.sym} -400 -380 0 0 {name=p1 lab=VSS}
+C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=IREF}
+C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=VBT}
+C {devices/opin.sym} -400 -320 0 0 {name=p4 lab=VREF}
+C {devices/opin.sym} -400 -300 0 0 {name=p5 lab=VBB}
+C {devices/opin.sym} -400 -280 0 0 {name=p6 lab=ITAP}
+T {VREF moves 22 mV per uA of load: RV is the source resistance of the filter.} -400 -110 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RC w=1u l=5.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l0 lab=IREF}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l1 lab=GB}
+T {1.5k: cascode gate 74 mV over GB puts D0 at 0.12 V} -80 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M0C w=20u l=0.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l2 lab=GB}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l3 lab=IREF}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l4 lab=D0}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l5 lab=VSS}
+T {input cascode; same length as M0 so D0 tracks} 320 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M0 w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l6 lab=D0}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l7 lab=GB}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l9 lab=VSS}
+T {one tail finger, drain at 0.12 V: 1:100 per tail} 720 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M1C w=64u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l10 lab=PC}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l11 lab=IREF}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l12 lab=D1}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l13 lab=VSS}
+T {long cascode: D1 moves 2 mV over the supply range, where M1 copies 1% a mV} 1120 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -30 0 1 {name=l14 lab=D1}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l15 lab=GB}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l16 lab=VSS}
+C {devices/lab_pin.sym} 1620 0 0 1 {name=l17 lab=VSS}
+T {as M0: 50 uA into the PMOS diode} 1520 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP0 w=160u l=2u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -30 0 1 {name=l18 lab=VDD}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l19 lab=PG}
+C {devices/lab_pin.sym} 2020 30 0 1 {name=l20 lab=X0}
+C {devices/lab_pin.sym} 2020 0 0 1 {name=l21 lab=VDD}
+T {PMOS diode through MP0C and RPC, 50 uA, weak inversion for headroom} 1920 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MPT w=160u l=2u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l23 lab=PG}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l24 lab=XT}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l25 lab=VDD}
+T {50 uA tap current; l=2u holds 5% to VDD-0.25 V} -80 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPB w=260u l=2u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 370 0 1 {name=l26 lab=VDD}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l27 lab=PG}
+C {devices/lab_pin.sym} 420 430 0 1 {name=l28 lab=VBB}
+C {devices/lab_pin.sym} 420 400 0 1 {name=l29 lab=VDD}
+T {81 uA: replica plus buffer base current, 2.2 mA a side} 320 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPV w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l30 lab=VDD}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l31 lab=PG}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l32 lab=XV}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l33 lab=VDD}
+T {25 uA into RV} 720 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 400 0 0 {name=RV w=1u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 370 0 0 {name=l34 lab=VREF}
+C {devices/lab_pin.sym} 1200 430 0 0 {name=l35 lab=VSS}
+T {20.9k: the copy gives 0.55 V} 1120 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=CV1 model=cap_cmim w=190u l=190u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 370 0 0 {name=l36 lab=VREF}
+C {devices/lab_pin.sym} 1600 430 0 0 {name=l37 lab=VSS}
+T {54 pF; 2 x with RV: 67 kHz} 1520 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CV2 model=cap_cmim w=190u l=190u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 370 0 0 {name=l38 lab=VREF}
+C {devices/lab_pin.sym} 2000 430 0 0 {name=l39 lab=VSS}
+T {as CV1} 1920 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=RFT w=0.5u l=77u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 770 0 0 {name=l44 lab=GB}
+C {devices/lab_pin.sym} 800 830 0 0 {name=l45 lab=VBT}
+T {40k: 64 kHz with CT and 8 pF of tail gates} 720 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=CT model=cap_cmim w=190u l=190u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1200 770 0 0 {name=l46 lab=VBT}
+C {devices/lab_pin.sym} 1200 830 0 0 {name=l47 lab=VSS}
+T {54 pF VBT filter: the tail's drain moves at enable and when it oscillates, and this holds the kick on VBT near 5 mV} 1120 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 800 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1620 770 0 1 {name=l48 lab=VBB}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l49 lab=BR}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=l50 lab=ER}
+C {devices/lab_pin.sym} 1620 800 0 1 {name=l51 lab=VSS}
+T {buffer replica, 1:30 of 3 x Nx=10} 1520 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 800 0 0 {name=RBR w=0.5u l=304u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2000 770 0 0 {name=l52 lab=VBB}
+C {devices/lab_pin.sym} 2000 830 0 0 {name=l53 lab=BR}
+T {30 x buffer base resistor} 1920 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RER w=0.666u l=1.27u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l54 lab=ER}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l55 lab=SR}
+T {30 x buffer emitter resistor} -80 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MSR w=10u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l56 lab=SR}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l58 lab=VSS}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l59 lab=VSS}
+T {one finger of the enable switch} 320 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CBB model=cap_cmim w=81u l=81u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l60 lab=VBB}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l61 lab=VSS}
+T {10 pF: RF ground at the bases} 720 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MP0C w=160u l=0.5u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l80 lab=X0}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l81 lab=PC}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l82 lab=PG}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l83 lab=VDD}
+T {cascode of the PMOS diode} -80 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 1600 0 0 {name=RPC w=0.5u l=7.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 1570 0 0 {name=l84 lab=PG}
+C {devices/lab_pin.sym} 400 1630 0 0 {name=l85 lab=PC}
+T {4k: cascode gates 0.2 V below PG, so the mirror sees 0.2 V} 320 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MPTC w=160u l=0.5u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 820 1570 0 1 {name=l86 lab=XT}
+C {devices/lab_pin.sym} 780 1600 0 0 {name=l87 lab=PC}
+C {devices/lab_pin.sym} 820 1630 0 1 {name=l88 lab=ITAP}
+C {devices/lab_pin.sym} 820 1600 0 1 {name=l89 lab=VDD}
+T {cascode: ITAP, and so the centre tap, does not follow VDD} 720 1660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1600 0 0 {name=MPVC w=80u l=0.5u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1570 0 1 {name=l90 lab=XV}
+C {devices/lab_pin.sym} 1180 1600 0 0 {name=l91 lab=PC}
+C {devices/lab_pin.sym} 1220 1630 0 1 {name=l92 lab=VREF}
+C {devices/lab_pin.sym} 1220 1600 0 1 {name=l93 lab=VDD}
+T {cascode: VREF sets the varactor, so it must not follow VDD} 1120 1660 0 0 0.2 0.2 {}

@@ -1,0 +1,146 @@
+# CABO
+
+CABO is a 5 GHz LC voltage-controlled oscillator, hard IP in IHP SG13G2 for the WLAN radio of
+an industrial controller chip. One core tunes all three U-NII bands, 5.15 to 5.85 GHz, from
+1.08 to 1.32 V and -40 to 85 C. The core is a differential common-collector Colpitts of two
+npn13G2 groups with the tank at the bases. Frequency is set by a 3-bit switched cap_cmim bank
+and an anti-series sg13_lv NMOS varactor, split into five segments whose channels sit at
+staggered levels so that its C-V is spread over the tune range. Because the varactor's gates
+are on the tune node, Kvco is negative: frequency falls as VTUNE rises.
+
+The coil's centre tap is regulated to one Vbe plus 0.137 V of a replica, so the emitters and
+everything below them stay put when VDD moves. A pseudo-differential common-emitter buffer
+drives two AC-coupled 50 ohm loads.
+
+```
+            VDD
+             |
+  cabo_tap: CTR = Vbe + 0.137 V --- 25 ohm --- CT
+                                                |
+      +--------- cabo_coil, 0.9 nH differential, Q 10, centre tap CT ---------+
+      |                                                                       |
+      TP ---+-- cabo_bank (B2 B1 B0, 62 fF a step) ------------------------+-- TN
+      |     +-- cabo_varactor (VTUNE; 5 anti-series segments from VREF) ---+   |
+      |                                                                       |
+   cabo_pair side P: 4 x npn13G2 (Nx=10), C1 to EMP,         side N, mirrored
+   C2 to VSS, 0.9 ohm rppd, enable switch, NMOS tail (5 mA)
+      |                                                                       |
+      +-------------------------- EMP      EMN ------------------------------+
+                                   |        |
+                 cabo_buffer (VBB, ENABLE) ---> OUTP, OUTN, 50 ohm each
+
+  IREF --> cabo_bias --> VBT (tail gates, 64 kHz filter), VREF 0.55 V, VBB, ITAP
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | one supply |
+| ENABLE | input | CMOS | high turns on core and buffer current |
+| B2, B1, B0 | input | CMOS | band code; code 0 is the lowest frequency |
+| VTUNE | input | 0 V to VDD | fine tune; frequency falls as VTUNE rises |
+| IREF | input | 50 uA into the pin | reference current; the pin sits at 0.38 to 0.54 V |
+| OUTP, OUTN | output | AC-coupled | each into 50 ohm to ground |
+
+## Results
+
+From `signoff run signoff/cabo.toml` on 2026-12-23 at the commit that adds this table (its
+`build/signoff/cabo/spec/table.md`). Every figure comes from the schematic: the leaf cells'
+xschem netlists with estimated wire loads, the SPICE levels above them and the lumped coil.
+Nothing is drawn or extracted yet, and the model is not built, so its rows are not measured.
+Corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives and HBT) and ff_hot
+(ff, 1.32 V, 85 C, bcs).
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.247 GHz | tt | met |
+| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.125 GHz | ss_cold | met |
+| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 4.981 GHz | ff_hot | met |
+| Highest open-loop zero-phase frequency | at least 5.91 GHz | 6.158 GHz | ss_cold | met |
+| Least overlap of adjacent codes | at least 50 MHz | 105.6 MHz | ss_cold | met |
+| Least overlap, 10 mismatch samples | at least 50 MHz | 136.6 MHz | tt | met |
+| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 1.36% | ff_hot, code 7 | missed |
+| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.22 dB | 85 C | met |
+| Supply pushing, code 3, mid-tune | at most 20 MHz/V | 181 MHz/V | ss_cold | missed |
+| Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 7.43 ns | ff_hot, code 0 | met |
+| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -13.7 dBm | ff_hot, code 0 | met |
+| Peak collector-emitter voltage at 1.32 V | at most 1.5 V | 1.23 V | ff_hot | met |
+| Phase noise at 1 MHz from 5.85 GHz (model) | at most -100 dBc/Hz | | | not built |
+| Model against transient, code 3 | at most 1% | | | not built |
+| Supply power with buffer, typical | at most 24 mW | 22.0 mW | tt | met |
+| Centre-tap regulator phase margin | at least 45 deg | 77.2 deg | tt | met |
+| In-phase open-loop gain, every code (own row) | at most 0 dB | -2.46 dB | ss_cold | met |
+| IREF pin voltage (own row) | at most 0.9 V | 0.537 V | ss_cold | met |
+| Tuning gain over the upper half of VTUNE, code 3 (own row) | at least 100 MHz/V | 139 MHz/V | ff_hot | met |
+
+The stretch rows (pushing at most 10 MHz/V, phase noise at most -108 dBc/Hz) are missed and
+not measured. What is missed or not built stands in `signoff/pending` with its figure, and
+`doc/notes/` keeps each design failure with its cause and fix. The benches `buffer` and
+`tank` hold no row, so sign-off does not run them; they are run by hand with `signoff sim`.
+
+## Use
+
+Sign-off needs the `signoff` command, which is on this machine and not part of the project,
+with ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that fails is on the pending list.
+
+Set-up, once:
+
+    python3 -m pip install -r requirements.txt
+
+The main job, a 30 ns transient of the whole VCO at typical with ENABLE rising at 1 ns, which
+prints start-up, frequency and output level:
+
+    make typ
+
+Tests of the measurement code:
+
+    make test
+
+| Target | What it runs |
+|---|---|
+| `make` | netlists every xschem leaf cell into `build/xschem` |
+| `make typ` | the tran bench at tt, code 3 (`BAND=` picks another code) |
+| `make corners` | the tran and openloop benches at tt, ss_cold and ff_hot |
+| `make openloop BAND=3` | the open-loop sweep at tt, and the figures of one code |
+| `make pushing VTUNE=0.6` | frequency at 1.08 and 1.32 V, at tt |
+| `make signoff` | `signoff run signoff/cabo.toml`, as CI does |
+| `make layout`, `make model`, `make datasheet` | not built yet; they say so and fail |
+
+CI (`.ci/run`) installs what it uses, builds the netlists, runs `make test`, runs
+`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. On 8 cores
+the whole run takes about 8 minutes, of which sign-off is 6.5.
+
+## Benches
+
+| Bench | What it does | Figures |
+|---|---|---|
+| `tran` | two 30 ns transients of the whole VCO: ENABLE rising at 1 ns, then ENABLE high from the operating point for the settled state; the open-loop AC of the same code | freq_ghz, startup_ns, pout_dbm, vce_peak_v, power_mw, f_error_pct |
+| `openloop` | both pairs broken at the base-emitter junction with opposite drives, every code at both tune ends; code 3 in tenths of VDD; in-phase runs; `.noise` of the tank | f_low_ghz, f_high_ghz, overlap_mhz, gain_min_db, q_min, cm_gain_max_db, upper_half_mhz_per_v |
+| `pushing` | two transients of code 3 at VTUNE 0.6 V, at 1.08 and 1.32 V | pushing_mhz_per_v |
+| `stability` | the centre-tap regulator's loop, broken at the pass gate | phase_margin_deg |
+| `bias` | the bias cell with the real tails and the buffer as loads | iref_pin_v, tail_ma, vref_v |
+| `buffer`, `tank` | the buffer on a sine drive; the bank and varactor C-V at 5.5 GHz | pout_dbm; capacitance, slope and Q |
+
+ngspice's devices are silent in transient, so the tran and pushing benches inject a seeded
+Gaussian current across the tank, sized from the open-loop bench's `.noise` figure at tt.
+Frequency, amplitude, start-up, loop gain, loaded Q and overlap are measured by the Python
+package `cabo/` from the tables the decks write.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: cabo_pair, cabo_varactor, cabo_bank, cabo_bias, cabo_tap, cabo_buffer |
+| `spice/` | cabo_coil (lumped coil), cabo_core and cabo (hand-written levels) |
+| `benches/` | ngspice decks and their shared pin drive and open-loop fixture |
+| `cabo/` | measurement code run after the decks |
+| `signoff/` | configuration, locked limits and the pending list |
+| `doc/` | design review table and design notes |
+| `tests/` | tests of the measurement code |
+
+References: J. R. Anderson, "Design of a Low-Voltage 5 to 6 GHz Voltage-Controlled Oscillator
+for 802.11 Applications" (open-loop design, Colpitts equations); Y.-J. Yu, T.-W. Ahn and
+Y. Moon, "Design of CMOS LC VCO and Prescaler for Tri-band WLAN Applications" (translated
+title; C-V linearisation by several varactor bias voltages, section 2).
