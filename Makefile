@@ -10,7 +10,7 @@ CORES ?= $(shell nproc)
 BAND ?= 3
 VTUNE ?= 0.6
 
-.PHONY: all netlists typ corners openloop pushing test signoff layout model datasheet clean
+.PHONY: all netlists typ corners crossings openloop pushing test signoff layout model datasheet clean
 all: netlists
 netlists: $(NETLISTS)
 
@@ -28,6 +28,12 @@ typ: netlists
 # transients and open-loop sweeps at every corner
 corners: netlists
 	signoff sim $(CONFIG) tran openloop --corner tt,ss_cold,ff_hot --samples 0 --out build/runs/corners -j $(CORES)
+
+# each block's shortest bench at the crossings the ranges allow: ss at 85 C, ff at -40 C and 1.08 V
+CROSSING_BENCHES := bias stability buffer tank openloop
+crossings: netlists
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/runs/ss_hot -j $(CORES)
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=-40 --at vdd=1.08 --samples 0 --out build/runs/ff_cold -j $(CORES)
 
 # open-loop figures of one band code at typical
 openloop: netlists

@@ -1,12 +1,12 @@
 CABO design review
 ==================
 
-The plan was reviewed before any circuit existed, by reviewers who had only the
-specification and the plan. They worked concrete cases by hand from the kit's model
-parameters. A second reading of the fixed plan added cases 10 to 12. Every case below held
-for the plan it was found in. The table keeps each failing case, its severity, what was
-changed, and the row, test or run that now covers it. Rows named here are sign-off rows of
-``signoff/cabo.toml`` and its locked limits; figures are in the README.
+The plan was reviewed before any circuit existed, against the specification alone, by
+working concrete cases by hand from the kit's model parameters. A second reading of the fixed
+plan added cases 10 to 12. Every case below held for the plan it was found in. The table
+keeps each failing case, its severity, what was changed, and the row, test or run that now
+covers it. Rows named here are sign-off rows of ``signoff/cabo.toml`` and its locked limits,
+and their figures are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -42,7 +42,8 @@ changed, and the row, test or run that now covers it. Rows named here are sign-o
      - Core current as in case 2. The transients start from a seeded Gaussian current
        across the tank sized from the open-loop bench's ``.noise`` (``tank_noise_pa``),
        never from ``.ic``.
-     - row ``startup`` (codes 0, 3, 7); the ss hot crossing run is still to be made
+     - row ``startup`` (codes 0, 3, 7); the ss, 85 C crossing run started in 12 ns at
+       code 0 (``doc/notes/crossing-runs.md``)
    * - 4
      - With the bases at VDD, the emitter node and its junctions moved 0.24 V over the
        supply range and pushed 15 to 25 MHz/V.
@@ -57,9 +58,9 @@ changed, and the row, test or run that now covers it. Rows named here are sign-o
        ss_cold.
      - medium to high
      - The swing is budgeted from the current, and the buffer is sized from the smallest
-       emitter swing. Its input divider and 20 ohm of degeneration keep it linear at the
-       largest swing, which held its current near 2.2 mA a side.
-     - rows ``output`` (codes 0, 3, 7) and ``power``
+       emitter swing. Its input divider and 15 ohm of degeneration keep it near linear at
+       the largest swing, so its current stays near 2.2 mA a side.
+     - rows ``output`` (codes 0, 3, 7), ``output_ss_hot`` and ``power``
    * - 6
      - VREF and the varactor's bias resistors frequency-modulate the carrier to about
        -105 dBc/Hz at 1 MHz.
@@ -72,7 +73,7 @@ changed, and the row, test or run that now covers it. Rows named here are sign-o
      - medium
      - Coverage is 4.79 to 6.29 GHz at tt, which leaves 2% at ff_hot and ss_cold.
      - rows ``coverage_low`` and ``coverage_high`` at every corner; the passive-opposite
-       crossing runs are still to be made
+       crossing runs leave 1.7% at the bottom (``doc/notes/crossing-runs.md``)
    * - 8
      - At ss_cold the band overlap of codes 0 and 1 was 50 to 54 MHz before mismatch.
      - medium

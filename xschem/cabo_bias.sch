@@ -94,7 +94,7 @@ C {sg13g2_pr/rppd.sym} 2000 800 0 0 {name=RBR w=0.5u l=304u model=rppd body=VSS 
 C {devices/lab_pin.sym} 2000 770 0 0 {name=l52 lab=VBB}
 C {devices/lab_pin.sym} 2000 830 0 0 {name=l53 lab=BR}
 T {30 x buffer base resistor} 1920 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RER w=0.666u l=1.27u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RER w=0.666u l=0.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 1170 0 0 {name=l54 lab=ER}
 C {devices/lab_pin.sym} 0 1230 0 0 {name=l55 lab=SR}
 T {30 x buffer emitter resistor} -80 1260 0 0 0.2 0.2 {}

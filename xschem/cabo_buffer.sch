@@ -13,10 +13,10 @@ C {devices/ipin.sym} -400 -300 0 0 {name=p5 lab=ENABLE}
 C {devices/opin.sym} -400 -280 0 0 {name=p6 lab=OUTP}
 C {devices/opin.sym} -400 -260 0 0 {name=p7 lab=OUTN}
 T {RB, RE and the switch must stay 1:30 with RBR, RER and MSR in cabo_bias} -400 -140 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l0 lab=INP}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l1 lab=BP}
-T {0.35 pF: halves the drive with the base load, so the stage stays linear} -80 60 0 0 0.2 0.2 {}
+T {0.6 pF: divides the drive with the base load, so the stage stays near linear} -80 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RBP w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l2 lab=VBB}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l3 lab=BP}
@@ -39,10 +39,10 @@ C {devices/lab_pin.sym} 1580 0 0 0 {name=l13 lab=BP}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l14 lab=EP}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l15 lab=VSS}
 T {3 of 3 x Nx=10: 73 uA per emitter as in the replica} 1520 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=REP w=20u l=1.27u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=REP w=20u l=0.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l16 lab=EP}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l17 lab=SP}
-T {20 ohm: linear for the full emitter swing; output has 2 dB to spare} 1920 60 0 0 0.2 0.2 {}
+T {15 ohm: -13.7 dBm at ss, 85 C, code 0, and little rectification at tt} 1920 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MSP w=300u l=0.13u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l18 lab=SP}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l19 lab=ENABLE}
@@ -57,10 +57,10 @@ C {sg13g2_pr/cap_cmim.sym} 800 400 0 0 {name=COP model=cap_cmim w=60u l=60u m=1 
 C {devices/lab_pin.sym} 800 370 0 0 {name=l24 lab=CP}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l25 lab=OUTP}
 T {5.4 pF: 5 ohm at 5.5 GHz into 50 ohm} 720 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CCN model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 400 0 0 {name=CCN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l26 lab=INN}
 C {devices/lab_pin.sym} 1200 430 0 0 {name=l27 lab=BN}
-T {0.35 pF: halves the drive with the base load, so the stage stays linear} 1120 460 0 0 0.2 0.2 {}
+T {0.6 pF: divides the drive with the base load, so the stage stays near linear} 1120 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 400 0 0 {name=RBN w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1600 370 0 0 {name=l28 lab=VBB}
 C {devices/lab_pin.sym} 1600 430 0 0 {name=l29 lab=BN}
@@ -83,10 +83,10 @@ C {devices/lab_pin.sym} 380 800 0 0 {name=l39 lab=BN}
 C {devices/lab_pin.sym} 420 830 0 1 {name=l40 lab=EN}
 C {devices/lab_pin.sym} 420 800 0 1 {name=l41 lab=VSS}
 T {3 of 3 x Nx=10: 73 uA per emitter as in the replica} 320 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=REN w=20u l=1.27u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=REN w=20u l=0.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l42 lab=EN}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l43 lab=SN}
-T {20 ohm: linear for the full emitter swing; output has 2 dB to spare} 720 860 0 0 0.2 0.2 {}
+T {15 ohm: -13.7 dBm at ss, 85 C, code 0, and little rectification at tt} 720 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MSN w=300u l=0.13u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l44 lab=SN}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l45 lab=ENABLE}

@@ -54,25 +54,26 @@ Corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives and HBT)
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.247 GHz | tt | met |
-| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.125 GHz | ss_cold | met |
-| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 4.981 GHz | ff_hot | met |
-| Highest open-loop zero-phase frequency | at least 5.91 GHz | 6.158 GHz | ss_cold | met |
-| Least overlap of adjacent codes | at least 50 MHz | 105.6 MHz | ss_cold | met |
-| Least overlap, 10 mismatch samples | at least 50 MHz | 136.6 MHz | tt | met |
-| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 1.36% | ff_hot, code 7 | missed |
-| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.22 dB | 85 C | met |
-| Supply pushing, code 3, mid-tune | at most 20 MHz/V | 181 MHz/V | ss_cold | missed |
+| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.244 GHz | tt | met |
+| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.121 GHz | ss_cold | met |
+| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 4.979 GHz | ff_hot | met |
+| Highest open-loop zero-phase frequency | at least 5.91 GHz | 6.154 GHz | ss_cold | met |
+| Least overlap of adjacent codes | at least 50 MHz | 105.5 MHz | ss_cold | met |
+| Least overlap, 10 mismatch samples | at least 50 MHz | 136.4 MHz | tt | met |
+| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 1.38% | ff_hot, code 7 | missed |
+| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.19 dB | 85 C | met |
+| Supply pushing, code 3, mid-tune | at most 20 MHz/V | 178 MHz/V | ss_cold | missed |
 | Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 7.43 ns | ff_hot, code 0 | met |
-| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -13.7 dBm | ff_hot, code 0 | met |
-| Peak collector-emitter voltage at 1.32 V | at most 1.5 V | 1.23 V | ff_hot | met |
+| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -11.6 dBm | ff_hot, code 0 | met |
+| Peak collector-emitter voltage at 1.32 V | at most 1.5 V | 1.24 V | ff_hot | met |
 | Phase noise at 1 MHz from 5.85 GHz (model) | at most -100 dBc/Hz | | | not built |
 | Model against transient, code 3 | at most 1% | | | not built |
-| Supply power with buffer, typical | at most 24 mW | 22.0 mW | tt | met |
+| Supply power with buffer, typical | at most 24 mW | 22.6 mW | tt | met |
 | Centre-tap regulator phase margin | at least 45 deg | 77.2 deg | tt | met |
-| In-phase open-loop gain, every code (own row) | at most 0 dB | -2.46 dB | ss_cold | met |
+| In-phase open-loop gain, every code (own row) | at most 0 dB | -2.51 dB | ss_cold | met |
 | IREF pin voltage (own row) | at most 0.9 V | 0.537 V | ss_cold | met |
 | Tuning gain over the upper half of VTUNE, code 3 (own row) | at least 100 MHz/V | 139 MHz/V | ff_hot | met |
+| Output at ss, 85 C, 1.08 V, code 0 (own row, from a crossing run) | at least -15 dBm | -13.8 dBm | ss, 85 C | met |
 
 The stretch rows (pushing at most 10 MHz/V, phase noise at most -108 dBc/Hz) are missed and
 not measured. What is missed or not built stands in `signoff/pending` with its figure, and
@@ -103,6 +104,7 @@ Tests of the measurement code:
 | `make` | netlists every xschem leaf cell into `build/xschem` |
 | `make typ` | the tran bench at tt, code 3 (`BAND=` picks another code) |
 | `make corners` | the tran and openloop benches at tt, ss_cold and ff_hot |
+| `make crossings` | each block's shortest bench at ss, 85 C and at ff, -40 C, 1.08 V |
 | `make openloop BAND=3` | the open-loop sweep at tt, and the figures of one code |
 | `make pushing VTUNE=0.6` | frequency at 1.08 and 1.32 V, at tt |
 | `make signoff` | `signoff run signoff/cabo.toml`, as CI does |
@@ -110,7 +112,20 @@ Tests of the measurement code:
 
 CI (`.ci/run`) installs what it uses, builds the netlists, runs `make test`, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. On 8 cores
-the whole run takes about 8 minutes, of which sign-off is 6.5.
+sign-off takes about 6.5 minutes (the planted fault 15 s of it), and a clean clone's whole CI
+run took 436 s before the fault and the crossing row were added.
+
+## Planted faults
+
+Each is a patch that sign-off applies to a copy of the project, rebuilds and reruns; its
+first lines say that it is a deliberate test bug.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| Pair's emitter resistors ten times too long (5.5 ohm) | `tests/faults/emitter_resistor_too_long.patch` | row `loop_gain` (about 4.8 dB at ss, 85 C) |
+
+The second circuit fault (one that moves a model figure) comes with the model, and the layout
+fault with the drawn core; both are on the pending list.
 
 ## Benches
 

@@ -1,0 +1,20 @@
+# Transient runs below the open-loop zero-phase frequency
+
+At the top code the whole VCO oscillates 1.3 to 1.4% below the open-loop bench's zero-phase
+frequency (tt and ff_hot, code 7), against the 1% row; codes 0 and 3 are within 0.4 to 1.0%.
+
+In the open-loop bench the loop is broken at the base-emitter junction and the tank is loaded
+by a copy of the base current, so at small signal the return ratio is that of the pair's
+transconductance. Its phase at the tank's own resonance is set by the tank loss against the
+series C1-C2 capacitance, which by hand puts the zero-phase point about 2% above that
+resonance. The oscillation settles where the large-signal loop has zero phase. What moves that
+point further below the small-signal one at the top code has not been isolated; the swing
+alone is not it, since a smaller swing made the error larger.
+
+| Attempt | Code 7 at tt | Result |
+|---|---|---|
+| Varactor split into five segments (also brought ss_cold code 3 from 1.8 to 0.7%) | 1.33% | kept |
+| Band bank's off nodes biased from VBB (about 0.85 V) instead of VREF | 1.32% | no change, reverted |
+| Tail current 3.5 mA instead of 5 mA, for a smaller swing | 1.94% | worse, reverted |
+
+The row stays on the pending list with its figure.
