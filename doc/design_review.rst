@@ -25,8 +25,8 @@ and their figures are in the README.
      - Both pairs are broken at once with equal and opposite drives, and the tank is loaded
        by a copy of each pair's base current (``benches/openloop.inc``). An in-phase run at
        every code checks the common mode.
-     - rows ``tran_agreement`` (codes 0, 3, 7; missed at code 7, see the pending list) and
-       ``common_mode``
+     - rows ``tran_agreement`` (codes 0, 3, 7; missed at codes 3 and 7, see the pending
+       list) and ``common_mode``
    * - 2
      - Code 0 at ss_cold with 2 x 3 mA gave 1.4 dB of loop gain at 85 C.
      - high
@@ -49,10 +49,9 @@ and their figures are in the README.
        supply range and pushed 15 to 25 MHz/V.
      - high
      - The coil's centre tap is regulated to Vbe + 0.137 V of a replica (``cabo_tap``), so
-       the emitters do not follow VDD. The enable switch sits between the emitter resistor
-       and the tail, see case 12.
-     - rows ``pushing`` (missed: two further causes are open, ``doc/notes/supply-pushing.md``)
-       and ``tap_stability``
+       the emitters do not follow VDD. The enable switch sits under the tail, out of the RF
+       path, since its on-resistance follows VDD (``doc/notes/supply-pushing.md``).
+     - rows ``pushing`` and ``tap_stability``
    * - 5
      - The 0.35 V base swing was out of reach, and the buffer sized from it gave -23 dBm at
        ss_cold.
@@ -103,6 +102,6 @@ and their figures are in the README.
        30 ns transient calls the disturbed amplitude final.
      - medium
      - A second transient starts with ENABLE high from its operating point and gives the
-       settled amplitude, frequency and power. The switch sits above the tail and the VBT
-       filter holds 54 pF. The kick itself, 9 mV, stays on the pending list.
+       settled amplitude, frequency and power. The VBT filter holds 54 pF, and a 1 pF
+       cap_cmim from ENABLE to VBT gives back the charge that the tails take at the edge.
      - rows ``startup``, ``output`` and ``power``; figure ``tran.edge_amplitude_pct``

@@ -39,15 +39,15 @@ C {devices/lab_pin.sym} 800 -30 0 0 {name=l113 lab=EMP}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l114 lab=ESP}
 T {0.9 ohm: in series with the tail's drain capacitance it is a loss} 820 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MSp l=0.13u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l115 lab=ESP}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l115 lab=ETP}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l116 lab=ENABLE}
-C {devices/lab_pin.sym} 1020 30 0 0 {name=l117 lab=ETP}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l117 lab=VSS}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l118 lab=VSS}
-T {enable switch, about 2 ohm on} 1040 40 0 0 0.2 0.2 {}
+T {enable switch under the tail, about 2 ohm on. Above the tail its on-resistance, which follows VDD, pushed 118 MHz/V} 1040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTp l=0.5u w=1000u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l119 lab=ETP}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l119 lab=ESP}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l120 lab=VBT}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l121 lab=VSS}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l121 lab=ETP}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l122 lab=VSS}
 T {tail, 100 bias units, 5 mA at 0.12 V} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=10}
@@ -74,15 +74,15 @@ C {devices/lab_pin.sym} 800 370 0 0 {name=l135 lab=EMN}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l136 lab=ESN}
 T {0.9 ohm: in series with the tail's drain capacitance it is a loss} 820 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MSn l=0.13u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1020 370 0 0 {name=l137 lab=ESN}
+C {devices/lab_pin.sym} 1020 370 0 0 {name=l137 lab=ETN}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l138 lab=ENABLE}
-C {devices/lab_pin.sym} 1020 430 0 0 {name=l139 lab=ETN}
+C {devices/lab_pin.sym} 1020 430 0 0 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l140 lab=VSS}
-T {enable switch, about 2 ohm on} 1040 440 0 0 0.2 0.2 {}
+T {enable switch under the tail, about 2 ohm on. Above the tail its on-resistance, which follows VDD, pushed 118 MHz/V} 1040 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MTn l=0.5u w=1000u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 0 {name=l141 lab=ETN}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l141 lab=ESN}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l142 lab=VBT}
-C {devices/lab_pin.sym} 1220 430 0 0 {name=l143 lab=VSS}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l143 lab=ETN}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l144 lab=VSS}
 T {tail, 100 bias units, 5 mA at 0.12 V} 1240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -400 0 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=10}
@@ -105,3 +105,7 @@ C {devices/lab_pin.sym} -220 400 0 0 {name=lnd0 lab=BN}
 C {devices/lab_pin.sym} -180 370 0 0 {name=lnd1 lab=VDD}
 C {devices/lab_pin.sym} -180 430 0 0 {name=lnd2 lab=EMN}
 C {devices/lab_pin.sym} -180 400 0 0 {name=lnd3 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 200 0 0 {name=CK model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 170 0 0 {name=l160 lab=ENABLE}
+C {devices/lab_pin.sym} 1400 230 0 0 {name=l161 lab=VBT}
+T {1 pF: at the enable edge it gives VBT back the charge that the tails' channels take from it} 1420 240 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ drives two AC-coupled 50 ohm loads.
       |     +-- cabo_varactor (VTUNE; 5 anti-series segments from VREF) ---+   |
       |                                                                       |
    cabo_pair side P: 4 x npn13G2 (Nx=10), C1 to EMP,         side N, mirrored
-   C2 to VSS, 0.9 ohm rppd, enable switch, NMOS tail (5 mA)
+   C2 to VSS, 0.9 ohm rppd, NMOS tail (5 mA), enable switch
       |                                                                       |
       +-------------------------- EMP      EMN ------------------------------+
                                    |        |
@@ -54,29 +54,30 @@ Corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives and HBT)
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.244 GHz | tt | met |
-| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.121 GHz | ss_cold | met |
-| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 4.979 GHz | ff_hot | met |
-| Highest open-loop zero-phase frequency | at least 5.91 GHz | 6.154 GHz | ss_cold | met |
-| Least overlap of adjacent codes | at least 50 MHz | 105.5 MHz | ss_cold | met |
-| Least overlap, 10 mismatch samples | at least 50 MHz | 136.4 MHz | tt | met |
-| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 1.38% | ff_hot, code 7 | missed |
-| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.19 dB | 85 C | met |
-| Supply pushing, code 3, mid-tune | at most 20 MHz/V | 178 MHz/V | ss_cold | missed |
-| Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 7.43 ns | ff_hot, code 0 | met |
-| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -11.6 dBm | ff_hot, code 0 | met |
+| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.319 GHz | tt | met |
+| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.156 GHz | ss_cold | met |
+| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 5.042 GHz | ff_hot | met |
+| Highest open-loop zero-phase frequency | at least 5.91 GHz | 6.279 GHz | ss_cold | met |
+| Least overlap of adjacent codes | at least 50 MHz | 109.3 MHz | ss_cold | met |
+| Least overlap, 10 mismatch samples | at least 50 MHz | 141.7 MHz | tt | met |
+| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 2.59% | ss_cold, code 7 | missed |
+| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.66 dB | 85 C | met |
+| Supply pushing, code 3, mid-tune | at most 20 MHz/V | 15.0 MHz/V | ff_hot | met |
+| Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 13.1 ns | ss_cold, code 0 | met |
+| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -10.6 dBm | ss_cold, code 0 | met |
 | Peak collector-emitter voltage at 1.32 V | at most 1.5 V | 1.24 V | ff_hot | met |
 | Phase noise at 1 MHz from 5.85 GHz (model) | at most -100 dBc/Hz | | | not built |
 | Model against transient, code 3 | at most 1% | | | not built |
-| Supply power with buffer, typical | at most 24 mW | 22.6 mW | tt | met |
+| Supply power with buffer, typical | at most 24 mW | 21.8 mW | tt | met |
 | Centre-tap regulator phase margin | at least 45 deg | 77.2 deg | tt | met |
-| In-phase open-loop gain, every code (own row) | at most 0 dB | -2.51 dB | ss_cold | met |
+| In-phase open-loop gain, every code (own row) | at most 0 dB | -2.37 dB | ss_cold | met |
 | IREF pin voltage (own row) | at most 0.9 V | 0.537 V | ss_cold | met |
-| Tuning gain over the upper half of VTUNE, code 3 (own row) | at least 100 MHz/V | 139 MHz/V | ff_hot | met |
-| Output at ss, 85 C, 1.08 V, code 0 (own row, from a crossing run) | at least -15 dBm | -13.8 dBm | ss, 85 C | met |
+| Tuning gain over the upper half of VTUNE, code 3 (own row) | at least 100 MHz/V | 145 MHz/V | ff_hot | met |
+| Output at ss, 85 C, 1.08 V, code 0 (own row, from a crossing run) | at least -15 dBm | -12.8 dBm | ss, 85 C | met |
 
-The stretch rows (pushing at most 10 MHz/V, phase noise at most -108 dBc/Hz) are missed and
-not measured. What is missed or not built stands in `signoff/pending` with its figure, and
+The stretch rows are printed and gate nothing: pushing is 4.4 MHz/V at tt and 4.7 MHz/V at
+ss_cold but 15.0 MHz/V at ff_hot, over the 10 MHz/V stretch, and the phase-noise stretch row
+is not measured until the model exists. What is missed or not built stands in `signoff/pending` with its figure, and
 `doc/notes/` keeps each design failure with its cause and fix. The benches `buffer` and
 `tank` hold no row, so sign-off does not run them; they are run by hand with `signoff sim`.
 
@@ -112,8 +113,8 @@ Tests of the measurement code:
 
 CI (`.ci/run`) installs what it uses, builds the netlists, runs `make test`, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. On 8 cores
-sign-off takes about 6.5 minutes (the planted fault 15 s of it), and a clean clone's whole CI
-run took 436 s before the fault and the crossing row were added.
+sign-off takes about 6.5 minutes, of which the planted fault is 10 s, and a clean clone's
+whole CI run took 449 s (the run before the enable switch moved under the tail).
 
 ## Planted faults
 
@@ -122,7 +123,7 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Pair's emitter resistors ten times too long (5.5 ohm) | `tests/faults/emitter_resistor_too_long.patch` | row `loop_gain` (about 4.8 dB at ss, 85 C) |
+| Pair's emitter resistors ten times too long (5.5 ohm) | `tests/faults/emitter_resistor_too_long.patch` | row `loop_gain` at ss, 85 C |
 
 The second circuit fault (one that moves a model figure) comes with the model, and the layout
 fault with the drawn core; both are on the pending list.

@@ -24,5 +24,7 @@ The tran at ss, 85 C, code 0 missed the -15 dBm row, so the buffer was mended
 (`buffer-rectification.md`) and gives -13.7 dBm there now. The buffer bench's 80 mV drive is
 below the emitter swing the core gives, so its figure is a bound and not the output row.
 
-Every other figure holds its row or budget. The lowest frequency at ff, -40 C and ss with bcs
+These runs predate the move of the enable switch under the tail; the row `output_ss_hot`
+repeats the ss, 85 C, code 0 case in every sign-off. Every other figure holds its row or
+budget. The lowest frequency at ff, -40 C and ss with bcs
 passives sits at 5.00 GHz, 1.7% under the 5.09 GHz limit, which is the smallest margin found.

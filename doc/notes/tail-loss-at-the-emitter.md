@@ -12,6 +12,7 @@ resistor and switch in series with that capacitance make a lossy branch at the e
 Fix: the emitter resistor went to 0.9 ohm (rppd 200/0.4 um), and the pair to 4 x 10 emitters
 a side, which lowers Vbe by 13 mV at the same centre-tap level and gives the tail that much
 more drain voltage. C1 and C2 were then cut to 1.36 and 2.06 pF to restore the tuning range.
-Gain at ss, 85 C, code 0 is now 6.2 dB in the schematic.
+Gain at ss, 85 C, code 0 was then 6.2 dB in the schematic, and 6.7 dB after the enable
+switch moved under the tail (`supply-pushing.md`).
 
 Not taken: 7.5 mA of tail (gain rose only with an ideal tail, and power would pass 24 mW).
