@@ -71,7 +71,7 @@ T {20.9k: the copy gives 0.55 V} 1120 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 400 0 0 {name=CV1 model=cap_cmim w=190u l=190u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 370 0 0 {name=l36 lab=VREF}
 C {devices/lab_pin.sym} 1600 430 0 0 {name=l37 lab=VSS}
-T {54 pF; 2 x with RV: 67 kHz} 1520 460 0 0 0.2 0.2 {}
+T {54 pF; 2 x with RV: 70 kHz} 1520 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CV2 model=cap_cmim w=190u l=190u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 370 0 0 {name=l38 lab=VREF}
 C {devices/lab_pin.sym} 2000 430 0 0 {name=l39 lab=VSS}
@@ -83,7 +83,7 @@ T {40k: 64 kHz with CT and 8 pF of tail gates} 720 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=CT model=cap_cmim w=190u l=190u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l46 lab=VBT}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l47 lab=VSS}
-T {54 pF VBT filter: the tail's drain moves at enable and when it oscillates, and this holds the kick on VBT near 5 mV} 1120 860 0 0 0.2 0.2 {}
+T {54 pF VBT filter: charge that reaches VBT at enable or from the oscillation stays for microseconds} 1120 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 800 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1620 770 0 1 {name=l48 lab=VBB}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l49 lab=BR}

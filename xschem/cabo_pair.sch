@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l105 lab=BP}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l106 lab=VDD}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l107 lab=EMP}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l108 lab=VSS}
-T {4 x 10 emitters: 0.15 mA an emitter, for Vbe and so emitter headroom} -400 -80 0 0 0.2 0.2 {}
+T {4 x 10 emitters: 0.125 mA an emitter, 13 mV less Vbe and so more tail headroom} -400 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1p model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l109 lab=TP}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l110 lab=EMP}
@@ -33,7 +33,7 @@ T {C1 1.36 pF, n = C1/(C1+C2) near 1/3} 420 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=C2p model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l111 lab=EMP}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l112 lab=VSS}
-T {C2 2.06 pF plus about 0.9 pF of tail, switch and buffer input} 620 40 0 0 0.2 0.2 {}
+T {C2 2.06 pF plus the tail's drain and the buffer input} 620 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=REp w=200e-6 l=0.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l113 lab=EMP}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l114 lab=ESP}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l127 lab=BN}
 C {devices/lab_pin.sym} 220 370 0 0 {name=l128 lab=VDD}
 C {devices/lab_pin.sym} 220 430 0 0 {name=l129 lab=EMN}
 C {devices/lab_pin.sym} 220 400 0 0 {name=l130 lab=VSS}
-T {4 x 10 emitters: 0.15 mA an emitter, for Vbe and so emitter headroom} -400 320 0 0 0.2 0.2 {}
+T {4 x 10 emitters: 0.125 mA an emitter, 13 mV less Vbe and so more tail headroom} -400 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C1n model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 370 0 0 {name=l131 lab=TN}
 C {devices/lab_pin.sym} 400 430 0 0 {name=l132 lab=EMN}
@@ -68,7 +68,7 @@ T {C1 1.36 pF, n = C1/(C1+C2) near 1/3} 420 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C2n model=cap_cmim w=37e-6 l=37e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l133 lab=EMN}
 C {devices/lab_pin.sym} 600 430 0 0 {name=l134 lab=VSS}
-T {C2 2.06 pF plus about 0.9 pF of tail, switch and buffer input} 620 440 0 0 0.2 0.2 {}
+T {C2 2.06 pF plus the tail's drain and the buffer input} 620 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=REn w=200e-6 l=0.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l135 lab=EMN}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l136 lab=ESN}
