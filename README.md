@@ -112,9 +112,9 @@ Tests of the measurement code:
 | `make layout`, `make model`, `make datasheet` | not built yet; they say so and fail |
 
 CI (`.ci/run`) installs what it uses, builds the netlists, runs `make test`, runs
-`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. On 8 cores
-sign-off takes about 6.5 minutes, of which the planted fault is 10 s, and a clean clone's
-whole CI run took 449 s (the run before the enable switch moved under the tail).
+`signoff run` on each configuration in `signoff/` and prints `signoff/pending`. In a clean
+clone on 8 cores with an empty HOME, the whole CI run took 396 s, of which sign-off is about
+6 minutes and the planted fault 10 s.
 
 ## Planted faults
 
