@@ -96,6 +96,8 @@ prints start-up, frequency and output level:
 
     make typ
 
+It exits non-zero while a row that it runs is missed, as `tran_agreement` is at tt (1.11%).
+
 Tests of the measurement code:
 
     make test
