@@ -42,8 +42,8 @@ and their figures are in the README.
      - Core current as in case 2. The transients start from a seeded Gaussian current
        across the tank sized from the open-loop bench's ``.noise`` (``tank_noise_pa``),
        never from ``.ic``.
-     - row ``startup`` (codes 0, 3, 7); the ss, 85 C crossing run started in 12 ns at
-       code 0 (``doc/notes/crossing-runs.md``)
+     - row ``startup`` (codes 0, 3, 7); at the ss, 85 C crossing, code 0 starts in 10.1 ns
+       (the tran run of row ``output_ss_hot``)
    * - 4
      - With the bases at VDD, the emitter node and its junctions moved 0.24 V over the
        supply range and pushed 15 to 25 MHz/V.
@@ -72,7 +72,7 @@ and their figures are in the README.
      - medium
      - Coverage is 4.79 to 6.29 GHz at tt, which leaves 2% at ff_hot and ss_cold.
      - rows ``coverage_low`` and ``coverage_high`` at every corner; the passive-opposite
-       crossing runs leave 1.7% at the bottom (``doc/notes/crossing-runs.md``)
+       crossing runs leave 0.55 to 0.7% at the bottom (``doc/notes/crossing-runs.md``)
    * - 8
      - At ss_cold the band overlap of codes 0 and 1 was 50 to 54 MHz before mismatch.
      - medium

@@ -42,7 +42,7 @@ T {3 of 3 x Nx=10: 73 uA per emitter as in the replica} 1520 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=REP w=20u l=0.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2000 -30 0 0 {name=l16 lab=EP}
 C {devices/lab_pin.sym} 2000 30 0 0 {name=l17 lab=SP}
-T {15 ohm: -13.7 dBm at ss, 85 C, code 0, and little rectification at tt} 1920 60 0 0 0.2 0.2 {}
+T {15 ohm: -12.8 dBm at ss, 85 C, code 0, and little rectification at tt} 1920 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MSP w=300u l=0.13u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 1 {name=l18 lab=SP}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l19 lab=ENABLE}
@@ -86,7 +86,7 @@ T {3 of 3 x Nx=10: 73 uA per emitter as in the replica} 320 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 800 0 0 {name=REN w=20u l=0.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l42 lab=EN}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l43 lab=SN}
-T {15 ohm: -13.7 dBm at ss, 85 C, code 0, and little rectification at tt} 720 860 0 0 0.2 0.2 {}
+T {15 ohm: -12.8 dBm at ss, 85 C, code 0, and little rectification at tt} 720 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MSN w=300u l=0.13u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 770 0 1 {name=l44 lab=SN}
 C {devices/lab_pin.sym} 1180 800 0 0 {name=l45 lab=ENABLE}

@@ -45,12 +45,13 @@ drives two AC-coupled 50 ohm loads.
 
 ## Results
 
-From `signoff run signoff/cabo.toml` on 2026-12-23 at the commit that adds this table (its
-`build/signoff/cabo/spec/table.md`). Every figure comes from the schematic: the leaf cells'
-xschem netlists with estimated wire loads, the SPICE levels above them and the lumped coil.
-Nothing is drawn or extracted yet, and the model is not built, so its rows are not measured.
-Corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives and HBT) and ff_hot
-(ff, 1.32 V, 85 C, bcs).
+From the clean-clone CI run of commit 7914356 (`.ci/run`, 391 s on 8 cores), whose
+`build/signoff/cabo/spec/table.md` this table restates; a local `signoff run` of the same
+circuits gave the same table. Every figure comes from the schematic: the leaf cells' xschem
+netlists with estimated wire loads, the SPICE levels above them and the lumped coil. Nothing
+is drawn or extracted yet, and the model is not built, so its rows are not measured. Corners
+are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives and HBT) and ff_hot (ff,
+1.32 V, 85 C, bcs).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -115,8 +116,8 @@ Tests of the measurement code:
 
 CI (`.ci/run`) installs what it uses, builds the netlists, runs `make test`, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. In a clean
-clone on 8 cores with an empty HOME, the whole CI run took 396 s, of which sign-off is about
-6 minutes and the planted fault 10 s.
+clone on 8 cores with an empty HOME and a copy of `shared/` beside it, the whole CI run of
+commit 7914356 took 391 s, of which sign-off is about 6 minutes and the planted fault 13 s.
 
 ## Planted faults
 

@@ -9,5 +9,6 @@ degeneration, and 2.2 mA a side from the replica. Power at tt fell to 22.0 mW, b
 ss, 85 C, 1.08 V crossing the whole VCO gave -15.8 dBm at code 0, under the -15 dBm row.
 
 Second fix, kept: 0.6 pF input coupling and 15 ohm of degeneration (the replica's resistor
-follows at 1:30). Code 0 at the ss, 85 C crossing now gives -13.7 dBm and power at tt is
-22.6 mW (runs by hand with the whole VCO's tran deck).
+follows at 1:30). Code 0 at the ss, 85 C crossing gave -13.7 dBm and power at tt 22.6 mW in
+runs by hand with the whole VCO's tran deck. After the enable switch moved under the tail the
+sign-off run gives -12.8 dBm there (row output_ss_hot) and 21.8 mW at tt.
