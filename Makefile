@@ -12,7 +12,11 @@ VTUNE ?= 0.6
 
 .PHONY: all netlists typ corners crossings openloop pushing test signoff layout model datasheet clean
 all: netlists
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/cabo_core.spice
+
+# schematic of the drawn core for its own configuration: the leaves under spice/cabo_core.sp
+build/cabo_core.spice: $(NETLISTS) spice/cabo_core.sp
+	cat $(filter-out build/xschem/cabo_buffer.spice,$(NETLISTS)) spice/cabo_core.sp > $@
 
 # xschem exits 0 on a missing symbol, so the netlist is checked for its subcircuit line
 build/xschem/%.spice: xschem/%.sch
@@ -21,9 +25,13 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -qi 'error\|not found' build/xschem/$*.log || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
-# whole VCO, one 30 ns transient at typical
+# whole VCO at typical alone: start-up, frequency and output level
+TYP_ROWS := 'oscillates in band, band code 3, mid-tune, typical|Enable edge|weaker side into 50 ohm, band code'
 typ: netlists
-	signoff sim $(CONFIG) tran --corner tt --at band=$(BAND) --out build/runs/typ -j $(CORES)
+	@mkdir -p build/runs; signoff sim $(CONFIG) tran --corner tt --at band=$(BAND) --at vdd=1.2 --at temp=27 --samples 0 --out build/runs/typ -j $(CORES) > build/runs/typ.log 2>&1; \
+	test -f build/runs/typ/spec/table.md || { tail -20 build/runs/typ.log; exit 1; }
+	@head -2 build/runs/typ/spec/table.md; grep -E $(TYP_ROWS) build/runs/typ/spec/table.md
+	@test $$(grep -E $(TYP_ROWS) build/runs/typ/spec/table.md | grep -c '| met') -eq 3 || { echo "make typ: a row above is not met (signoff's status)"; exit 1; }
 
 # transients and open-loop sweeps at every corner
 corners: netlists

@@ -1,8 +1,7 @@
 * Open-loop fixture: the whole VCO with the loop broken at both pairs' base-emitter junctions.
-* Each pair's bases take their DC from the tank through 1 H and their AC from the emitter
-* plus a test source through 1 F, so the drive is v(be) itself. The tank is then loaded by
-* a copy of the base current (F source), which is the base impedance at every frequency.
-* The differential return is (v(TP) - v(EMP)) - (v(TN) - v(EMN)) for a unit differential drive.
+* Each pair's bases take their DC from the tank through 10 uH and their AC from the emitter
+* plus a test source through 10 nF, so the drive is v(be) itself. The differential return is
+* (v(TP) - v(EMP)) - (v(TN) - v(EMN)) for a unit differential drive.
 .subckt cabo_openloop VDD VSS B2 B1 B0 VTUNE drive_p=0.5 drive_n=-0.5
 iref VDD IREF 50u
 rref VDD IREF 10meg
@@ -15,11 +14,21 @@ xvco VDD VSS ENABLE B2 B1 B0 VTUNE IREF OUTP OUTN TP TN BP BN EMP EMN cabo_vco
 lbias_p TP BP 10u
 cdrive_p DRP BP 10n
 vdrive_p DRP EMP dc 0 ac {drive_p}
-fbase_p TP EMP vdrive_p -1
 
 * side N
 lbias_n TN BN 10u
 cdrive_n DRN BN 10n
 vdrive_n DRN EMN dc 0 ac {drive_n}
-fbase_n TN EMN vdrive_n -1
+
+* Base load. A second core has its bases on the tank and every other pair terminal held at
+* the first core's voltages, so its bases draw what the closed loop's bases would draw from
+* the returned voltage, at every frequency and with the base wiring of the same netlist.
+* The sources absorb the copy's own tank, emitter and tail currents.
+iref_load VDD IREFL 50u
+rref_load VDD IREFL 10meg
+xload VDD VSS IREFL ENABLE B2 B1 B0 VTUNE TPL TNL TP TN EML ENL CTL VBBL cabo_core
+etp_load TPL VSS TP VSS 1
+etn_load TNL VSS TN VSS 1
+eemp_load EML VSS EMP VSS 1
+eemn_load ENL VSS EMN VSS 1
 .ends cabo_openloop

@@ -13,7 +13,7 @@ x2 vdd_open 0 b2 b1 b0 vtune cabo_openloop
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vsup) v(vdd) v(x1.emp) v(x1.emn) v(x2.tp) v(x2.tn) v(x2.emp) v(x2.emn)
+save v(outp) v(outn) i(vsup) v(vdd) v(x1.emp) v(x1.emn) v(x1.tp) v(x1.tn) v(x2.tp) v(x2.tn) v(x2.emp) v(x2.emn)
 save v(x1.xvco.xbuffer.cp) v(x1.xvco.xbuffer.ep) v(x1.xvco.xbuffer.cn) v(x1.xvco.xbuffer.en)
 
 * run 1: ENABLE edge at 1 ns
@@ -26,7 +26,8 @@ reset
 tran 5p 30n
 let vce_pair = max(v(vdd) - v(x1.emp), v(vdd) - v(x1.emn))
 let vce_buffer = max(v(x1.xvco.xbuffer.cp) - v(x1.xvco.xbuffer.ep), v(x1.xvco.xbuffer.cn) - v(x1.xvco.xbuffer.en))
-wrdata settled.txt v(outp) v(outn) i(vsup) v(vdd) vce_pair vce_buffer
+let base_over_vdd = max(v(x1.tp), v(x1.tn)) - v(vdd)
+wrdata settled.txt v(outp) v(outn) i(vsup) v(vdd) vce_pair vce_buffer base_over_vdd
 
 * open-loop response of the same code and tune
 alterparam open_on=1

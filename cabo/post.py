@@ -30,7 +30,7 @@ def _differential(table):
 
 def tran(folder):
     edge = read(folder / "enable_edge.txt", {"time": float, "v(outp)": float, "v(outn)": float})
-    columns = {"time": float, "v(outp)": float, "v(outn)": float, "i(vsup)": float, "v(vdd)": float, "vce_pair": float, "vce_buffer": float}
+    columns = {"time": float, "v(outp)": float, "v(outn)": float, "i(vsup)": float, "v(vdd)": float, "vce_pair": float, "vce_buffer": float, "base_over_vdd": float}
     settled = read(folder / "settled.txt", columns)
     time = settled["time"]
     freq = waveform.frequency(time, _differential(settled), STOP, WINDOW)
@@ -45,6 +45,7 @@ def tran(folder):
         "startup_ns": waveform.startup(edge["time"], _differential(edge), EDGE, final) / 1e-9,
         "pout_dbm": min(waveform.dbm(side) for side in sides),
         "vce_peak_v": max(settled["vce_pair"].max(), settled["vce_buffer"].max()),
+        "base_peak_v": waveform.peak(time, settled["base_over_vdd"], STOP, WINDOW),
         "power_mw": supply / 1e-3,
         "f_error_pct": 100 * abs(freq - f_zero) / f_zero,
         "zero_phase_ghz": f_zero / 1e9,
@@ -114,7 +115,12 @@ def pushing(folder):
     })
 
 
-BENCHES = {"tran": tran, "openloop": openloop, "pushing": pushing}
+def core(folder):
+    table = read(folder / "core.txt", {"time": float, "v(outp)": float, "v(outn)": float})
+    _emit({"freq_ghz": waveform.frequency(table["time"], _differential(table), STOP, WINDOW) / 1e9})
+
+
+BENCHES = {"tran": tran, "openloop": openloop, "pushing": pushing, "core": core}
 
 
 def main(argv=None):

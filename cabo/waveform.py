@@ -85,6 +85,12 @@ def mean(time, value, end, window):
     return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
+def peak(time, value, end, window):
+    """Largest value inside the last `window` before `end`."""
+    inside = _window(time, end, window)
+    return value[inside].max()
+
+
 def dbm(amplitude, load=50.0):
     """Power of a sine of this amplitude into the load, in dBm."""
     if amplitude <= 0:

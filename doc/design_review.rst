@@ -3,7 +3,8 @@ CABO design review
 
 The plan was reviewed before any circuit existed, against the specification alone, by
 working concrete cases by hand from the kit's model parameters. A second reading of the fixed
-plan added cases 10 to 12. Every case below held for the plan it was found in. The table
+plan added cases 10 to 12, and a reading of the first cut's netlists and waveforms, with AC
+runs of copies of its sign-off netlist, added cases 13 to 18. Every case below held for the plan it was found in. The table
 keeps each failing case, its severity, what was changed, and the row, test or run that now
 covers it. Rows named here are sign-off rows of ``signoff/cabo.toml`` and its locked limits,
 and their figures are in the README.
@@ -105,3 +106,54 @@ and their figures are in the README.
        settled amplitude, frequency and power. The VBT filter holds 54 pF, and a 1 pF
        cap_cmim from ENABLE to VBT gives back the charge that the tails take at the edge.
      - rows ``startup``, ``output`` and ``power``; figure ``tran.edge_amplitude_pct``
+   * - 13
+     - The open-loop fixture loaded the tank with a copy of the base current that the unit
+       drive draws, a quarter to a fifth of what the returned voltage draws, so the
+       zero-phase point read 3% high at tt, code 3.
+     - high
+     - A second core in the fixture has its bases on the tank and its other pair terminals
+       held at the first core's voltages, so its bases draw the closed loop's base current
+       at every frequency. The transient then lies about 2% above the corrected point; the
+       core was re-balanced with fewer emitters and 0.4 ohm of degeneration
+       (``doc/notes/openloop-base-load.md``, ``doc/notes/transient-below-zero-phase.md``).
+     - rows ``tran_agreement`` (codes 0, 3, 7; still missed, on the pending list with the
+       attempts) and ``coverage_low``, ``coverage_high``, ``overlap``
+   * - 14
+     - With the bench corrected the loop gain at ss, 85 C, 1.08 V, code 0 had little margin,
+       and the tail sat at the knee of saturation.
+     - high
+     - The centre tap's offset is set by an rsil resistor, so it rises with temperature:
+       0.15 V at ss, -40 C, where the pass device keeps 48 mV, and 0.21 V at ss, 85 C,
+       where the tail needs the headroom. A fixed rise of the offset put the regulator into
+       dropout at ss, -40 C. Wider bank switches were tried and dropped, because their off
+       capacitance moved the top of the range under 5.91 GHz at ss.
+     - rows ``loop_gain`` (6.71 dB on the schematic before drawing), ``loop_gain_mismatch``,
+       ``tap_stability``
+   * - 15
+     - The 25 kohm on each varactor channel node put about 20 nV/rtHz on it at 1 MHz, about
+       -104 dBc/Hz of frequency modulation at 5.85 GHz.
+     - medium
+     - 6.5 kohm rppd on the channel nodes, 10 pF on the divider taps and a filtered copy of
+       VREF for the top segment: -110 dBc/Hz for the channel nodes and taps, at 0.2 dB of
+       loop gain (``doc/notes/varactor-channel-noise.md``).
+     - row ``phase_noise`` (pending until the model is built, which takes each node as a term)
+   * - 16
+     - The oscillation runs in class C: the emitters rise 0.4 V above the operating point at
+       code 7 and the bases peak 0.4 to 0.6 V above VDD there.
+     - medium
+     - Not fixed yet. The rsil tap and the smaller pair bring the base peak at tt, code 7 to
+       0.45 V above VDD; an amplitude control is the lever that is left.
+     - figure ``tran.base_peak_v`` at codes 0, 3 and 7, printed at every corner
+   * - 17
+     - The 0.9 ohm rppd between the emitter and the tail degenerated nothing.
+     - low
+     - The rppd now sits between the npn13G2 emitters and the emitter node, as 0.4 ohm of
+       degeneration, which brings the transient nearer the small-signal zero-phase point.
+     - the reason beside the device, the README; the planted fault that draws it ten times
+       too long fails ``loop_gain``
+   * - 18
+     - ``make typ`` ran three cases and exited 1 on the agreement row.
+     - low
+     - ``make typ`` runs the tt case alone and prints start-up, frequency and output level
+       from sign-off's table, exiting 0 when those three rows are met.
+     - running ``make typ`` after each change

@@ -79,6 +79,20 @@ def test_truncated_waveform_fails():
         waveform.settled_amplitude(time, value, STOP, 8e-9)
 
 
+def test_peak_of_a_known_sine():
+    time, value = sine(5.5e9, 0.3)
+    late = np.where(time > STOP - 8e-9, value, 0.1 * value)
+    assert waveform.peak(time, late + 0.1, STOP, 8e-9) == pytest.approx(0.4, abs=1e-3)
+    early = np.where(time < STOP - 8e-9, value, 0.1 * value)
+    assert waveform.peak(time, early + 0.1, STOP, 8e-9) == pytest.approx(0.13, abs=1e-3)
+
+
+def test_peak_of_a_truncated_waveform_fails():
+    time, value = sine(5.5e9, stop=20e-9)
+    with pytest.raises(MeasureError):
+        waveform.peak(time, value, STOP, 8e-9)
+
+
 def test_no_oscillation_fails():
     time = np.arange(0, STOP, STEP)
     with pytest.raises(MeasureError):

@@ -31,11 +31,12 @@ C {devices/lab_pin.sym} 480 100 0 0 {name=l15 lab=VG}
 C {devices/lab_pin.sym} 520 130 0 0 {name=l16 lab=ON1}
 C {devices/lab_pin.sym} 520 100 0 0 {name=l17 lab=VSS}
 T {as M1, separate instance for matching} 480 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 -200 0 0 {name=R1 w=0.5e-6 l=7.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=R1 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 1000 -170 0 0 {name=l19 lab=OP1}
-T {25 kohm: five in parallel load the tank as one 5 kohm pair} 980 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1000 100 0 0 {name=R2 w=0.5e-6 l=7.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {6.5 kohm rppd, the least that the loop gain allows (0.2 dB at ss, 85 C, code 0, tune high).
+Its noise is the largest FM term: about -111 dBc/Hz at 1 MHz from 5.85 GHz, against -104 with 25 kohm} 980 -155 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 100 0 0 {name=R2 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l21 lab=ON1}
 T {as R1} 980 145 0 0 0.2 0.2 {}
@@ -60,11 +61,11 @@ C {devices/lab_pin.sym} 2080 100 0 0 {name=l31 lab=VG}
 C {devices/lab_pin.sym} 2120 130 0 0 {name=l32 lab=ON2}
 C {devices/lab_pin.sym} 2120 100 0 0 {name=l33 lab=VSS}
 T {as M3, separate instance for matching} 2080 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2600 -200 0 0 {name=R3 w=0.5e-6 l=7.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 -200 0 0 {name=R3 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2600 -230 0 0 {name=l34 lab=VB1}
 C {devices/lab_pin.sym} 2600 -170 0 0 {name=l35 lab=OP2}
 T {as R1} 2580 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2600 100 0 0 {name=R4 w=0.5e-6 l=7.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 100 0 0 {name=R4 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2600 70 0 0 {name=l36 lab=VB1}
 C {devices/lab_pin.sym} 2600 130 0 0 {name=l37 lab=ON2}
 T {as R1} 2580 145 0 0 0.2 0.2 {}
@@ -89,11 +90,11 @@ C {devices/lab_pin.sym} 3680 100 0 0 {name=l47 lab=VG}
 C {devices/lab_pin.sym} 3720 130 0 0 {name=l48 lab=ON3}
 C {devices/lab_pin.sym} 3720 100 0 0 {name=l49 lab=VSS}
 T {as M5, separate instance for matching} 3680 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 4200 -200 0 0 {name=R5 w=0.5e-6 l=7.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 -200 0 0 {name=R5 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4200 -230 0 0 {name=l50 lab=VB2}
 C {devices/lab_pin.sym} 4200 -170 0 0 {name=l51 lab=OP3}
 T {as R1} 4180 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 4200 100 0 0 {name=R6 w=0.5e-6 l=7.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 100 0 0 {name=R6 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4200 70 0 0 {name=l52 lab=VB2}
 C {devices/lab_pin.sym} 4200 130 0 0 {name=l53 lab=ON3}
 T {as R1} 4180 145 0 0 0.2 0.2 {}
@@ -118,15 +119,15 @@ C {devices/lab_pin.sym} 5280 100 0 0 {name=l63 lab=VG}
 C {devices/lab_pin.sym} 5320 130 0 0 {name=l64 lab=ON4}
 C {devices/lab_pin.sym} 5320 100 0 0 {name=l65 lab=VSS}
 T {as M7, separate instance for matching} 5280 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 5800 -200 0 0 {name=R7 w=0.5e-6 l=7.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5800 -200 0 0 {name=R7 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5800 -230 0 0 {name=l66 lab=VB3}
 C {devices/lab_pin.sym} 5800 -170 0 0 {name=l67 lab=OP4}
 T {as R1} 5780 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 5800 100 0 0 {name=R8 w=0.5e-6 l=7.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 5800 100 0 0 {name=R8 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5800 70 0 0 {name=l68 lab=VB3}
 C {devices/lab_pin.sym} 5800 130 0 0 {name=l69 lab=ON4}
 T {as R1} 5780 145 0 0 0.2 0.2 {}
-T {Segment 5, channels at VREF} 6380 -300 0 0 0.2 0.2 {}
+T {Segment 5, channels at VB4, a filtered copy of VREF} 6380 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6400 -200 0 0 {name=C9 model=cap_cmim w=10.2e-6 l=10.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 6400 -230 0 0 {name=l70 lab=TP}
 C {devices/lab_pin.sym} 6400 -170 0 0 {name=l71 lab=OP5}
@@ -147,12 +148,12 @@ C {devices/lab_pin.sym} 6880 100 0 0 {name=l79 lab=VG}
 C {devices/lab_pin.sym} 6920 130 0 0 {name=l80 lab=ON5}
 C {devices/lab_pin.sym} 6920 100 0 0 {name=l81 lab=VSS}
 T {as M9, separate instance for matching} 6880 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 7400 -200 0 0 {name=R9 w=0.5e-6 l=7.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 7400 -230 0 0 {name=l82 lab=VREF}
+C {sg13g2_pr/rppd.sym} 7400 -200 0 0 {name=R9 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 7400 -230 0 0 {name=l82 lab=VB4}
 C {devices/lab_pin.sym} 7400 -170 0 0 {name=l83 lab=OP5}
 T {as R1} 7380 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 7400 100 0 0 {name=R10 w=0.5e-6 l=7.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 7400 70 0 0 {name=l84 lab=VREF}
+C {sg13g2_pr/rppd.sym} 7400 100 0 0 {name=R10 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 7400 70 0 0 {name=l84 lab=VB4}
 C {devices/lab_pin.sym} 7400 130 0 0 {name=l85 lab=ON5}
 T {as R1} 7380 145 0 0 0.2 0.2 {}
 T {Tap divider from VREF, four equal resistors for ratio matching} -20 540 0 0 0.2 0.2 {}
@@ -172,15 +173,16 @@ C {sg13g2_pr/rhigh.sym} 1200 700 0 0 {name=R14 w=0.5e-6 l=309e-6 model=rhigh bod
 C {devices/lab_pin.sym} 1200 670 0 0 {name=l92 lab=VB1}
 C {devices/lab_pin.sym} 1200 730 0 0 {name=l93 lab=VSS}
 T {as R11} 1180 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=C11 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=C11 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 670 0 0 {name=l94 lab=VB1}
 C {devices/lab_pin.sym} 1800 730 0 0 {name=l95 lab=VSS}
-T {3 pF: tap noise moves a whole segment; filters the 0.75 to 1 Mohm taps to 8 nV/rtHz at 1 MHz} 1780 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 700 0 0 {name=C12 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+T {10 pF: tap noise moves both sides of a segment at once. Also the return of the tank's common-mode
+noise that the MIM caps put on the channel nodes; at 3 pF the taps were the second FM term} 1780 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 700 0 0 {name=C12 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 670 0 0 {name=l96 lab=VB2}
 C {devices/lab_pin.sym} 2600 730 0 0 {name=l97 lab=VSS}
 T {as C11} 2580 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3400 700 0 0 {name=C13 model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 700 0 0 {name=C13 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3400 670 0 0 {name=l98 lab=VB3}
 C {devices/lab_pin.sym} 3400 730 0 0 {name=l99 lab=VSS}
 T {as C11} 3380 745 0 0 0.2 0.2 {}
@@ -188,3 +190,11 @@ C {sg13g2_pr/rppd.sym} 4200 700 0 0 {name=R15 w=1e-6 l=3e-6 model=rppd body=VSS 
 C {devices/lab_pin.sym} 4200 670 0 0 {name=l100 lab=VTUNE}
 C {devices/lab_pin.sym} 4200 730 0 0 {name=l101 lab=VG}
 T {840 ohm, under the 1 kohm limit; VG is a virtual ground for the differential mode} 4180 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 5000 700 0 0 {name=R16 w=0.5e-6 l=309e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 5000 670 0 0 {name=l102 lab=VREF}
+C {devices/lab_pin.sym} 5000 730 0 0 {name=l103 lab=VB4}
+T {1 Mohm with C14: VREF carries 7 nV/rtHz of bias noise at 1 MHz. No DC current, so VB4 = VREF} 4980 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5600 700 0 0 {name=C14 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 5600 670 0 0 {name=l104 lab=VB4}
+C {devices/lab_pin.sym} 5600 730 0 0 {name=l105 lab=VSS}
+T {as C11} 5580 745 0 0 0.2 0.2 {}

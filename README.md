@@ -8,22 +8,29 @@ and an anti-series sg13_lv NMOS varactor, split into five segments whose channel
 staggered levels so that its C-V is spread over the tune range. Because the varactor's gates
 are on the tune node, Kvco is negative: frequency falls as VTUNE rises.
 
-The coil's centre tap is regulated to one Vbe plus 0.137 V of a replica, so the emitters and
-everything below them stay put when VDD moves. A pseudo-differential common-emitter buffer
-drives two AC-coupled 50 ohm loads.
+Each side's three npn13G2 (Nx=10) have their emitters joined through 0.4 ohm of rppd
+degeneration to the emitter node, where C1, C2 and the tail meet. The degeneration, with the
+small emitter count, keeps the base's share of the tank small, because the oscillation sees
+only part of the base's small-signal capacitance.
+
+The coil's centre tap is regulated to one Vbe of a replica plus an offset across an rsil
+resistor, so the emitters and everything below them stay put when VDD moves. The offset rises
+with temperature (0.15 V at ss, -40 C and 0.21 V at ss, 85 C), which gives the tails headroom
+where the loop gain is least and leaves the pass device 48 mV at 1.08 V and -40 C. A pseudo-differential
+common-emitter buffer drives two AC-coupled 50 ohm loads.
 
 ```
             VDD
              |
-  cabo_tap: CTR = Vbe + 0.137 V --- 25 ohm --- CT
+  cabo_tap: CTR = Vbe + ITAP x RREF (rsil) --- 25 ohm --- CT
                                                 |
       +--------- cabo_coil, 0.9 nH differential, Q 10, centre tap CT ---------+
       |                                                                       |
       TP ---+-- cabo_bank (B2 B1 B0, 62 fF a step) ------------------------+-- TN
       |     +-- cabo_varactor (VTUNE; 5 anti-series segments from VREF) ---+   |
       |                                                                       |
-   cabo_pair side P: 4 x npn13G2 (Nx=10), C1 to EMP,         side N, mirrored
-   C2 to VSS, 0.9 ohm rppd, NMOS tail (5 mA), enable switch
+   cabo_pair side P: 3 x npn13G2 (Nx=10), 0.4 ohm rppd      side N, mirrored
+   to EMP, C1 to TP, C2 to VSS, NMOS tail (5 mA), enable switch
       |                                                                       |
       +-------------------------- EMP      EMN ------------------------------+
                                    |        |
@@ -126,7 +133,7 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Pair's emitter resistors ten times too long (5.5 ohm) | `tests/faults/emitter_resistor_too_long.patch` | row `loop_gain` at ss, 85 C |
+| Pair's emitter degeneration resistors ten times too long (3.4 ohm) | `tests/faults/emitter_resistor_too_long.patch` | row `loop_gain` at ss, 85 C |
 
 The second circuit fault (one that moves a model figure) comes with the model, and the layout
 fault with the drawn core; both are on the pending list.

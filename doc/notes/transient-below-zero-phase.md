@@ -1,23 +1,44 @@
-# Transient runs below the open-loop zero-phase frequency
+# Transient away from the open-loop zero-phase frequency
 
-At the top code the whole VCO oscillates 1.3 to 2.6% below the open-loop bench's zero-phase
-frequency (code 7), against the 1% row; code 0 is within 0.3 to 0.8% and code 3 within 0.7
-to 1.4%.
+With the open-loop bench loading the tank by a second core's bases (`openloop-base-load.md`),
+the whole VCO at tt oscillates about 2.1% above the small-signal zero-phase frequency at codes
+0 and 3, against the 1% row. The oscillation is class C: the emitters self-bias upwards, the
+base-emitter junction is reverse biased for most of the cycle, and the tank sees only part of
+the base's small-signal capacitance (junction and diffusion, about 0.23 pF a side with
+4 x 10 emitters). The excess is nearly the same at codes 0, 3 and 7.
 
-In the open-loop bench the loop is broken at the base-emitter junction and the tank is loaded
-by a copy of the base current, so at small signal the return ratio is that of the pair's
-transconductance. Its phase at the tank's own resonance is set by the tank loss against the
-series C1-C2 capacitance, which by hand puts the zero-phase point about 2% above that
-resonance. The oscillation settles where the large-signal loop has zero phase. What moves that
-point further below the small-signal one at the top code has not been isolated; the swing
-alone is not it, since a smaller swing made the error larger.
+The levers that shrink the base's share of the tank are fewer emitters and emitter
+degeneration. Both raise the emitter resistance in series with the transconductance, which
+is what sets the loop gain at ss, 85 C, 1.08 V, code 0, VTUNE = VDD. The attempts, all on the
+schematic with the corrected bench (`signoff sim ... tran --corner tt --at band=0,3,7` and
+`openloop --corner ss_cold --at temp=85`):
 
-| Attempt | Code 7 at tt | Result |
-|---|---|---|
-| Varactor split into five segments (also brought ss_cold code 3 from 1.8 to 0.7%) | 1.33% | kept |
-| Band bank's off nodes biased from VBB (about 0.85 V) instead of VREF | 1.32% | no change, reverted |
-| Tail current 3.5 mA instead of 5 mA, for a smaller swing | 1.94% | worse, reverted |
-| Enable switch moved under the tail (for supply pushing) | 2.11% (2.59% at ss_cold) | worse, kept for pushing |
-| Pair's collectors on a separate 1.6 V rail, so no base-collector forward bias (diagnostic, ss_cold) | 2.52% at ss_cold | not the cause |
+| Attempt | Transient above zero phase, tt, codes 0 / 3 / 7 | Least loop gain, ss, 85 C | Other finding |
+|---|---|---|---|
+| First cut: 4 x Nx=10, tap offset 0.137 V (rppd RREF 10.4 um) | 2.10 / 2.11 / not run | 7.35 dB | |
+| 2 x Nx=10, RREF 18 um, bank switches 136 um | 1.36 / 1.32 / 1.35% | 7.14 dB | top of the range at ss 5.86 GHz, under 5.91: the wide switches' off capacitance |
+| 3 x Nx=10, RREF 18 um, bank switches 136 um | 1.77 / 1.73 / not run | 8.07 dB | top 5.78 GHz at ss |
+| 2 x Nx=10, RREF 18 um | 1.35 / 1.30 / 1.37% | 6.62 dB | bases peak 0.63 V above VDD at code 7 |
+| 2 x Nx=10, RREF 14 um | not run | 6.40 dB | at ss, -40 C, 1.08 V the pass device keeps 16 mV and the tap loop has no unity-gain point, so any fixed rise of the offset fails tap_stability |
+| 2 x Nx=10, RREF 18 um, 1.4 ohm degeneration | not run / 0.92 / not run | 4.98 dB | |
+| 2 x Nx=10, RREF 18 um, 2.8 ohm degeneration | not run / 0.69 / not run | 3.55 dB | the row met, the gain row far missed |
+| 1 x Nx=10, RREF 18 um | not run / 0.78 / not run | 4.39 dB | the emitters' own resistance is degeneration too |
+| 2 x Nx=10, RREF 18 um, 4 mA tails | not run / 1.21 / not run | 5.62 dB | a smaller swing helps only a little |
+| 2 x Nx=10, RREF in rsil (offset rises with temperature) | 1.35 / 1.35 / 1.48% | 6.49 dB | tap phase margin 97 deg and 48 mV on the pass device at ss, -40 C |
+| 3 x Nx=10, rsil RREF | 1.75 / 1.73 / 1.87% | 7.44 dB | |
+| 2 x Nx=10, rsil RREF, varactor channels at 6.5 kohm | 1.38 / 1.37 / 1.49% | 6.29 dB | |
+| Kept: 3 x Nx=10, rsil RREF, 0.4 ohm degeneration, varactor channels at 6.5 kohm | 1.56 / 1.55 / 1.68% | 6.71 dB | |
 
-The row stays on the pending list with its figure.
+Every step that brings the transient nearer the zero-phase point costs loop gain, 1 to 1.6 dB
+for each 0.4%, because both go through the emitter resistance. Meeting 1%
+with 0.5 dB of gain in hand needs about 3 dB more gain from elsewhere, and the power row
+leaves no room for more tail current (21.6 mW at tt, code 3, of 24 mW). The design kept holds
+the loop-gain row with 0.7 dB before drawing, and `tran_agreement` stays on the pending list
+with these figures. The next lever is an amplitude control that lowers the tail current once
+the oscillation has started, which would shrink the class-C bias shift at every code and the
+base's forward bias at the top codes.
+
+Earlier attempts, made with the first bench (which read the zero-phase point too high), are
+kept for the record: five varactor segments, the bank's off nodes at VBB, 3.5 mA tails, the
+enable switch under the tail and collectors on a separate 1.6 V rail moved code 7 between
+1.3 and 2.6% below that bench's figure.

@@ -1,0 +1,15 @@
+# Layout of the leaf cells: kit traps met
+
+The leaf cells are drawn one at a time in Magic, each checked alone by signoff against its
+own netlist before the core's top cell exists. These traps each cost a failed DRC or LVS run.
+
+| Trap | Seen as | Fix |
+|---|---|---|
+| rppd shorter than 0.5 um | the pair's 200 x 0.4 um emitter resistor came out as 230 x 0.5 um from Magic's generator, and LVS failed on its size | the emitter resistor is sized at the kit's 0.5 um least length (now 400 x 0.5 um) |
+| One MIM larger than 5625 um2 (rule MIM.g) | the 190 x 190 um and 81 x 81 um filter capacitors of cabo_bias failed DRC as single devices | each is an array of equal units (3 x 3 of 63.3 um, 2 x 2 of 40.5 um); LVS compares their total area |
+| Magic's folded resistor | extracted as no device, or with its ends shorted | long resistors are the kit's KLayout PCell, read after `gds readonly true`, with the PCell's l chosen so that LVS's bent length equals the netlist's |
+| The MOS generator's own gate strap | its Metal2 comes within 0.15 um of the drain strips (M2.b) | gates are tied on Metal3 above their contacts |
+| 0.666 um rppd width | off the 5 nm grid | drawn 0.665 um (0.15% off) |
+
+The 10 pF divider taps and VB4 filter of the varactor (82 x 82 um) are over the MIM.g area too
+and will be drawn as units.
