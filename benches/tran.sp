@@ -8,7 +8,7 @@ CABO tran: whole VCO from its operating point, ENABLE rising at 1 ns, and the op
 * Open-loop copy for the zero-phase frequency of the same code and tune. Its fixture is stiff
 * in a transient, so the copy stays unpowered there and is switched on for the AC run only.
 vsup_open vdd_open 0 {open_on * vsup}
-x2 vdd_open 0 b2 b1 b0 vtune cabo_openloop
+x2 vdd_open 0 b2 b1 b0 vtune cabo_openloop load_on={open_on}
 
 .control
 set wr_singlescale

@@ -34,8 +34,8 @@ T {as M1, separate instance for matching} 480 145 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 -200 0 0 {name=R1 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 1000 -170 0 0 {name=l19 lab=OP1}
-T {6.5 kohm rppd, the least that the loop gain allows (0.2 dB at ss, 85 C, code 0, tune high).
-Its noise is the largest FM term: about -111 dBc/Hz at 1 MHz from 5.85 GHz, against -104 with 25 kohm} 980 -155 0 0 0.2 0.2 {}
+T {6.5 kohm, the least that the loop gain allows: 0.2 dB at ss, 85 C, code 0, tune high. rppd for its
+flat TC. Its noise still sets most of the varactor's FM, -110 dBc/Hz at 1 MHz from 5.85 GHz (-104 at 25 kohm)} 980 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1000 100 0 0 {name=R2 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 70 0 0 {name=l20 lab=VSS}
 C {devices/lab_pin.sym} 1000 130 0 0 {name=l21 lab=ON1}

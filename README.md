@@ -100,11 +100,13 @@ Set-up, once:
     python3 -m pip install -r requirements.txt
 
 The main job, a 30 ns transient of the whole VCO at typical with ENABLE rising at 1 ns, which
-prints start-up, frequency and output level:
+prints start-up, frequency and output level as sign-off's table gives them:
 
     make typ
 
-It exits non-zero while a row that it runs is missed, as `tran_agreement` is at tt (1.11%).
+It runs the tt case alone (code 3, 1.2 V, 27 C) and exits 0 when those three rows are met.
+The same run also judges `tran_agreement`, which is still missed; `build/runs/typ.log` has
+the whole of it.
 
 Tests of the measurement code:
 
@@ -112,7 +114,7 @@ Tests of the measurement code:
 
 | Target | What it runs |
 |---|---|
-| `make` | netlists every xschem leaf cell into `build/xschem` |
+| `make` | netlists every xschem leaf cell into `build/xschem`, and the core's schematic into `build/cabo_core.spice` |
 | `make typ` | the tran bench at tt, code 3 (`BAND=` picks another code) |
 | `make corners` | the tran and openloop benches at tt, ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench at ss, 85 C and at ff, -40 C, 1.08 V |
@@ -120,6 +122,11 @@ Tests of the measurement code:
 | `make pushing VTUNE=0.6` | frequency at 1.08 and 1.32 V, at tt |
 | `make signoff` | `signoff run signoff/cabo.toml`, as CI does |
 | `make layout`, `make model`, `make datasheet` | not built yet; they say so and fail |
+
+The leaf cells' layouts are drafted in `layout/parts_pair_bank.tcl` and `layout/parts_axis.tcl`,
+each run alone by Magic (`magic -dnull -noconsole -rcfile
+$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/FILE.tcl`), which writes
+`build/layout/CELL.gds`. The core's top cell is not drawn yet.
 
 CI (`.ci/run`) installs what it uses, builds the netlists, runs `make test`, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. In a clean
@@ -142,11 +149,12 @@ fault with the drawn core; both are on the pending list.
 
 | Bench | What it does | Figures |
 |---|---|---|
-| `tran` | two 30 ns transients of the whole VCO: ENABLE rising at 1 ns, then ENABLE high from the operating point for the settled state; the open-loop AC of the same code | freq_ghz, startup_ns, pout_dbm, vce_peak_v, power_mw, f_error_pct |
-| `openloop` | both pairs broken at the base-emitter junction with opposite drives, every code at both tune ends; code 3 in tenths of VDD; in-phase runs; `.noise` of the tank | f_low_ghz, f_high_ghz, overlap_mhz, gain_min_db, q_min, cm_gain_max_db, upper_half_mhz_per_v |
+| `tran` | two 30 ns transients of the whole VCO: ENABLE rising at 1 ns, then ENABLE high from the operating point for the settled state; the open-loop AC of the same code | freq_ghz, startup_ns, pout_dbm, vce_peak_v, base_peak_v, power_mw, f_error_pct |
+| `openloop` | both pairs broken at the base-emitter junction with opposite drives, each base's load drawn by a second core whose bases sit on the tank; every code at both tune ends; code 3 in tenths of VDD; in-phase runs; `.noise` of the tank | f_low_ghz, f_high_ghz, overlap_mhz, gain_min_db, q_min, cm_gain_max_db, upper_half_mhz_per_v |
 | `pushing` | two transients of code 3 at VTUNE 0.6 V, at 1.08 and 1.32 V | pushing_mhz_per_v |
 | `stability` | the centre-tap regulator's loop, broken at the pass gate | phase_margin_deg |
 | `bias` | the bias cell with the real tails and the buffer as loads | iref_pin_v, tail_ma, vref_v |
+| `core` (configuration `cabo_core`) | the core with the coil and the buffer, code 3, mid-tune, one 30 ns transient with ENABLE high | freq_ghz |
 | `buffer`, `tank` | the buffer on a sine drive; the bank and varactor C-V at 5.5 GHz | pout_dbm; capacitance, slope and Q |
 
 ngspice's devices are silent in transient, so the tran and pushing benches inject a seeded
@@ -159,6 +167,7 @@ package `cabo/` from the tables the decks write.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: cabo_pair, cabo_varactor, cabo_bank, cabo_bias, cabo_tap, cabo_buffer |
+| `layout/` | Magic Tcl drafts of the core's leaf cells |
 | `spice/` | cabo_coil (lumped coil), cabo_core and cabo (hand-written levels) |
 | `benches/` | ngspice decks and their shared pin drive and open-loop fixture |
 | `cabo/` | measurement code run after the decks |

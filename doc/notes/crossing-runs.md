@@ -1,4 +1,7 @@
-# Crossing runs
+# Crossing runs (first cut)
+
+These runs were made on the first cut, before the open-loop bench was corrected and the core
+re-balanced; they have not been made again since (see the pending list).
 
 Each block's shortest bench was run outside CI at the crossings that the specification's
 ranges allow: `make crossings` (ss at 85 C and 1.08 V, ff at -40 C and 1.08 V, through
