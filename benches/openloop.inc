@@ -12,20 +12,23 @@ xvco VDD VSS ENABLE B2 B1 B0 VTUNE IREF OUTP OUTN TP TN BP BN EMP EMN cabo_vco
 
 * side P
 lbias_p TP BP 10u
-cdrive_p DRP BP 10n
+cdrive_p DRC BP 10n
+rdrive_p DRP DRC {1m + (1 - load_on) * 1g}
 vdrive_p DRP EMP dc 0 ac {drive_p}
 
 * side N
 lbias_n TN BN 10u
-cdrive_n DRN BN 10n
+cdrive_n DRD BN 10n
+rdrive_n DRN DRD {1m + (1 - load_on) * 1g}
 vdrive_n DRN EMN dc 0 ac {drive_n}
 
 * Base load. A second core has its bases on the tank and every other pair terminal held at
 * the first core's voltages, so its bases draw what the closed loop's bases would draw from
 * the returned voltage, at every frequency and with the base wiring of the same netlist.
 * The sources absorb the copy's own tank, emitter and tail currents. With load_on=0 the
-* second core is cut off through 1 Gohm: the tran deck does that while the fixture is
-* unpowered, because the second core's cold, unbiased followers stall a transient at ss, -40 C.
+* second core and the drive are cut off through 1 Gohm: the tran deck does that while the
+* fixture is unpowered, because at ss, -40 C the unbiased junctions give the drive's 10 uH and
+* 10 nF loop no damping, and the transient stalls.
 iref_load VDD IREFL 50u
 rref_load VDD IREFL 10meg
 xload VDD VSS IREFL ENABLE B2 B1 B0 VTUNE TPL TNL BPL BNL EML ENL CTL VBBL cabo_core
