@@ -52,42 +52,36 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
 
 ## Results
 
-From the clean-clone CI run of commit 7914356 (`.ci/run`, 391 s on 8 cores), whose
-`build/signoff/cabo/spec/table.md` this table restates; a local `signoff run` of the same
-circuits gave the same table. Every figure comes from the schematic: the leaf cells' xschem
-netlists with estimated wire loads, the SPICE levels above them and the lumped coil. Nothing
-is drawn or extracted yet, and the model is not built, so its rows are not measured. Corners
-are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, -40 C, wcs passives and HBT) and ff_hot (ff,
-1.32 V, 85 C, bcs).
+These figures come from the schematic (the leaf cells' xschem netlists with estimated wire
+loads, the SPICE levels above them and the lumped coil), read from the run folders
+(`build/signoff/cabo/spec/*/*/post.log`) of a local `signoff run` of commit c61c493, which has
+the circuits of this commit and was stopped before its ss_cold, -40 C transients finished.
+The clean-clone CI run of that commit failed: every transient at ss_cold, -40 C stopped at its start with
+"timestep too small" in the tran deck's unpowered open-loop fixture, and one of the ten
+mismatch samples at tt did not find its operating point. The fixture is cut off during the
+transients since commit 75859be; a whole CI run of that commit was not made before this was
+written, so the ss_cold, -40 C transient rows have no figure here. Nothing is drawn or
+extracted yet, and the model is not built.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.319 GHz | tt | met |
-| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.156 GHz | ss_cold | met |
-| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 5.042 GHz | ff_hot | met |
-| Highest open-loop zero-phase frequency | at least 5.91 GHz | 6.279 GHz | ss_cold | met |
-| Least overlap of adjacent codes | at least 50 MHz | 109.3 MHz | ss_cold | met |
-| Least overlap, 10 mismatch samples | at least 50 MHz | 141.7 MHz | tt | met |
-| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 2.59% | ss_cold, code 7 | missed |
-| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.66 dB | 85 C | met |
-| Supply pushing, code 3, mid-tune | at most 20 MHz/V | 15.0 MHz/V | ff_hot | met |
-| Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 13.1 ns | ss_cold, code 0 | met |
-| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -10.6 dBm | ss_cold, code 0 | met |
-| Peak collector-emitter voltage at 1.32 V | at most 1.5 V | 1.24 V | ff_hot | met |
-| Phase noise at 1 MHz from 5.85 GHz (model) | at most -100 dBc/Hz | | | not built |
-| Model against transient, code 3 | at most 1% | | | not built |
-| Supply power with buffer, typical | at most 24 mW | 21.8 mW | tt | met |
-| Centre-tap regulator phase margin | at least 45 deg | 77.2 deg | tt | met |
-| In-phase open-loop gain, every code (own row) | at most 0 dB | -2.37 dB | ss_cold | met |
-| IREF pin voltage (own row) | at most 0.9 V | 0.537 V | ss_cold | met |
-| Tuning gain over the upper half of VTUNE, code 3 (own row) | at least 100 MHz/V | 145 MHz/V | ff_hot | met |
-| Output at ss, 85 C, 1.08 V, code 0 (own row, from a crossing run) | at least -15 dBm | -12.8 dBm | ss, 85 C | met |
+| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.349 GHz | tt | met |
+| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 4.966 GHz | ff_hot | met |
+| Highest open-loop zero-phase frequency | at least 5.91 GHz | 6.045 GHz | ss, 85 C | met |
+| Least overlap of adjacent codes | at least 50 MHz | 105.7 MHz | ss, 85 C | met |
+| Least overlap, 10 mismatch samples | at least 50 MHz | 139.2 MHz | tt | met |
+| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 1.97% | ff_hot, code 7 | missed (pending) |
+| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.71 dB | 85 C | met |
+| Open-loop gain, 10 mismatch samples (own row) | at least 6 dB | 8.76 dB | tt | met |
+| Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 9.2 ns | ss, 85 C, code 0 | met at tt and ff_hot |
+| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -12.9 dBm | ss, 85 C, code 0 | met at tt and ff_hot |
+| Supply power with buffer, typical | at most 24 mW | 21.6 mW | tt | met |
+| Base peak above VDD (figure), codes 0, 3, 7 | | 0.45 V | tt, code 7 | printed |
+| Phase noise, model agreement | | | | not built |
 
-The stretch rows are printed and gate nothing: pushing is 4.4 MHz/V at tt and 4.7 MHz/V at
-ss_cold but 15.0 MHz/V at ff_hot, over the 10 MHz/V stretch, and the phase-noise stretch row
-is not measured until the model exists. What is missed or not built stands in `signoff/pending` with its figure, and
-`doc/notes/` keeps each design failure with its cause and fix. The benches `buffer` and
-`tank` hold no row, so sign-off does not run them; they are run by hand with `signoff sim`.
+Pushing, Vce, tap stability, the bias rows and the other own rows were judged in that run
+and are not restated here; `signoff/pending` lists exactly what is missed or not built.
+`doc/notes/` keeps each design failure with its cause and fix.
 
 ## Use
 
@@ -130,8 +124,9 @@ $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/FILE.tcl`), which
 
 CI (`.ci/run`) installs what it uses, builds the netlists, runs `make test`, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. In a clean
-clone on 8 cores with an empty HOME and a copy of `shared/` beside it, the whole CI run of
-commit 7914356 took 391 s, of which sign-off is about 6 minutes and the planted fault 13 s.
+clone on 8 cores with an empty HOME and a copy of `shared/` beside it, the CI run of commit
+c61c493 took 1493 s, of which the sign-off of `signoff/cabo.toml` took 1366 s (its ss_cold
+transients stalled and were counted as errors) and the planted fault 43 s.
 
 ## Planted faults
 
