@@ -37,7 +37,7 @@ T {C2 2.06 pF plus the tail's drain and the buffer input} 620 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=REp w=400e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l113 lab=EQP}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l114 lab=EMP}
-T {0.4 ohm emitter degeneration: halves the transient's excess over the open-loop zero-phase point per ohm less than it costs in gain (see the note)} 820 40 0 0 0.2 0.2 {}
+T {0.4 ohm emitter degeneration: shrinks the base capacitance the tank sees, so the transient lies nearer the open-loop zero-phase point; more costs loop gain at ss, 85 C (see the note)} 820 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MSp l=0.13u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l115 lab=ETP}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l116 lab=ENABLE}
@@ -72,7 +72,7 @@ T {C2 2.06 pF plus the tail's drain and the buffer input} 620 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 400 0 0 {name=REn w=400e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 370 0 0 {name=l135 lab=EQN}
 C {devices/lab_pin.sym} 800 430 0 0 {name=l136 lab=EMN}
-T {0.4 ohm emitter degeneration: halves the transient's excess over the open-loop zero-phase point per ohm less than it costs in gain (see the note)} 820 440 0 0 0.2 0.2 {}
+T {0.4 ohm emitter degeneration: shrinks the base capacitance the tank sees, so the transient lies nearer the open-loop zero-phase point; more costs loop gain at ss, 85 C (see the note)} 820 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MSn l=0.13u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1020 370 0 0 {name=l137 lab=ETN}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l138 lab=ENABLE}
