@@ -10,8 +10,8 @@ CORES ?= $(shell nproc)
 BAND ?= 3
 VTUNE ?= 0.6
 
-.PHONY: all netlists typ corners crossings openloop pushing test signoff layout model datasheet clean
-all: netlists
+.PHONY: all netlists gds extracted typ corners crossings openloop pushing test signoff layout model datasheet clean
+all: netlists gds
 netlists: $(NETLISTS) build/cabo_core.spice
 
 # schematic of the drawn core for its own configuration: the leaves under spice/cabo_core.sp
@@ -24,6 +24,25 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -qi 'error\|not found' build/xschem/$*.log || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# drawn core: Magic places and wires the kit's devices; the script quits only at its end
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+gds: build/layout/cabo_core.gds
+build/layout/cabo_core.gds: layout/cabo_core.tcl layout/parts_pair_bank.tcl layout/parts_axis.tcl
+	@mkdir -p build/layout; rm -f $@
+	$(MAGIC) layout/cabo_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -f $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
+
+# Magic's extraction and LVS of the drawn core, with each MOS's fingers merged for the benches
+extracted: netlists gds
+	signoff extract layout/extract.toml cabo_core
+	python3 layout/merge_fingers.py build/extracted/cabo_core.spice build/extracted/cabo_core_merged.spice
+
+# the transient at tt on the extracted core, and the layout's picture
+layout: extracted
+	signoff sim $(CONFIG) tran --corner tt --samples 0 --out build/runs/layout -j $(CORES) > build/runs/layout.log 2>&1 || { tail -20 build/runs/layout.log; exit 1; }
+	@cat build/runs/layout/spec/table.md
+	$(PYTHON_EXE) layout/picture.py build/layout/cabo_core.gds doc/layout.png
 
 # whole VCO at typical alone: start-up, frequency and output level
 TYP_ROWS := 'oscillates in band, band code 3, mid-tune, typical|Enable edge|weaker side into 50 ohm, band code'
@@ -58,7 +77,7 @@ test:
 signoff: netlists
 	signoff run $(CONFIG) -j $(CORES)
 
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:

@@ -8,13 +8,14 @@
 # at a height of its own, so wires of different nets never share a layer
 # where they cross.
 
-# Tap: RREF length, may grow up to 18 um
-set rref_l 10.4
-# Varactor channel resistors: rhigh 0.5 x 7.6 (25 kohm), may become a
-# few kohm, possibly rppd
-set var_rch_kind rhigh
+# Tap: RREF rsil 0.5 x 236 (3.2 kohm) as 2 segments of 118 um. Each
+# further segment adds two contact heads, +0.55 % of the value.
+set rref_l 236
+set rref_n 2
+# Varactor channel resistors: rppd 0.5 x 12.5 (6.5 kohm), straight
+set var_rch_kind rppd
 set var_rch_w 0.5
-set var_rch_l 7.6
+set var_rch_l 12.5
 
 # --- shared device and wire procs -----------------------------------
 
@@ -163,11 +164,16 @@ proc res {name type w l x y} {
 # into Magic as it is; Magic's own folded resistor extracts as no
 # device. LVS measures a bent body as the PCell's l on each of the b+1
 # legs plus 2w + 0.18 um (the poly space) for each bend, so the PCell
-# gets the l that makes that sum the netlist's length. Origin at x y;
-# returns the Metal1 ends {A B}, A at the bottom left, B at the top
-# right for even b.
+# gets the l that makes that sum the netlist's length. The rsil PCell
+# has no bends: it folds as b+1 segments joined on Metal1, which LVS
+# merges in series, so each segment gets l / (b+1). Origin at x y;
+# returns the free Metal1 ends {A B}, lower first, then left first.
 proc bent {name kind w l b x y} {
-    set lp [expr {round(($l - $b * (2.0 * $w + 0.18)) / ($b + 1) / 0.01) * 0.01}]
+    if {$kind eq "rsil"} {
+        set lp [expr {round(double($l) / ($b + 1) / 0.01) * 0.01}]
+    } else {
+        set lp [expr {round(($l - $b * (2.0 * $w + 0.18)) / ($b + 1) / 0.01) * 0.01}]
+    }
     set cell [string map {. p} [format "pc_%s_w%s_l%s_b%d" $kind $w $lp $b]]
     if {[cellname list exists $cell] eq 0} {
         set f build/layout/pcells/$cell.gds
@@ -178,15 +184,21 @@ k = os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/python'
 sys.path[:0] = [k, k + '/pycell4klayout-api/source/python']
 import pya, sg13g2_pycell_lib
 kind, w, l, b, name, out = sys.argv[1:]
+p = {'w': w + 'u', 'l': l + 'u'}
+if kind == 'rsil':
+    p.update(NumberOfSegments=int(b) + 1, SegmentConnection='Serial')
+else:
+    p['b'] = int(b)
 ly = pya.Layout()
 ly.dbu = 0.001
 top = ly.create_cell(name)
-pc = ly.create_cell(kind, 'SG13_dev', {'w': w + 'u', 'l': l + 'u', 'b': int(b)})
+pc = ly.create_cell(kind, 'SG13_dev', p)
 top.insert(pya.CellInstArray(pc.cell_index(), pya.Trans()))
 ly.flatten(top.cell_index(), -1, True)
 ly.write(out)
-m1 = sorted(pya.Region(top.shapes(ly.layer(8, 0))).each(), key=lambda p: p.bbox().center().y)
-print(' '.join('%.3f %.3f' % (p.bbox().center().x * 1e-3, p.bbox().center().y * 1e-3) for p in (m1[0], m1[-1])))
+m1 = sorted(pya.Region(top.shapes(ly.layer(8, 0))).merged().each(), key=lambda p: p.area())[:2]
+m1 = sorted((p.bbox().center() for p in m1), key=lambda c: (c.y, c.x))
+print(' '.join('%.3f %.3f' % (c.x * 1e-3, c.y * 1e-3) for c in m1))
 }
         set ::bent_ends($cell) [exec $::env(PYTHON_EXE) -c $py $kind $w $lp $b $cell $f]
         gds readonly true
@@ -285,7 +297,7 @@ ly.write(sys.argv[1])
 # Devices in a column left of the channel, filters right of it; VDD
 # rail on top, VSS rail below, ITAP at the bottom, CT at the top.
 proc draw_cabo_tap {} {
-    global rref_l
+    global rref_l rref_n
     cellname create cabo_tap
     load cabo_tap
     units microns
@@ -312,25 +324,29 @@ proc draw_cabo_tap {} {
         {M0 sg13_lv_nmos 20 2 4 ITAP ITAP VR VSS}
         {M1 sg13_lv_nmos 2 2 1 PB ITAP N1 VSS}
     } $xe 0.0 sx]
-    # RREF beside the five RE units, bottoms aligned; RREF is nearest the
-    # channel and the RE tops rise to a strap above it
-    set ybot [expr {$y - 3.5 - max($rref_l, 10.4) - 0.28}]
+    # five RE units with their tops strapped above them, RREF left of
+    # them, rising beside the MOS column; both bottoms on the VSS rail
+    set ybot [expr {$y - 3.5 - 10.4 - 0.28}]
     set tops {}
-    for {set k 0} {$k < 6} {incr k} {
-        set l [expr {$k == 5 ? $rref_l : 10.4}]
-        set nm [expr {$k == 5 ? "RREF" : "RE$k"}]
-        lassign [res $nm rppd 1 $l [expr {$xe - 11.0 + $k * 2.0}] [expr {$ybot + 0.28 + $l / 2.0}]] t bt
+    for {set k 0} {$k < 5} {incr k} {
+        lassign [res RE$k rppd 1 10.4 [expr {$xe - 11.0 + $k * 2.0}] [expr {$ybot + 5.48}]] t bt
         lappend tops $t
         vias {*}$bt 2 3
     }
-    rail [expr {$xe - 11.2}] [expr {$xe - 0.8}] $ybot $sx(VSS)
-    tie [lindex $tops 5] 2 $sx(VR)
-    set yre [expr {max([lindex $tops 0 1], [lindex $tops 5 1]) + 1.0}]
-    foreach t [lrange $tops 0 4] {
+    set yre [expr {[lindex $tops 0 1] + 1.0}]
+    foreach t $tops {
         vwire metal2 [lindex $t 0] [lindex $t 1] $yre 0.3
         vias [lindex $t 0] $yre 2 3
     }
     rail [lindex $tops 0 0] [lindex $tops 4 0] $yre $sx(E)
+    # RREF's ends both lie at its bottom: the VR end drops 1.5 um on
+    # Metal2 so that its rail passes under the VSS end
+    lassign [bent RREF rsil 0.5 $rref_l [expr {$rref_n - 1}] [expr {$xe - 22.5}] [expr {$ybot + 0.2}]] a bt
+    vias {*}$bt 1 3
+    rail [expr {[lindex $bt 0] - 0.2}] [expr {$xe - 0.8}] $ybot $sx(VSS)
+    vias {*}$a 1 2
+    vwire metal2 [lindex $a 0] $ybot [expr {$ybot - 1.5}] 0.4
+    tie [list [lindex $a 0] [expr {$ybot - 1.5}]] 2 $sx(VR)
     # R1, bent
     set y [expr {$ybot - 25.0}]
     lassign [bent R1 rppd 1 104 4 [expr {$xe - 8.0}] $y] a bt
@@ -385,16 +401,16 @@ proc draw_cabo_tap {} {
 
 # Five segments top down, each a row whose halves mirror about the axis:
 # cap under the tank bus, MOS, channel resistor, with VG on the axis
-# and the bias levels on spine pairs beside it. Divider and filters
-# below; VTUNE and VREF at the top, VSS rail at the bottom.
+# and the bias levels on spine pairs beside it. Below them the divider
+# in two columns beside the spines and the tap filters in two columns
+# outside it; VTUNE and VREF at the top, VSS rail at the bottom.
 proc draw_cabo_varactor {} {
     global var_rch_kind var_rch_w var_rch_l
     cellname create cabo_varactor
     load cabo_varactor
     units microns
-    set lv {VSS VB1 VB2 VB3 VREF}
-    set i 1
-    foreach n $lv { set sx($n) [expr {$i * 1.0}]; incr i }
+    set lv {VSS VB1 VB2 VB3 VB4}
+    array set sx {VSS 1.0 VB1 2.0 VB2 3.0 VB3 4.0 VREF 5.0 VB4 6.0}
     set xt 21.7
     set y1 -16.0
     set y5 [expr {$y1 - 72.0}]
@@ -412,6 +428,7 @@ proc draw_cabo_varactor {} {
             set yl [expr {max([lindex $t 1], $y + 3.0)}]
             vwire metal2 [lindex $t 0] [lindex $t 1] $yl 0.3
             tie [list [lindex $t 0] $yl] 2 [expr {$sg * $lvl}]
+            set yhi([lindex $lv [expr {$k - 1}]]) [expr {$yl + 0.5}]
             tie $b 2 $xo
             lassign [mim C$nm 10.2 [expr {$sg * $xt}] $y 0 0] t b
             vias {*}$t 6 7
@@ -439,43 +456,46 @@ proc draw_cabo_varactor {} {
         foreach sg {-1 1} {
             rect via3 [expr {$sg * $sx($n) - 0.1}] [expr {$yj - 0.1}] [expr {$sg * $sx($n) + 0.1}] [expr {$yj + 0.1}]
         }
-        set yjn($n) $yj
+        set ylo($n) $yj
         set yj [expr {$yj - 1.0}]
     }
-    # divider, bent; neighbours offset so that their ends differ in height
-    set yd [expr {$y5 - 40.0}]
-    foreach nm {R11 R12 R13 R14} x0 {-30.0 -18.0 9.5 21.5} dy {0 1.5 0 1.5} \
-        nets {{VREF VB3} {VB3 VB2} {VB2 VB1} {VB1 VSS}} sg {-1 -1 1 1} {
+    # divider and R16, bent, in a column each side of the spines
+    set yd [expr {$y5 - 44.0}]
+    set ylo(VREF) 0.0
+    foreach nm {R11 R12 R16 R13 R14} x0 {-17.2 -17.2 -17.2 8.5 8.5} dy {0 -28.0 -56.0 0 -28.0} \
+        nets {{VREF VB3} {VB3 VB2} {VREF VB4} {VB2 VB1} {VB1 VSS}} sg {-1 -1 -1 1 1} {
         foreach t [bent $nm rhigh 0.5 309 12 $x0 [expr {$yd + $dy}]] n $nets {
             tie $t 1 [expr {$sg * $sx($n)}]
+            set ylo($n) [expr {min($ylo($n), [lindex $t 1])}]
         }
     }
-    # tap filters; C12's top drop is raised clear of the others' ties
-    set yc [expr {$yd - 30.0}]
-    foreach nm {C11 C12 C13} x {-50.0 0.0 50.0} n {VB1 VB2 VB3} dt {15.0 -3.0 -15.0} sg {-1 -1 1} {
-        lassign [mim $nm 45 $x $yc $dt 0] t b
-        if {$nm eq "C12"} {
-            rect metal6 [expr {$x + $dt - 1.0}] [lindex $t 1] [expr {$x + $dt + 1.0}] [expr {[lindex $t 1] + 4.0}]
-            lset t 1 [expr {[lindex $t 1] + 3.0}]
-        }
+    # tap filters, 82 um as 2 x 2 units of 41 um (MIM.g), two rows a
+    # side; the upper row's bottom plates go to VSS on Metal5 above the
+    # lower row's top plate ties
+    set yc [expr {$y5 - 58.3}]
+    foreach nm {C14 C11 C13 C12} n {VB4 VB1 VB3 VB2} sg {-1 1 -1 1} dy {0 0 -92.0 -92.0} \
+        dt {30.0 30.0 20.0 20.0} db {30.0 30.0 0 0} {
+        set x [expr {$sg * 61.5}]
+        lassign [mim $nm 41 $x [expr {$yc + $dy}] [expr {-$sg * $dt}] [expr {-$sg * $db}] 2 2] t b
         vias {*}$t 5 6
         tie5 $t [expr {$sg * $sx($n)}]
-        vias {*}$b 3 5
-        set ybot [lindex $b 1]
-        set ytab($n) [lindex $t 1]
+        set ylo($n) [expr {min($ylo($n), [lindex $t 1])}]
+        if {$dy == 0} {
+            tie5 $b [expr {$sg * $sx(VSS)}]
+        } else {
+            vias {*}$b 3 5
+            set ybot [lindex $b 1]
+        }
     }
     # spines, rail and pins
     set ymin [expr {$ybot - 1.5}]
+    set ylo(VSS) [expr {$ymin + 0.5}]
     foreach n $lv {
-        set ylo [expr {min($yjn($n), $yd - 1.0)}]
-        if {[info exists ytab($n)]} { set ylo [expr {min($ylo, $ytab($n) - 0.5)}] }
-        if {$n eq "VSS"} { set ylo $ymin }
-        set yhi [expr {$y1 + 4.5 - [lsearch $lv $n] * 18.0}]
-        foreach sg {-1 1} { vwire metal4 [expr {$sg * $sx($n)}] $ylo $yhi }
+        foreach sg {-1 1} { vwire metal4 [expr {$sg * $sx($n)}] [expr {$ylo($n) - 0.5}] $yhi($n) }
     }
-    vwire metal4 -$sx(VREF) $y5 0.0
+    vwire metal4 -$sx(VREF) [expr {$ylo(VREF) - 0.5}] 0.0
     pin VREF metal4 [expr {-$sx(VREF) - 0.2}] -0.4 [expr {-$sx(VREF) + 0.2}] 0.0
-    pin VSS metal3 -75.0 $ymin 75.0 [expr {$ybot + 1.5}]
+    pin VSS metal3 -104.0 $ymin 104.0 [expr {$ybot + 1.5}]
     foreach sg {-1 1} { vias [expr {$sg * $sx(VSS)}] $ybot 3 4 }
 }
 

@@ -4,10 +4,10 @@
 # Units are um. The differential axis is x = 0; side P is left, side N its mirror on the right.
 
 # Sizes still being tuned
-set pair_nq 4        ;# npn13G2 Nx=10 a side in the pair (may become 2 or 3)
-set re_w 230         ;# emitter rppd width (um): 0.87 ohm with its end resistance, as 200 x 0.4 gave
+set pair_nq 3        ;# npn13G2 Nx=10 a side in the pair
+set re_w 400         ;# emitter degeneration rppd width (um): 0.4 ohm with its end resistance
 set re_l 0.5         ;# emitter rppd length (um); the kit's minimum is 0.5 (Rppd.a, Rppd.e)
-set re_seg 10        ;# emitter rppd drawn as this many equal stripes in parallel
+set re_seg 16        ;# emitter rppd drawn as this many equal stripes in parallel (25 um each)
 set bank_sw_w 68     ;# bank switch width (um), eight fingers (may become up to 136)
 
 # Shared device and wire procs
@@ -154,7 +154,7 @@ proc draw_cabo_pair {} {
     set sw [device sg13_lv_nmos w 10 l 0.13 nf 40 conn_gates 1 guard 1]
 
     # Floorplan of side N (x > 0), from the axis outwards and from the bottom up
-    set xc1 17.6                          ;# C1, Metal5 from x = 2
+    set xc1 17.6                          ;# C1
     set xbus [expr {$xc1 + 17.0}]         ;# base bus, Metal1
     set xq [expr {$xbus + 4.75}]          ;# npn origins (first emitter)
     set xvdd [expr {$xq + 20.4}]          ;# collector bus, Metal1 and Metal2
@@ -168,11 +168,11 @@ proc draw_cabo_pair {} {
     set rp [expr {$re_l + 1.38}]          ;# stripe pitch of the resistor
     set rh [expr {($re_seg - 1) * $rp / 2.0}]
     set yr [expr {$yt + 5.77 + 1.8 + $rh + 0.86}]
-    # the group centre stays where four npn put it, clear of CK
-    set yg [expr {$yr + $rh + 1.86 + ((max($pair_nq, 4) - 1) * 6.71 + 7.11) / 2.0}]
-    set yq0 [expr {$yg - (($pair_nq - 1) * 6.71 + 7.11) / 2.0 + 3.33}]
+    set yq0 [expr {$yr + $rh + 1.86 + 3.33}]
     set yqn [expr {$yq0 + ($pair_nq - 1) * 6.71}]
-    set ytop [expr {max($yg + 19.1, $yqn + 3.78) + 4.5}]
+    # The capacitors, the EM ports and the top edge stay where the core's top cell wires to them
+    set yg 63.84
+    set ytop [expr {max(87.44, $yqn + 3.78 + 4.5)}]
     set yck 29.9
     set hw [expr {$re_w / double($re_seg) / 2.0 - 0.07}]   ;# half length of a resistor end on Metal2
     set nj [expr {2 * int((2 * $hw + 1.25) / 4.5)}]           ;# straps across it, 2.25 apart
@@ -181,18 +181,16 @@ proc draw_cabo_pair {} {
         set sd [expr {$s < 0 ? "p" : "n"}]
         set SD [string toupper $sd]
 
-        # Pair group: C1, base bus, npn column, collector bus, C2
+        # Pair group: base bus, npn column, collector bus
         for {set k 0} {$k < $pair_nq} {incr k} {
             set y [expr {$yq0 + $k * 6.71}]
             place $q Q[expr {$s < 0 ? 1 : 2}][string index abcdefgh $k] $xq $y $s
-            # emitter up to the Metal5 plane
+            # emitter up to the Metal5 plane (EQ)
             via 2 5 [expr {$xq - 0.865}] [expr {$y - 0.725}] [expr {$xq + 17.515}] [expr {$y + 0.71}] $s
             # base and collector stubs
             rect m1 $xbus [expr {$y - 1.26}] [expr {$xq - 0.9}] [expr {$y - 1.02}] $s
             rect m1 [expr {$xq + 17.5}] [expr {$y + 1.02}] [expr {$xvdd + 1}] [expr {$y + 1.46}] $s
         }
-        place $c1 C1$sd $xc1 $yg $s
-        place $c2 C2$sd $xc2 $yg $s
         rect m1 $xbus [expr {$yq0 - 1.6}] [expr {$xbus + 1.0}] [expr {$yqn + 3.0}] $s
         via 1 2 [expr {$xbus + 0.06}] [expr {$yqn + 2.0}] [expr {$xbus + 0.94}] [expr {$yqn + 2.9}] $s
         pin B$SD m2 $xbus [expr {$yqn + 1.94}] [expr {$xbus + 1.0}] $ytop $s
@@ -200,17 +198,17 @@ proc draw_cabo_pair {} {
         via 1 2 [expr {$xvdd + 0.06}] [expr {$yq0 - 1.5}] [expr {$xvdd + 1.94}] [expr {$ytop - 2.06}] $s
         via 2 3 [expr {$xvdd + 0.06}] [expr {$ytop - 2.9}] [expr {$xvdd + 1.94}] [expr {$ytop - 0.1}] $s
 
-        # Emitter node: Metal5 plane joined to C1's bottom plate, TopMetal1 to C2's top plate
-        rect m5 [expr {$xc1 + 15.6}] [expr {$yr - $rh - 0.7}] [expr {$xvdd + 2.0}] [expr {$yqn + 3.0}] $s
-        via 5 6 [expr {$xq + 0.5}] [expr {$yq0 - 2.0}] [expr {$xq + 16.0}] [expr {$yqn + 2.0}] $s
-        rect m6 [expr {$xq - 0.5}] [expr {$yq0 - 2.5}] [expr {$xc2}] [expr {$yqn + 2.5}] $s
-        pin EM$SD m6 [expr {$xc2}] [expr {$yg - 3.0}] $edge [expr {$yg + 3.0}] $s
+        # EQ: Metal5 plane over the npn column and the resistor, clear of C1 and C2.
+        # Keep TopVia1 off it: the TopMetal1 sheet above it is EM.
+        rect m5 [expr {$xq - 3.35}] [expr {$yr - $rh - 0.7}] [expr {$xvdd + 2.0}] [expr {$yqn + 3.0}] $s
 
-        # Tank: TopMetal2 from the top edge onto C1's top plate
+        # Tank: C1 from TopMetal2 at the top edge to EM, C2 from EM to VSS
+        place $c1 C1$sd $xc1 $yg $s
+        place $c2 C2$sd $xc2 $yg $s
         via 6 7 [expr {$xc1 - 2.0}] [expr {$yg + 6.0}] [expr {$xc1 + 2.0}] [expr {$yg + 13.0}] $s
         pin T$SD m7 [expr {$xc1 - 2.5}] [expr {$yg + 6.0}] [expr {$xc1 + 2.5}] $ytop $s
 
-        # Emitter resistor: Metal3 straps, alternately onto the upper (emitter) and lower (tail) ends
+        # Emitter resistor: Metal3 straps, alternately onto the upper (EQ) and lower (EM) ends
         place $re RE$sd $xr $yr $s
         for {set j 0} {$j < $nj} {incr j} {
             set xj [expr {$xr + ($j - ($nj - 1) / 2.0) * 2.25}]
@@ -226,13 +224,21 @@ proc draw_cabo_pair {} {
             }
         }
 
-        # Tail: drain bar (ESP) above, source bar (ETP) below, gate bars to the VBT strap
+        # Tail: drain bar (EM) above, source bar (ET) below, gate bars to the VBT strap
         place $tail MT$sd $xt $yt $s
         mos_bar $xt $yt 100 0.5 0 [expr {$yt + 0.6}] [expr {$yt + 4.3}] $s
         mos_bar $xt $yt 100 0.5 1 [expr {$yt - 4.3}] [expr {$yt - 0.6}] $s
         mos_gate $xt $yt 100 0.5 10 14.0 $s
 
-        # Enable switch: drain bar (ETP) joined to the tail's source bar, source bar down to VSS
+        # EM on TopMetal1: the drain bar stacked up, a sheet over the resistor and npn column to
+        # C2's top plate and the port, and a strap with Metal5 beneath up to C1's bottom plate
+        via 3 6 [expr {$xt - 44.0}] [expr {$yt + 0.7}] [expr {$xt + 44.0}] [expr {$yt + 4.2}] $s
+        rect m6 [expr {$xq - 0.5}] [expr {$yt + 0.25}] $xc2 [expr {$yqn + 2.5}] $s
+        pin EM$SD m6 $xc2 [expr {$yg - 3.0}] $edge [expr {$yg + 3.0}] $s
+        via 5 6 [expr {$xc1 + 0.85}] [expr {$yt + 4.2}] [expr {$xc1 + 12.95}] [expr {$yg - 17.9}] $s
+        rect m5 [expr {$xc1 + 0.4}] [expr {$yt + 4.2}] [expr {$xc1 + 13.4}] [expr {$yg - 15.0}] $s
+
+        # Enable switch: drain bar (ET) joined to the tail's source bar, source bar down to VSS
         place $sw MS$sd $xs $ys $s
         mos_bar $xs $ys 40 0.13 0 [expr {$ys + 0.6}] [expr {$ys + 4.7}] $s
         mos_bar $xs $ys 40 0.13 1 [expr {$ys - 4.7}] [expr {$ys - 0.6}] $s

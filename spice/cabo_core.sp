@@ -1,4 +1,4 @@
-* cabo_core: Colpitts pair, varactor, band bank, bias and centre-tap regulator (the drawn core)
+* cabo_core: Colpitts pair, varactor, band bank, bias and centre-tap regulator (drawn by layout/cabo_core.tcl)
 * BP and BN are the pair's bases. The top level ties them to TP and TN, and the open-loop
 * bench drives them instead, so the loop can be broken without a second copy of the core.
 .subckt cabo_core VDD VSS IREF ENABLE B2 B1 B0 VTUNE TP TN BP BN EMP EMN CT VBB
@@ -7,10 +7,4 @@ xvaractor TP TN VTUNE VREF VSS cabo_varactor
 xbank TP TN B0 B1 B2 VREF VDD VSS cabo_bank
 xbias VDD VSS IREF VBT VREF VBB ITAP cabo_bias
 xtap VDD VSS ITAP CT cabo_tap
-
-* estimated wire loads until the core is drawn
-cw_tp TP VSS 40f
-cw_tn TN VSS 40f
-cw_emp EMP VSS 20f
-cw_emn EMN VSS 20f
 .ends cabo_core

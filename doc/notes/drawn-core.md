@@ -1,0 +1,36 @@
+# Drawn core: what the extraction moved, and the fixes
+
+`layout/cabo_core.tcl` draws the leaves (`layout/parts_pair_bank.tcl`, `layout/parts_axis.tcl`)
+and places them, top down: bank, varactor, pair, tap, and the bias turned upside down so that
+its pins face the tap. The tank runs on TopMetal2 straps from the top edge to the pair, the
+centre tap on TopMetal2 up the axis between them, VSS and VDD on TopMetal1 spines at the sides.
+Each signal between cells runs in a channel between two cells, Metal3 across and Metal4 up.
+
+## Failures met
+
+| Failure | Seen as | Cause | Fix |
+|---|---|---|---|
+| The bank's PMOS well on its own net | LVS: port VDD lacks 3 sg13_lv_pmos | the stack from the bank's 1.6 um VDD rail to the spine was 0.6 um tall, and Magic put no TopVia1 cut in it | every rail lands on the spine in a pad 3 um tall with a 2 um stack |
+| EXTBlock notch between the pair's resistor stripes | DRC EXTB.b, 18 places | the marker that the GDS writer adds was grown from each stripe alone | the marker is grown from the merged bodies and its gaps under 0.31 um closed |
+| Benches ten times slower | openloop at one corner: 14 min against about 1 | Magic writes every MOS finger as a device, 645 PSP instances for 54 | `layout/merge_fingers.py` merges each device's fingers again, with Magic's summed junction areas, before the benches read it (`make extracted`) |
+| Range low on the extracted core | openloop, ss 85 C: top of the range 5.58 GHz (fingers apart) and 5.73 GHz (merged), against 5.91 GHz; it was 6.05 GHz on the schematic | the extracted wiring and junctions add to the tank, most where the bank is switched out: 98 fF a side on TP and TN against the 40 fF estimate, 12 fF of it to CT, and about 260 fF to AC ground on each emitter node against 20 fF | the coil is 0.84 nH instead of 0.9 nH at the same Q |
+
+The finger-by-finger netlist also added the model's edge effects to each finger, which is
+part of the 5.58 against 5.73 GHz.
+
+## Re-centring runs (extracted core, openloop bench, `signoff sim` outside CI)
+
+| Coil | Lowest, ff_hot (at most 5.09 GHz) | Highest, ss_cold (at least 5.91 GHz) | Least gain, ss 85 C (at least 6 dB) |
+|---|---|---|---|
+| 0.9 nH | 4.886 GHz | 5.746 GHz (missed) | 6.42 dB |
+| 0.84 nH | 5.052 GHz | 5.945 GHz | 6.42 dB |
+
+Both ends now hold by 0.6 to 0.7%. More room needs less fixed capacitance on the tank: the
+TopMetal2 straps are 15 um wide over the bank's switch nodes and the varactor's filter
+plates, and the CT line runs 300 um beside them.
+
+## Planted layout fault
+
+`tests/faults/tank_strap_misses_varactor.patch` sizes the tank straps from the pair's and the
+bank's pins alone, so each strap stops 0.1 um short of the varactor's pin; LVS finds the five
+varactor capacitors on each side cut off the tank (run outside CI on a copy of the project).
