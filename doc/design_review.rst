@@ -149,8 +149,9 @@ and their figures are in the README.
      - low
      - The rppd now sits between the npn13G2 emitters and the emitter node, as 0.4 ohm of
        degeneration, which brings the transient nearer the small-signal zero-phase point.
-     - the reason beside the device, the README; the planted fault that draws it ten times
-       too long fails ``loop_gain``
+     - the reason beside the device and the README (the planted fault that lengthened it
+       in the schematic alone gave way to one in the bias, since LVS of the drawn core
+       catches a schematic-only change first)
    * - 18
      - ``make typ`` ran three cases and exited 1 on the agreement row.
      - low

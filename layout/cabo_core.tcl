@@ -97,6 +97,17 @@ proc at {name port} {
 proc cx {b} { return [expr {([lindex $b 0] + [lindex $b 2]) / 2.0}] }
 proc cy {b} { return [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}] }
 
+# A bias pin up to its track in channel D, left along it to column x, up that column to y
+proc bias_up {port yd x y} {
+    set b [at XI $port]
+    v4 [cx $b] [lindex $b 1] [expr {$yd + 0.3}] 0.4
+    jog [cx $b] $yd
+    h3 [expr {$x - 0.3}] [expr {[cx $b] + 0.2}] $yd
+    jog $x $yd
+    v4 $x [expr {$yd - 0.3}] [expr {$y + 0.3}]
+    jog $x $y
+}
+
 # Rail of a cell (a port's box) carried on its metal out to a spine at xs, with a pad 3 um
 # tall there and a stack onto TopMetal1. A thinner stack leaves TopVia1 with no cut.
 proc to_spine {b xs {lo 3}} {
@@ -192,14 +203,8 @@ tr m7 -1.0 [expr {$y_ct - 1.0}] 1.0 $ytop
 tpin CT m7 -1.0 [expr {$ytop - 2.0}] 1.0 $ytop
 
 # VBT: bias pin, channel D, up the left of the tap, channel C, into the pair's pin
-set b [at XI VBT]
 set xd [expr {$tx1 - 7.0}]
-v4 [cx $b] [lindex $b 1] [expr {$yd_vbt + 0.3}] 0.4
-jog [cx $b] $yd_vbt
-h3 [expr {$xd - 0.3}] [expr {[cx $b] + 0.2}] $yd_vbt
-jog $xd $yd_vbt
-v4 $xd [expr {$yd_vbt - 0.3}] [expr {$y_vbt + 0.3}]
-jog $xd $y_vbt
+bias_up VBT $yd_vbt $xd $y_vbt
 set b [at XP VBT]
 h3 [expr {$xd - 0.3}] [cx $b] $y_vbt
 jog [cx $b] $y_vbt
@@ -213,14 +218,8 @@ h3 [cx $b] $xr $y_en
 tpin ENABLE m3 [expr {$xr - 2.0}] [expr {$y_en - 0.3}] $xr [expr {$y_en + 0.3}]
 
 # VREF: bias pin, channel D, up the left side to channel B, to the varactor and the bank
-set b [at XI VREF]
 set xs [expr {$xvss + 6.0}]
-v4 [cx $b] [lindex $b 1] [expr {$yd_vref + 0.3}] 0.4
-jog [cx $b] $yd_vref
-h3 [expr {$xs - 0.3}] [expr {[cx $b] + 0.2}] $yd_vref
-jog $xs $yd_vref
-v4 $xs [expr {$yd_vref - 0.3}] [expr {$yb_vref + 0.3}]
-jog $xs $yb_vref
+bias_up VREF $yd_vref $xs $yb_vref
 set bv [at XV VREF]
 set bb [at XB VREF]
 h3 [expr {$xs - 0.3}] [expr {[cx $bv] + 0.2}] $yb_vref

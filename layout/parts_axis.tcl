@@ -1,7 +1,6 @@
 # CABO core: cabo_varactor, cabo_bias and cabo_tap, drawn in Magic with
-# the kit's generators (magic -dnull -noconsole -rcfile
-# $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/parts_axis.tcl,
-# from the project's root). All sizes are in um; the axis is x = 0.
+# the kit's generators for layout/cabo_core.tcl, which sources this file.
+# All sizes are in um; the axis is x = 0.
 #
 # Wiring scheme: each net has one vertical Metal4 spine in a channel;
 # device terminals reach it on horizontal Metal3 (caps on Metal5), each
@@ -263,33 +262,6 @@ proc npn {name x y} {
     vias $x [expr {$y - 4.2}] 1 3
     vias $x $y 2 3
     return [list [list $x [expr {$y + 4.2}]] [list $x [expr {$y - 4.2}]] [list $x $y]]
-}
-
-# Write build/layout/CELL.gds. Magic writes rppd and rhigh without
-# EXTBlock (111/0) and rhigh without nSD (7/0), which the kit's decks
-# need, so KLayout adds them to Magic's resistor cells afterwards, 0.18
-# um around the poly as in the kit's PCells.
-proc write_gds {cell} {
-    file mkdir build/layout
-    set f build/layout/$cell.gds
-    load $cell
-    gds write $f
-    set py {
-import sys, klayout.db as db
-ly = db.Layout()
-ly.read(sys.argv[1])
-for c in ly.each_cell():
-    kind = c.name.split('_')[0]
-    if kind not in ('rppd', 'rhigh'):
-        continue
-    body = db.Region(c.shapes(ly.layer(5, 0))) + db.Region(c.shapes(ly.layer(128, 0)))
-    block = body.sized(180).merged()
-    c.shapes(ly.layer(111, 0)).insert(block)
-    if kind == 'rhigh':
-        c.shapes(ly.layer(7, 0)).insert(block)
-ly.write(sys.argv[1])
-}
-    exec $::env(PYTHON_EXE) -c $py $f
 }
 
 # --- cabo_tap ---------------------------------------------------------
@@ -578,14 +550,4 @@ proc draw_cabo_bias {} {
         vwire metal4 $sx($n) [expr {$ymin - 6.0}] [expr {$ymin - 2.0}]
         pin $n metal4 [expr {$sx($n) - 0.2}] [expr {$ymin - 6.0}] [expr {$sx($n) + 0.2}] [expr {$ymin - 5.6}]
     }
-}
-
-# --- stand-alone run --------------------------------------------------
-
-if {[file tail [lindex $argv end]] eq [file tail [info script]]} {
-    foreach cell {cabo_tap cabo_varactor cabo_bias} {
-        draw_$cell
-        write_gds $cell
-    }
-    quit -noprompt
 }

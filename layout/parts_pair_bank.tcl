@@ -1,6 +1,4 @@
-# CABO core: cabo_pair and cabo_bank, drawn for layout/cabo_core.tcl.
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/parts_pair_bank.tcl
+# CABO core: cabo_pair and cabo_bank, drawn for layout/cabo_core.tcl, which sources this file.
 # Units are um. The differential axis is x = 0; side P is left, side N its mirror on the right.
 
 # Sizes still being tuned
@@ -109,29 +107,6 @@ proc mos_gate {x y nf l w xg {s 1} {sw 1.2}} {
         rect m2 $xg [expr {$y + $v * ($w / 2.0 + 0.075)}] $e [expr {$y + $v * ($w / 2.0 + 0.365)}] $s
     }
     rect m2 $xg [expr {$y - $w / 2.0 - 0.365}] [expr {$xg + $d * $sw}] [expr {$y + $w / 2.0 + 0.365}] $s
-}
-
-# Magic leaves EXTBlock (111/0) off rppd and rhigh and nSD (7/0) off rhigh: add them to the GDS,
-# as the deck and the kit's own cells have them.
-proc write_gds {cell} {
-    file mkdir build/layout
-    set gds build/layout/$cell.gds
-    load $cell
-    gds write $gds
-    exec $::env(PYTHON_EXE) -c {
-import sys, klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-poly, body, psd = (layout.layer(n, 0) for n in (5, 128, 14))
-for cell in layout.each_cell():
-    kind = cell.name.split("_")[0]
-    if kind in ("rppd", "rhigh"):
-        marked = (db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))).merged()
-        cell.shapes(layout.layer(111, 0)).insert(marked.sized(180).sized(155).sized(-155))
-        if kind == "rhigh":
-            cell.shapes(layout.layer(7, 0)).insert(db.Region(cell.shapes(psd)))
-layout.write(sys.argv[1])
-} $gds
 }
 
 # cabo_pair: Colpitts pair, its emitter resistors, tails and enable switches, and CK on the axis
@@ -414,13 +389,4 @@ proc draw_cabo_bank {} {
     via 1 3 -12.5 1.96 -12.1 2.44
     pin VREF m3 -12.56 0 -12.04 1.6
     rect m3 -12.56 1.6 -12.04 2.5
-}
-
-# Both cells on their own, when this file is the main script
-if {[file normalize [info script]] eq [file normalize [lindex $argv end]]} {
-    draw_cabo_pair
-    write_gds cabo_pair
-    draw_cabo_bank
-    write_gds cabo_bank
-    quit -noprompt
 }

@@ -5,7 +5,9 @@ degeneration between the emitters and the emitter node, the centre tap's offset 
 RREF in the tap, and 6.5 kohm rppd on the varactor channel nodes. They use the circuits of
 commit 9b3aae7 on the schematic: the leaf cells' xschem netlists, `spice/cabo_core.sp` with its
 estimated wire loads (40 fF on TP and TN, 20 fF on EMP and EMN), the levels above it and the
-lumped coil. Nothing here is drawn or extracted.
+lumped coil. Nothing here is drawn or extracted. The core has since been drawn and the coil
+re-centred to 0.84 nH for the extracted core (`drawn-core.md`); these runs have not been made
+again on that, which stays on the pending list.
 
 ## Runs
 

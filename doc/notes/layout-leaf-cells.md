@@ -1,7 +1,7 @@
 # Layout of the leaf cells: kit traps met
 
-The leaf cells are drawn one at a time in Magic, each checked alone by signoff against its
-own netlist before the core's top cell exists. These traps each cost a failed DRC or LVS run.
+The leaf cells were drawn one at a time in Magic, each checked alone by signoff against its
+own netlist before the core's top cell existed (`drawn-core.md` has the top cell's). These traps each cost a failed DRC or LVS run.
 
 | Trap | Seen as | Fix |
 |---|---|---|
@@ -10,6 +10,7 @@ own netlist before the core's top cell exists. These traps each cost a failed DR
 | Magic's folded resistor | extracted as no device, or with its ends shorted | long resistors are the kit's KLayout PCell, read after `gds readonly true`, with the PCell's l chosen so that LVS's bent length equals the netlist's |
 | The MOS generator's own gate strap | its Metal2 comes within 0.15 um of the drain strips (M2.b) | gates are tied on Metal3 above their contacts |
 | 0.666 um rppd width | off the 5 nm grid | drawn 0.665 um (0.15% off) |
+| The kit's rsil PCell has no bends | the tap's 236 um RREF can't be folded as one device | two straight 118 um segments joined on Metal1; LVS adds them into one length, and the extracted netlist carries the second pair of heads, 0.55% more resistance |
 
 The 10 pF divider taps and VB4 filter of the varactor (82 x 82 um) are over the MIM.g area too
-and will be drawn as units.
+and are drawn as 2 x 2 units of 41 um.
