@@ -1,18 +1,25 @@
-"""Merge the fingers of each extracted MOS back into one device:
-python layout/merge_fingers.py MAGIC.spice MERGED.spice
+"""Merge the fingers of each extracted MOS back into one device, and ground the smallest
+coupling capacitors: python layout/merge_fingers.py MAGIC.spice MERGED.spice
 
 Magic writes every finger as a device of its own. The kit's model then adds a finger's edge
 effects to each, up to 20% more gate capacitance, and the PSP evaluations make the benches
 ten times slower. Fingers that share gate, bulk, length and source/drain nets become one
 device with ng fingers, the summed width, and the summed junction areas and perimeters
 that Magic measured (the model takes given areas as they are). Every other line, the
-parasitic capacitors among them, is copied unchanged.
+larger parasitic capacitors among them, is copied unchanged.
+
+Magic's coupling capacitors under 1 fF (about two thirds of them, 2.4% of the capacitance on
+the core) slowed a transient of the whole VCO ten times. Each is moved to ground at both of
+its ends, and each net's grounded share is written as one capacitor to VSS, so that every
+net keeps its total capacitance.
 """
 import re
 import sys
 
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 UNITS = {"": 1.0, "p": 1e-12, "u": 1e-6, "n": 1e-9, "f": 1e-15, "m": 1e-3}
+SMALL = 1e-15
+GROUND = "VSS"
 
 
 def value(text):
@@ -23,9 +30,14 @@ def value(text):
 
 
 def merge(lines):
-    out, groups, order = [], {}, []
+    out, groups, order, grounded = [], {}, [], {}
     for line in lines:
         words = line.split()
+        if words and words[0][0] in "Cc" and len(words) == 4 and value(words[3]) < SMALL:
+            for net in words[1:3]:
+                if net != GROUND:
+                    grounded[net] = grounded.get(net, 0.0) + value(words[3])
+            continue
         if not (words and words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS):
             out.append(line)
             continue
@@ -53,6 +65,8 @@ def merge(lines):
             out[i] = (f"{grp['name']} {grp['d']} {item[2]} {grp['s']} {item[3]} {item[0]} "
                       f"w={grp['w']:.6g} l={item[1]} ng={grp['n']} ad={grp['ad']:.6g} "
                       f"as={grp['as']:.6g} pd={grp['pd']:.6g} ps={grp['ps']:.6g} pre_layout=0\n")
+    ends = max(i for i, item in enumerate(out) if item.startswith(".ends"))
+    out[ends:ends] = [f"Cgnd{i} {net} {GROUND} {c:.6g}\n" for i, (net, c) in enumerate(sorted(grounded.items()))]
     return out, len(order)
 
 

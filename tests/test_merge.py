@@ -38,3 +38,14 @@ def test_no_subcircuit_fails(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(SystemExit):
         merge_fingers.main(str(empty), str(tmp_path / "out.spice"))
+
+
+def test_small_couplings_go_to_ground():
+    lines = [".subckt t A B VSS\n", "C1 A B 0.5f\n", "C2 A VSS 0.3f\n", "C3 A B 2f\n", ".ends t\n"]
+    out, _ = merge_fingers.merge(lines)
+    text = "".join(out)
+    assert "C3 A B 2f" in text
+    grounded = {line.split()[1]: float(line.split()[3]) for line in out if line.startswith("Cgnd")}
+    assert grounded["A"] == pytest.approx(0.8e-15)
+    assert grounded["B"] == pytest.approx(0.5e-15)
+    assert text.index("Cgnd") < text.index(".ends")
