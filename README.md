@@ -52,36 +52,41 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
 
 ## Results
 
-These figures come from the schematic (the leaf cells' xschem netlists with estimated wire
-loads, the SPICE levels above them and the lumped coil), read from the run folders
-(`build/signoff/cabo/spec/*/*/post.log`) of a local `signoff run` of commit c61c493, which has
-the circuits of this commit and was stopped before its ss_cold, -40 C transients finished.
-The clean-clone CI run of that commit failed: every transient at ss_cold, -40 C stopped at its start with
-"timestep too small" in the tran deck's unpowered open-loop fixture, and one of the ten
-mismatch samples at tt did not find its operating point. The fixture is cut off during the
-transients since commit 75859be; a whole CI run of that commit was not made before this was
-written, so the ss_cold, -40 C transient rows have no figure here. Nothing is drawn or
-extracted yet, and the model is not built.
+These figures are sign-off's table from the clean-clone CI run of commit f662849 (`.ci/run`,
+8 cores, 2145 s). The core is the extracted layout: Magic's capacitance-only extraction of
+`build/layout/cabo_core.gds`, with each MOS's fingers merged and the couplings under 1 fF
+grounded (`doc/notes/drawn-core.md`); the buffer is its xschem netlist and the coil the lumped
+0.84 nH model, with the estimated wire loads of the coil feed and outputs. Sign-off labels the
+rows "on the schematic" because the buffer has no layout. The commit after it changes
+documents only; CI was not run again on it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.349 GHz | tt | met |
-| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 4.966 GHz | ff_hot | met |
-| Highest open-loop zero-phase frequency | at least 5.91 GHz | 6.045 GHz | ss, 85 C | met |
-| Least overlap of adjacent codes | at least 50 MHz | 105.7 MHz | ss, 85 C | met |
-| Least overlap, 10 mismatch samples | at least 50 MHz | 139.2 MHz | tt | met |
-| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 1.97% | ff_hot, code 7 | missed (pending) |
-| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.71 dB | 85 C | met |
-| Open-loop gain, 10 mismatch samples (own row) | at least 6 dB | 8.76 dB | tt | met |
-| Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 9.2 ns | ss, 85 C, code 0 | met at tt and ff_hot |
-| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -12.9 dBm | ss, 85 C, code 0 | met at tt and ff_hot |
-| Supply power with buffer, typical | at most 24 mW | 21.6 mW | tt | met |
-| Base peak above VDD (figure), codes 0, 3, 7 | | 0.45 V | tt, code 7 | printed |
+| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.373 GHz | tt | met |
+| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.215 GHz | ss_cold | met |
+| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 5.051 GHz | ff_hot | met |
+| Highest open-loop zero-phase frequency | at least 5.91 GHz | 5.942 GHz | ss_cold | met |
+| Least overlap of adjacent codes | at least 50 MHz | 104.3 MHz | ss_cold | met |
+| Least overlap, 10 mismatch samples | at least 50 MHz | 130.7 MHz | tt | met |
+| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 1.84% | ff_hot, code 7 | missed (pending) |
+| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.40 dB | 85 C | met |
+| Open-loop gain, 10 mismatch samples (own row) | at least 6 dB | 8.46 dB | tt | met |
+| Pushing, 1.08 to 1.32 V, code 3 | at most 20 MHz/V (stretch 10) | 10.3 MHz/V | ff_hot | met (stretch missed) |
+| Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 14.0 ns | ss_cold, code 0 | met |
+| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -12.2 dBm | ss_cold, code 0 | met |
+| Output at ss, 85 C, code 0 (own row) | at least -15 dBm | -13.7 dBm | ss, 85 C | met |
+| Output, 10 mismatch samples (own row) | at least -15 dBm | -11.1 dBm | tt | met |
+| Peak Vce of any npn13G2 at 1.32 V | at most 1.5 V | 1.24 V | ff_hot | met |
+| Supply power with buffer, typical | at most 24 mW | 21.1 mW | tt | met |
+| Centre-tap regulator phase margin | at least 45 deg | 76.3 deg | ff_hot | met |
+| Drawn core alone, code 3, mid-tune (`signoff/cabo_core.toml`) | 5.09 to 5.91 GHz | 5.215 GHz | ss_cold | met |
 | Phase noise, model agreement | | | | not built |
 
-Pushing, Vce, tap stability, the bias rows and the other own rows were judged in that run
-and are not restated here; `signoff/pending` lists exactly what is missed or not built.
-`doc/notes/` keeps each design failure with its cause and fix.
+The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS
+(`signoff/cabo_core.toml`, SIGNOFF PASS); its area is 0.657 mm2, most of it the bias block's
+filter capacitors. The common-mode, IREF and upper-half tuning rows are met too (table in
+`build/signoff/cabo/spec/table.md` of a run); `signoff/pending` lists exactly what is missed
+or not built, and `doc/notes/` keeps each design failure with its cause and fix.
 
 ## Use
 
@@ -136,11 +141,11 @@ benches ten times slower and added the model's edge effects to every finger
 estimated wire loads. `signoff/cabo_core.toml` holds the core alone: DRC, LVS, extraction and
 its row `core_function`.
 
-CI (`.ci/run`) installs what it uses, builds the netlists, runs `make test`, runs
+CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs `make test`, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. In a clean
 clone on 8 cores with an empty HOME and a copy of `shared/` beside it, the CI run of commit
-c61c493 took 1493 s, of which the sign-off of `signoff/cabo.toml` took 1366 s (its ss_cold
-transients stalled and were counted as errors) and the planted fault 43 s.
+f662849 took 2145 s, over the 30 minutes it aims at: the extracted core's transients take
+about 6 to 8 minutes each against 4 to 6 on the schematic.
 
 ## Planted faults
 
