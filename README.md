@@ -58,7 +58,7 @@ These figures are sign-off's table from the clean-clone CI run of commit f662849
 grounded (`doc/notes/drawn-core.md`); the buffer is its xschem netlist and the coil the lumped
 0.84 nH model, with the estimated wire loads of the coil feed and outputs. Sign-off labels the
 rows "on the schematic" because the buffer has no layout. The commit after it changes
-documents only; CI was not run again on it.
+documents and the pending list's wording only; CI was not run again on it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
