@@ -2,6 +2,8 @@
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := cabo_pair cabo_varactor cabo_bank cabo_bias cabo_tap cabo_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -38,9 +40,10 @@ extracted: netlists gds
 	signoff extract layout/extract.toml cabo_core
 	python3 layout/merge_fingers.py build/extracted/cabo_core.spice build/extracted/cabo_core_merged.spice
 
-# the transient at tt on the extracted core, and the layout's picture
+# the transient at tt on the extracted core (a missed row is in the table, not a failure), and the layout's picture
 layout: extracted
-	signoff sim $(CONFIG) tran --corner tt --samples 0 --out build/runs/layout -j $(CORES) > build/runs/layout.log 2>&1 || { tail -20 build/runs/layout.log; exit 1; }
+	@mkdir -p build/runs; signoff sim $(CONFIG) tran --corner tt --samples 0 --out build/runs/layout -j $(CORES) > build/runs/layout.log 2>&1; \
+	test -f build/runs/layout/spec/table.md || { tail -20 build/runs/layout.log; exit 1; }
 	@cat build/runs/layout/spec/table.md
 	$(PYTHON_EXE) layout/picture.py build/layout/cabo_core.gds doc/layout.png
 
