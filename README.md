@@ -57,8 +57,9 @@ These figures are sign-off's table from the clean-clone CI run of commit f662849
 `build/layout/cabo_core.gds`, with each MOS's fingers merged and the couplings under 1 fF
 grounded (`doc/notes/drawn-core.md`); the buffer is its xschem netlist and the coil the lumped
 0.84 nH model, with the estimated wire loads of the coil feed and outputs. Sign-off labels the
-rows "on the schematic" because the buffer has no layout. The commit after it changes
-documents and the pending list's wording only; CI was not run again on it.
+rows "on the schematic" because the buffer has no layout. The commits after it change
+documents, the pending list's wording, and `make layout` (which CI does not run) with the
+Makefile's default for `PYTHON_EXE`; CI was not run again on them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
