@@ -1,5 +1,5 @@
 # CABO core: pair, varactor, bank, bias and tap placed and wired into cabo_core.
-# Run from the project's root (make layout does):
+# Run from the project's root (make gds does):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cabo_core.tcl
 # Writes build/layout/cabo_core.gds. Units are um; the differential axis is x = 0.
 #
@@ -89,6 +89,8 @@ proc at {name port} {
     box values 0 0 0 0
     findlabel $port
     lassign [box values] x1 y1 x2 y2
+    # findlabel leaves the box where it was when the label is missing
+    if {$x1 == 0 && $y1 == 0 && $x2 == 0 && $y2 == 0} { error "no port $port in $cell" }
     load cabo_core
     if {$flip} { return [list [expr {$x1 + $dx}] [expr {$dy - $y2}] [expr {$x2 + $dx}] [expr {$dy - $y1}]] }
     return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]

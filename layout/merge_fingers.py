@@ -4,7 +4,8 @@ coupling capacitors: python layout/merge_fingers.py MAGIC.spice MERGED.spice
 Magic writes every finger as a device of its own. The kit's model then adds a finger's edge
 effects to each, up to 20% more gate capacitance, and the PSP evaluations make the benches
 ten times slower. Fingers that share gate, bulk, length and source/drain nets become one
-device with ng fingers, the summed width, and the summed junction areas and perimeters
+device with ng fingers (so do parallel devices, such as the units of one bank bit, which
+then share one mismatch draw), the summed width, and the summed junction areas and perimeters
 that Magic measured (the model takes given areas as they are). Every other line, the
 larger parasitic capacitors among them, is copied unchanged.
 

@@ -2,7 +2,7 @@
 * The kit has no inductor model, so this is the one element that is not the kit's.
 * Two halves of 0.2625 nH with k = 0.6 give 2 x 0.2625n x 1.6 = 0.84 nH differential.
 * 0.84 nH rather than 0.9 nH re-centres the range on the extracted core, whose wiring and
-* device junctions add about 6% to the tank (doc/notes/drawn-core.md).
+* device junctions lowered the frequency 2% at code 0 and 5% at code 7 (doc/notes/drawn-core.md).
 * Series loss of 1.4515 ohm a half gives Q = w L / R = 2 pi 5.5G x 0.84n / 2.903 = 10 at 5.5 GHz.
 .subckt cabo_coil LP LN CT
 lhalf_p LP np 0.2625n
