@@ -52,14 +52,14 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
 
 ## Results
 
-These figures are sign-off's table from the clean-clone CI run of commit f662849 (`.ci/run`,
-8 cores, 2145 s). The core is the extracted layout: Magic's capacitance-only extraction of
+These figures are sign-off's table from the clean-clone CI run of commit 0dbff02 (`.ci/run`,
+8 cores, 2778 s, exit 0; its table equals that of the earlier run of f662849 row for row). The
+core is the extracted layout: Magic's capacitance-only extraction of
 `build/layout/cabo_core.gds`, with each MOS's fingers merged and the couplings under 1 fF
 grounded (`doc/notes/drawn-core.md`); the buffer is its xschem netlist and the coil the lumped
 0.84 nH model, with the estimated wire loads of the coil feed and outputs. Sign-off labels the
-rows "on the schematic" because the buffer has no layout. The commits after it change
-documents, the pending list's wording, and `make layout` (which CI does not run) with the
-Makefile's default for `PYTHON_EXE`; CI was not run again on them.
+rows "on the schematic" because the buffer has no layout. The commit after 0dbff02 changes
+only this README and the pending list's wording.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -145,7 +145,7 @@ its row `core_function`.
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs `make test`, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`. In a clean
 clone on 8 cores with an empty HOME and a copy of `shared/` beside it, the CI run of commit
-f662849 took 2145 s, over the 30 minutes it aims at: the extracted core's transients take
+0dbff02 took 2778 s (f662849's took 2145 s), over the 30 minutes it aims at: the extracted core's transients take
 about 6 to 8 minutes each against 4 to 6 on the schematic.
 
 ## Planted faults
