@@ -30,7 +30,7 @@ build/xschem/%.spice: xschem/%.sch
 # drawn core: Magic places and wires the kit's devices; the script quits only at its end
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 gds: build/layout/cabo_core.gds
-build/layout/cabo_core.gds: layout/cabo_core.tcl layout/parts_pair_bank.tcl layout/parts_axis.tcl
+build/layout/cabo_core.gds: layout/cabo_core.tcl
 	@mkdir -p build/layout; rm -f $@
 	$(MAGIC) layout/cabo_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -f $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }

@@ -6,14 +6,17 @@ CABO tran: whole VCO from its operating point, ENABLE rising at 1 ns, and the op
 .include pins.inc
 
 * Open-loop copy for the zero-phase frequency of the same code and tune. Its fixture is stiff
-* in a transient, so the copy stays unpowered there and is switched on for the AC run only.
-vsup_open vdd_open 0 {open_on * vsup}
-x2 vdd_open 0 b2 b1 b0 vtune cabo_openloop load_on={open_on}
+* in a transient and its two cores would triple the transient's work, so the copy enters the
+* netlist only when the reset before the AC run re-reads it with open_on=1.
+.if (open_on == 1)
+vsup_open vdd_open 0 {vsup}
+x2 vdd_open 0 b2 b1 b0 vtune cabo_openloop
+.endif
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) i(vsup) v(vdd) v(x1.emp) v(x1.emn) v(x1.tp) v(x1.tn) v(x2.tp) v(x2.tn) v(x2.emp) v(x2.emn)
+save v(outp) v(outn) i(vsup) v(vdd) v(x1.emp) v(x1.emn) v(x1.tp) v(x1.tn)
 save v(x1.xvco.xbuffer.cp) v(x1.xvco.xbuffer.ep) v(x1.xvco.xbuffer.cn) v(x1.xvco.xbuffer.en)
 
 * run 1: ENABLE edge at 1 ns
@@ -32,6 +35,7 @@ wrdata settled.txt v(outp) v(outn) i(vsup) v(vdd) vce_pair vce_buffer base_over_
 * open-loop response of the same code and tune
 alterparam open_on=1
 reset
+save v(x2.tp) v(x2.tn) v(x2.emp) v(x2.emn)
 ac lin 901 3.5g 8g
 let loop = v(x2.tp) - v(x2.emp) - v(x2.tn) + v(x2.emn)
 wrdata loop.txt loop
