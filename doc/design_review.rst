@@ -71,9 +71,11 @@ and their figures are in the README.
    * - 7
      - At ff_hot the cap_cmim corner moved the bottom of the range to 5.11 GHz.
      - medium
-     - Coverage is 4.79 to 6.29 GHz at tt, which leaves 2% at ff_hot and ss_cold.
-     - rows ``coverage_low`` and ``coverage_high`` at every corner; the passive-opposite
-       crossing runs leave 0.55 to 0.7% at the bottom (``doc/notes/crossing-runs.md``)
+     - Coverage is 4.86 to 6.15 GHz at tt on the extracted core, with the coil re-centred
+       to 0.836 nH after drawing (``doc/notes/drawn-core.md``).
+     - rows ``coverage_low`` and ``coverage_high`` at every corner; the crossing runs on the
+       extracted core leave 0.46% at the bottom (ff, -40 C) and 0.47% at the top (ss, 85 C)
+       (``doc/notes/crossing-runs.md``)
    * - 8
      - At ss_cold the band overlap of codes 0 and 1 was 50 to 54 MHz before mismatch.
      - medium
@@ -142,7 +144,8 @@ and their figures are in the README.
        code 7 and the bases peak 0.4 to 0.6 V above VDD there.
      - medium
      - Not fixed yet. The rsil tap and the smaller pair bring the base peak at tt, code 7 to
-       0.45 V above VDD; an amplitude control is the lever that is left.
+       0.35 V above VDD on the extracted core (0.48 V at ff, -40 C, 1.08 V); an amplitude
+       control is the lever that is left.
      - figure ``tran.base_peak_v`` at codes 0, 3 and 7, printed at every corner
    * - 17
      - The 0.9 ohm rppd between the emitter and the tail degenerated nothing.

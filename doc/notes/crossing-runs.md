@@ -1,87 +1,90 @@
 # Crossing runs
 
-These runs are of the re-balanced core: three npn13G2 (Nx=10) a side, 0.4 ohm of rppd
-degeneration between the emitters and the emitter node, the centre tap's offset set by an rsil
-RREF in the tap, and 6.5 kohm rppd on the varactor channel nodes. They use the circuits of
-commit 9b3aae7 on the schematic: the leaf cells' xschem netlists, `spice/cabo_core.sp` with its
-estimated wire loads (40 fF on TP and TN, 20 fF on EMP and EMN), the levels above it and the
-lumped coil. Nothing here is drawn or extracted. The core has since been drawn and the coil
-re-centred to 0.84 nH for the extracted core (`drawn-core.md`); these runs have not been made
-again on that, which stays on the pending list.
+The openloop and tran runs here are of the extracted core as it is drawn: Magic's
+capacitance-only extraction of `build/layout/cabo_core.gds` with the fingers merged and the
+couplings under 1 fF grounded (`make extracted`), the buffer's xschem netlist, the levels
+above the core with the estimated wire loads of the coil feed and outputs, and the lumped
+0.836 nH coil. The bias, stability, buffer and tank benches hold leaf cells, not the core, so
+they simulate the leaves' xschem netlists. The runs were made outside CI with `signoff sim`,
+on the circuits of the commit after 7746567.
 
 ## Runs
 
-Each block's shortest bench (bias, stability, buffer, tank, openloop) was run outside CI at the
-crossings that the specification's ranges allow. `make crossings` runs two of them from the
-locked corners:
+Each block's shortest bench (bias, stability, buffer, tank, openloop) and the whole VCO's tran
+bench were run at the crossings that the specification's ranges allow. `make crossings` runs
+the short benches at two of them from the locked corners:
 
     signoff sim signoff/cabo.toml bias stability buffer tank openloop --corner ss_cold --at temp=85 --samples 0 --out build/runs/ss_hot -j 8
     signoff sim signoff/cabo.toml bias stability buffer tank openloop --corner ff_hot --at temp=-40 --at vdd=1.08 --samples 0 --out build/runs/ff_cold -j 8
+    signoff sim signoff/cabo.toml tran --corner ss_cold --at temp=85 --samples 0 --out runs/xt2_sshot -j 8
+    signoff sim signoff/cabo.toml tran --corner ff_hot --at temp=-40 --at vdd=1.08 --samples 0 --out runs/xt2_ffcold -j 8
 
 The locked corners fix res, cap and hbt with the process, so the passives opposite to the
-transistors come from a scratch configuration kept outside the project. It holds the five
-benches of `signoff/cabo.toml`, its rows for them, rows that print the other figures below, and
-these corners in place of the include. hbt follows the transistors.
+transistors come from a scratch configuration kept outside the project. It holds the six
+benches of `signoff/cabo.toml`, their rows without corner limits, and these corners in place
+of the include; hbt follows the transistors.
 
 | Corner | Process | Temp (C) | VDD (V) | res, cap | hbt |
 |---|---|---|---|---|---|
 | ss_bcs | ss | -40 | 1.08 | bcs | wcs |
 | ff_wcs | ff | 85 | 1.32 | wcs | bcs |
 
-    signoff sim crossings.toml bias stability buffer tank openloop --corner ss_bcs --schematic --samples 0 --out runs/ss_bcs -j 2
-    signoff sim crossings.toml bias stability buffer tank openloop --corner ff_wcs --schematic --samples 0 --out runs/ff_wcs -j 2
+    signoff sim crossings.toml bias stability buffer tank openloop --corner ss_bcs,ff_wcs --samples 0 --out runs/xc/out3 -j 6
+    signoff sim crossings.toml tran --corner ss_bcs,ff_wcs --samples 0 --out runs/xc/tran2 -j 8
 
-Apart from the corner header, the decks and cell netlists of these two runs are the same as
-those of `make crossings`.
+Apart from the corner header, the decks and cell netlists are those of `make crossings`.
 
 ## Results
 
-Figures are from the schematic. They come from each run's `spec/table.md`, the benches' `run.log`
-and the openloop `post.log`. The CT figure is the stability bench's `vct_err_mv` at heavy load.
-Every figure below was printed by its bench. None is estimated.
+Figures come from each run's `spec/table.md` and the benches' printed figures. The CT figure is
+the stability bench's `vct_err_mv` at heavy load, the pass device's headroom its `vpass_mv`.
+The tran rows give the worst of codes 0, 3 and 7. In the ff, -40 C run `--at vdd=1.08` also
+holds the Vce case at 1.08 V instead of 1.32 V.
 
 | Bench | ss, 85 C, 1.08 V | ff, -40 C, 1.08 V | ss, bcs passives | ff, wcs passives |
 |---|---|---|---|---|
-| openloop: f_low / f_high (GHz) | 4.59 / 6.05 | 4.97 / 6.50 | 4.95 / 6.41 | 4.60 / 6.13 |
-| openloop: least gain (dB) | 6.71 | 10.8 | 9.86 | 7.79 |
-| openloop: in-phase gain (dB) | -12.0 | -11.0 | -11.3 | -11.7 |
-| openloop: least band overlap (MHz) | 106 | 168 | 150 | 129 |
+| openloop: f_low / f_high (GHz) | 4.683 / 5.938 | 5.067 / 6.374 | 5.043 / 6.291 | 4.694 / 6.021 |
+| openloop: least gain (dB) | 6.40 | 10.5 | 9.57 | 7.50 |
+| openloop: in-phase gain (dB) | -9.9 | -8.0 | -9.1 | -8.8 |
+| openloop: least band overlap (MHz) | 102 | 159 | 141 | 123 |
 | stability: phase margin (deg) | 99 | 85 | 89 | 72 |
-| stability: CT against Vbe + 0.15 V (mV) | +89 | -37 | -39 | +95 |
+| stability: CT against Vbe + 0.15 V (mV) / pass headroom (mV) | +89 / 64 | -37 / 98 | -39 / 84 | +95 / 320 |
 | bias: IREF pin (V) / tail (mA) | 0.49 / 4.79 | 0.43 / 5.17 | 0.52 / 5.12 | 0.40 / 4.86 |
 | tank: step / span (fF) | 69.7 / 128 | 55.1 / 124 | 54.9 / 116 | 70.0 / 136 |
 | buffer at 80 mV drive (dBm) | -16.9 | -14.8 | -15.6 | -15.6 |
+| tran: code 3 frequency (GHz) | 5.196 | 5.597 | 5.599 | 5.200 |
+| tran: start-up (ns) | 9.32 (code 0) | 6.42 (code 0) | 7.75 (code 0) | 7.50 (code 0) |
+| tran: output of the weaker side (dBm) | -13.76 (code 0) | -10.51 (code 0) | -11.80 (code 0) | -11.48 (code 0) |
+| tran: peak Vce (V) | 1.234 (1.32 V) | 1.006 (1.08 V) | 1.011 | 1.218 |
+| tran: power (mW) | 17.8 | 19.1 | 18.1 | 24.1 |
+| tran: against the zero-phase point (%) | 1.41 to 1.59 | 1.71 to 1.81 | 1.80 to 1.94 | 1.29 to 1.35 |
 
 ## Findings
 
-- Every row that these benches judge holds in all four cases: `coverage_low`, `coverage_high`,
-  `overlap`, `loop_gain`, `common_mode`, `tap_stability` and `iref_pin`. The specification states
-  `loop_gain` at ss and 1.08 V only, so the two ff figures are given for comparison.
-- The smallest margin is the loop gain at ss, 85 C, code 0: 6.71 dB, 0.71 dB over the row. Next
-  is the top of the range at ss, 85 C: 6.05 GHz, 2.3% over 5.91 GHz. The bottom of the range
-  leaves 2.4% at ff, -40 C (4.97 GHz) and 2.8% at ss with bcs passives (4.95 GHz).
-- In three cases the buffer bench gives less than the -15 dBm of row `output`: -16.9 dBm at
-  ss, 85 C and -15.6 dBm in both opposite-passive cases. The bench drives the buffer with 80 mV,
-  which is below the emitter swing of the core, so its figure is a bound and not the row.
-  The row is judged on the whole VCO by the tran bench, and these runs did not include it. Its
-  last figure at ss, 85 C, code 0 is -12.9 dBm, with a start-up of 9.2 ns, from the local
-  sign-off of c61c493 in the README. The whole VCO was not run again at the two opposite-passive
-  crossings.
+- Every row these benches judge holds in all four cases: `coverage_low`, `coverage_high`,
+  `overlap`, `loop_gain`, `common_mode`, `tap_stability`, `iref_pin`, `upper_half_tuning`,
+  `function`, `startup`, `output` and `vce_peak`. The specification states `loop_gain` at ss
+  and 1.08 V only, so the ff figures are given for comparison.
+- The range's margins are the thinnest: the top leaves 0.47% at ss, 85 C (5.938 GHz) and the
+  bottom 0.46% at ff, -40 C (5.067 GHz). With the 0.84 nH coil they were 0.23% and 0.69%;
+  0.836 nH splits them (`drawn-core.md`). Next is the loop gain at ss, 85 C, code 0: 6.40 dB,
+  0.40 dB over the row.
+- `tran_agreement` misses in every case, as at the locked corners; the worst is 1.94% at ss
+  with bcs passives, code 7. It is on the pending list.
+- `power` is stated at typical only. At ff, 85 C, 1.32 V with wcs passives the VCO draws
+  24.1 mW, over the typical row's 24 mW; at 1.08 V it is 17.8 to 19.1 mW.
+- The buffer bench gives under -15 dBm in three cases. It drives the buffer with 80 mV, below
+  the core's emitter swing, so its figure is a bound; the whole VCO's output in the tran rows
+  above is -13.8 dBm at worst.
 - No row covers CT. The tap's offset is across an rsil resistor and rises with temperature on
-  purpose. CT sits 89 to 95 mV above Vbe + 0.15 V when hot and 37 to 39 mV below it when cold.
-  The pass device has the least headroom at ss, 85 C, 1.08 V: 64 mV (`vpass_mv`).
+  purpose: CT sits 89 to 95 mV above Vbe + 0.15 V when hot and 37 to 39 mV below it when cold.
+  The pass device has the least headroom at ss, 85 C, 1.08 V: 64 mV.
 
-## Against the first cut
+## Against the schematic runs
 
-The first cut had four npn13G2 a side and was run before the open-loop bench was corrected.
-
-- **Range:** it now sits 1 to 4% lower: 4.59 to 4.97 GHz at the bottom (was 4.65 to 5.06)
-  and 6.05 to 6.50 GHz at the top (was 6.24 to 6.74). The bottom's least margin grew from 0.55%
-  to 2.4%, and the top's at ss, 85 C shrank from 5.6% to 2.3%.
-- **Loop gain:** the least loop gain at ss, 85 C is 6.71 dB (was 6.66). At ff, -40 C and with
-  bcs passives it fell by 1.0 dB, to 10.8 and 9.86 dB.
-- **In-phase gain:** it is -11 to -12 dB (was -1.9 to -5.3).
-- **Stability:** the phase margin is 72 to 99 deg (was 75 to 92). CT moved from +15 to +17 and
-  -21 to -22 mV to the figures above.
-- **Bias, tank and buffer:** these are the same to the first cut's digits, except for a span
-  1 fF lower at ff, -40 C and with bcs passives.
+The same benches on the schematic with estimated wire loads and the 0.9 nH coil (commit
+9b3aae7) gave f_low / f_high of 4.59 / 6.05 GHz at ss, 85 C and 4.97 / 6.50 GHz at ff,
+-40 C. The drawn core narrowed the range by 5 to 6% at the top and 2% at the bottom, and the
+smaller coil moved it back up. The least gain at ss, 85 C fell from 6.71 to 6.40 dB, and the
+in-phase gain rose from -11 to -12 dB to -8 to -10 dB. The leaf benches' figures are the
+same as then, since those leaves have not changed.
