@@ -53,12 +53,13 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
 ## Results
 
 These figures are sign-off's table from the clean-clone CI run of commit 3e693e2 (`.ci/run`,
-8 cores, 531 s, exit 0). The core is the extracted layout: Magic's capacitance-only extraction
+8 cores, 531 s, exit 0); the CI run of 641aadf, which changed only this README and the pending
+list, gave the same tables in 569 s. The core is the extracted layout: Magic's capacitance-only extraction
 of `build/layout/cabo_core.gds`, with each MOS's fingers merged and the couplings under 1 fF
 grounded (`doc/notes/drawn-core.md`); the buffer is its xschem netlist and the coil the lumped
 0.836 nH model, with the estimated wire loads of the coil feed and outputs. Sign-off labels
-the rows "on the schematic" because the buffer has no layout. Commits after 3e693e2 change
-only this README and the pending list's wording.
+the rows "on the schematic" because the buffer has no layout. The commit after 641aadf
+changes only this README.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -149,7 +150,7 @@ its row `core_function`.
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs
 `make test`, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. In a clean clone on 8 cores with an empty HOME and a copy of `shared/`
-beside it, the CI run of commit 3e693e2 took 531 s. It was 2145 to 2778 s before the tran
+beside it, the CI runs of commits 3e693e2 and 641aadf took 531 s and 569 s. It was 2145 to 2778 s before the tran
 deck's open-loop copy left the transient (`doc/notes/openloop-fixture-in-transient.md`).
 
 ## Planted faults
