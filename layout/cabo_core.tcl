@@ -17,7 +17,7 @@ set pair_nq 3        ;# npn13G2 Nx=10 a side in the pair
 set re_w 400         ;# emitter degeneration rppd width (um): 0.4 ohm with its end resistance
 set re_l 0.5         ;# emitter rppd length (um); the kit's minimum is 0.5 (Rppd.a, Rppd.e)
 set re_seg 16        ;# emitter rppd drawn as this many equal stripes in parallel (25 um each)
-set bank_sw_w 68     ;# bank switch width (um), eight fingers (may become up to 136)
+set bank_sw_w 68     ;# bank switch width (um), eight fingers; 136 um put the range's top under 5.91 GHz at ss
 # Tap: RREF rsil 0.5 x 236 (3.2 kohm) as 2 segments of 118 um. Each
 # further segment adds two contact heads, +0.55 % of the value.
 set rref_l 236

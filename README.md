@@ -80,6 +80,7 @@ changes only this README.
 | Peak Vce of any npn13G2 at 1.32 V | at most 1.5 V | 1.24 V | ff_hot | met |
 | Supply power with buffer, typical | at most 24 mW | 21.1 mW | tt | met |
 | Centre-tap regulator phase margin | at least 45 deg | 76.3 deg | ff_hot | met |
+| Base peak above VDD (figure), codes 0, 3, 7 | | 0.45 V | ss_cold, code 7 | printed |
 | In-phase open-loop gain (own row) | at most 0 dB | -7.84 dB | ss_cold | met |
 | IREF pin with 50 uA in (own row) | at most 0.9 V | 0.537 V | ss_cold | met |
 | Code 3 tuning gain, upper half of VTUNE (own row) | at least 100 MHz/V | 112.8 MHz/V | ff_hot | met |

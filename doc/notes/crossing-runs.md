@@ -6,7 +6,7 @@ couplings under 1 fF grounded (`make extracted`), the buffer's xschem netlist, t
 above the core with the estimated wire loads of the coil feed and outputs, and the lumped
 0.836 nH coil. The bias, stability, buffer and tank benches hold leaf cells, not the core, so
 they simulate the leaves' xschem netlists. The runs were made outside CI with `signoff sim`,
-on the circuits of the commit after 7746567.
+on the circuits of commit 7746567.
 
 ## Runs
 

@@ -57,8 +57,9 @@ netlists, from a scratch configuration outside the project that differs from
 | openloop: upper-half tuning (MHz/V) | 219.3 | 219.8 |
 
 Grounding them lowers the frequency by 0.02 to 0.06% and narrows the range, and it raises the
-in-phase gain by 0.7 dB; each figure moves towards its limit, not away. Each run with all
-couplings took about 4.5 minutes, three to four times the reduced one. Only tt was compared.
+in-phase gain by 0.7 dB; each figure moves towards its limit, not away. With all couplings
+the tran run took 4.5 minutes against 1.4, and the openloop run about 4.6 minutes against
+half a minute, each on a machine shared with other runs. Only tt was compared.
 
 ## One script
 
