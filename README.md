@@ -52,13 +52,12 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
 
 ## Results
 
-These figures are sign-off's table from the clean-clone CI run of commit 3e693e2 (`.ci/run`,
-8 cores, 531 s, exit 0); the CI run of 641aadf, which changed only this README and the pending
-list, gave the same tables in 569 s. The core is the extracted layout: Magic's capacitance-only extraction
+These figures are sign-off's table from the clean-clone CI run of commit 6925684 (`.ci/run`,
+8 cores, 497 s, exit 0); the CI runs of 3e693e2 and 641aadf gave the same tables. The core is the extracted layout: Magic's capacitance-only extraction
 of `build/layout/cabo_core.gds`, with each MOS's fingers merged and the couplings under 1 fF
 grounded (`doc/notes/drawn-core.md`); the buffer is its xschem netlist and the coil the lumped
 0.836 nH model, with the estimated wire loads of the coil feed and outputs. Sign-off labels
-the rows "on the schematic" because the buffer has no layout. The commit after 641aadf
+the rows "on the schematic" because the buffer has no layout. The commit after 6925684
 changes only this README.
 
 | Row | Limit | Worst | Where | Status |
@@ -151,7 +150,7 @@ its row `core_function`.
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs
 `make test`, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. In a clean clone on 8 cores with an empty HOME and a copy of `shared/`
-beside it, the CI runs of commits 3e693e2 and 641aadf took 531 s and 569 s. It was 2145 to 2778 s before the tran
+beside it, the CI runs of commits 3e693e2, 641aadf and 6925684 took 531 s, 569 s and 497 s. It was 2145 to 2778 s before the tran
 deck's open-loop copy left the transient (`doc/notes/openloop-fixture-in-transient.md`).
 
 ## Planted faults
@@ -161,7 +160,7 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.19 dB at ss, 85 C and 4.09 dB at -40 C in the CI run of 3e693e2 |
+| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.19 dB at ss, 85 C and 4.09 dB at -40 C in the CI run of 6925684 |
 | Tank straps sized without the varactor's pins, which are left off the tank | `tests/faults/tank_strap_misses_varactor.patch` (in `signoff/cabo_core.toml`) | `lvs`, caught in the same run |
 
 The first circuit fault used to lengthen the pair's emitter resistors in the schematic alone;
