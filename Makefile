@@ -12,7 +12,7 @@ CORES ?= $(shell nproc)
 BAND ?= 3
 VTUNE ?= 0.6
 
-.PHONY: all netlists gds extracted typ corners crossings openloop pushing test signoff layout model datasheet clean
+.PHONY: all netlists gds extracted typ corners crossings wiring openloop pushing test signoff layout model datasheet clean
 all: netlists gds
 netlists: $(NETLISTS) build/cabo_core.spice
 
@@ -64,6 +64,13 @@ CROSSING_BENCHES := bias stability buffer tank openloop
 crossings: netlists
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/runs/ss_hot -j $(CORES)
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=-40 --at vdd=1.08 --samples 0 --out build/runs/ff_cold -j $(CORES)
+
+# the estimated wiring that the extraction cannot see, put into copies of one corner's decks
+CORNER ?= ss_cold
+wiring: netlists
+	@mkdir -p build/runs
+	signoff sim $(CONFIG) openloop tran --corner $(CORNER) --samples 0 --out build/runs/wiring_$(CORNER) -j $(CORES) > build/runs/wiring_$(CORNER).log 2>&1 || true
+	set -o pipefail; python3 layout/wiring.py rerun build/runs/wiring_$(CORNER) $(CORES) | tee build/runs/wiring_$(CORNER).md
 
 # open-loop figures of one band code at typical
 openloop: netlists

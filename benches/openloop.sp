@@ -1,7 +1,7 @@
 CABO openloop: loop gain, zero-phase frequency and loaded Q at every band code and both tune ends
 .include ../spice/cabo.sp
 .include openloop.inc
-.param code=0 tune_high=0 drive_n=-0.5
+.param code=0 tune_high=0 drive_p=0.5 drive_n=-0.5 closure=0
 vsup vdd 0 {vdd}
 vb2 b2_src 0 {vdd * floor(code / 4)}
 vb1 b1_src 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
@@ -11,10 +11,34 @@ rb1 b1_src b1 200
 rb0 b0_src b0 200
 vvtune vtune_src 0 {tune_high * vdd}
 rvtune vtune_src vtune 100
-x1 vdd 0 b2 b1 b0 vtune cabo_openloop drive_n={drive_n}
+x1 vdd 0 b2 b1 b0 vtune cabo_openloop drive_p={drive_p} drive_n={drive_n}
 
 * zero-AC probe across the tank, the input of the .noise run
 itank x1.tp x1.tn dc 0 ac 0
+
+* Fixture closed on itself beside the closed loop, each with its own pins and the same
+* differential test current at the tank. They enter the netlist only for the last AC run.
+.if (closure == 1)
+vsup_closed vdd_closed 0 {vdd}
+vb2_closed b2_closed 0 {vdd * floor(code / 4)}
+vb1_closed b1_closed 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vb0_closed b0_closed 0 {vdd * (code - 2 * floor(code / 2))}
+vtune_closed vtune_closed 0 {tune_high * vdd}
+x3 vdd_closed 0 b2_closed b1_closed b0_closed vtune_closed cabo_openloop drive_p=0 drive_n=0 closed=1
+iinject_fixture x3.tp x3.tn dc 0 ac 1m
+vsup_ref vdd_ref 0 {vdd}
+vb2_ref b2_ref 0 {vdd * floor(code / 4)}
+vb1_ref b1_ref 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vb0_ref b0_ref 0 {vdd * (code - 2 * floor(code / 2))}
+vtune_ref vtune_ref 0 {tune_high * vdd}
+iref_ref vdd_ref iref_ref 50u
+rref_ref vdd_ref iref_ref 10meg
+renable_ref vdd_ref enable_ref 200
+xref vdd_ref 0 enable_ref b2_ref b1_ref b0_ref vtune_ref iref_ref outp_ref outn_ref tp_ref tn_ref tp_ref tn_ref emp_ref emn_ref cabo_vco
+rload_p_ref outp_ref 0 50
+rload_n_ref outn_ref 0 50
+iinject_ref tp_ref tn_ref dc 0 ac 1m
+.endif
 
 .control
 set wr_singlescale
@@ -61,5 +85,15 @@ reset
 noise v(x1.tp, x1.tn) itank lin 2 5.5g 5.6g
 let tank_noise_pa = inoise_total / sqrt(0.1g) / 1e-12
 print tank_noise_pa
+
+* fixture closed on itself against the closed loop, code 3, mid-tune
+alterparam tune_high=0.5
+alterparam drive_p=0
+alterparam drive_n=0
+alterparam closure=1
+reset
+save v(x3.tp) v(x3.tn) v(x3.emp) v(x3.emn) v(tp_ref) v(tn_ref) v(emp_ref) v(emn_ref)
+ac lin 61 4g 7g
+wrdata closure.txt v(x3.tp) v(x3.tn) v(x3.emp) v(x3.emn) v(tp_ref) v(tn_ref) v(emp_ref) v(emn_ref)
 .endc
 .end

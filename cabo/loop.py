@@ -41,3 +41,20 @@ def overlap(bands):
         if next_low <= low or next_high <= high:
             raise MeasureError(f"code {code + 1} does not lie above code {code}")
     return min(high - next_low for (low, high), (next_low, next_high) in zip(bands[:-1], bands[1:]))
+
+
+def closure_residual(fixture, closed):
+    """Largest difference of node voltages between the fixture closed on itself and the closed
+    loop, as a share of the closed loop's largest node voltage at the same frequency, in percent.
+
+    `fixture` and `closed` hold the same nodes in the same order, each a complex sweep.
+    """
+    if len(fixture) != len(closed) or not closed:
+        raise MeasureError("the fixture and the closed loop must give the same nodes")
+    fixture, closed = np.array(fixture), np.array(closed)
+    if fixture.shape != closed.shape or fixture.shape[1] < 2:
+        raise MeasureError("the fixture's and the closed loop's sweeps differ in length")
+    scale = np.abs(closed).max(axis=0)
+    if np.any(scale == 0):
+        raise MeasureError("the closed loop has no response at some frequency")
+    return 100 * (np.abs(fixture - closed).max(axis=0) / scale).max()

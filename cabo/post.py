@@ -17,6 +17,7 @@ WINDOW = 8e-9
 EDGE = 1e-9
 CODES = range(8)
 TUNE_STEPS = ["0", "0.1", "0.2", "0.3", "0.4", "0.5", "0.6", "0.7", "0.8", "0.9", "1"]
+CLOSURE_NODES = ("tp", "tn", "emp", "emn")
 
 
 def _emit(figures):
@@ -92,6 +93,9 @@ def openloop(folder):
     figures["kvco_max_mhz_per_v"] = slopes.max() / 1e6
     figures["upper_half_mhz_per_v"] = abs(tuning[5] - tuning[10]) / (vdd / 2) / 1e6
     figures["kvco_sign"] = np.sign(tuning[10] - tuning[0])
+    closure = read(folder / "closure.txt", {name: complex for node in CLOSURE_NODES for name in (f"v(x3.{node})", f"v({node}_ref)")})
+    figures["closure_residual_pct"] = loop.closure_residual([closure[f"v(x3.{node})"] for node in CLOSURE_NODES],
+                                                            [closure[f"v({node}_ref)"] for node in CLOSURE_NODES])
     for code, (low, high) in zip(CODES, bands):
         figures[f"band{code}_low_ghz"] = low / 1e9
         figures[f"band{code}_high_ghz"] = high / 1e9

@@ -4,7 +4,9 @@ CABO design review
 The plan was reviewed before any circuit existed, against the specification alone, by
 working concrete cases by hand from the kit's model parameters. A second reading of the fixed
 plan added cases 10 to 12, and a reading of the first cut's netlists and waveforms, with AC
-runs of copies of its sign-off netlist, added cases 13 to 18. Every case below held for the plan it was found in. The table
+runs of copies of its sign-off netlist, added cases 13 to 18. A reading of the first drawn
+core and of the plan for the model, by nodal algebra, a linear half-circuit model and hand
+runs of copies of its sign-off decks, added cases 19 to 26. Every case below held for the plan it was found in. The table
 keeps each failing case, its severity, what was changed, and the row, test or run that now
 covers it. Rows named here are sign-off rows of ``signoff/cabo.toml`` and its locked limits,
 and their figures are in the README.
@@ -161,3 +163,69 @@ and their figures are in the README.
      - ``make typ`` runs the tt case alone and prints start-up, frequency and output level
        from sign-off's table, exiting 0 when those three rows are met.
      - running ``make typ`` after each change
+   * - 19
+     - The tank ran on TopMetal2 straps 422 um from the coil's port down to the pair, 0.34 nH
+       that no simulation saw. With it put in by hand, code 7 fell 7.7% and codes 0 and 3
+       split into two tones.
+     - high
+     - The tank is redrawn at the port. The bank sits on the axis at the top edge between
+       the pair's halves, whose C1 and bases are at the top edge too. The varactor, whose
+       bias filters would otherwise sit between, has its own TopMetal2 feed (TVP, TVN) to
+       the top edge, and its estimated inductance and resistance are in ``spice/cabo.sp`` in
+       every run. What stays inside the core is estimated by ``layout/wiring.py`` and put
+       into copies of the CI decks by ``make wiring`` (``doc/notes/drawn-core.md``).
+     - rows ``coverage_low``, ``coverage_high``, ``overlap``, ``tran_agreement`` on the
+       redrawn core, and the recorded ``make wiring`` runs at ss_cold and ff_hot
+   * - 20
+     - The emitter leg reached the emitter node through 1 um Metal3 straps and two via2 cuts
+       a head, 0.3 to 0.5 ohm beside the 0.4 ohm resistor, unsimulated.
+     - high
+     - The resistor is drawn as 32 stripes in two columns beside the npn13G2 column, each
+       head under a bar with 60 cuts a level, up to planes directly above; about 0.06 ohm a
+       side remains, estimated.
+     - row ``loop_gain``, and the recorded ``make wiring`` runs
+   * - 21
+     - The open-loop fixture's load core absorbed its base current in the source that held
+       its emitter, so the emitter node never got the base current that the closed loop
+       gives it; the fixture did not reproduce the closed loop even when closed on itself.
+     - high
+     - The load core's whole base current is copied into EMP through a DC block. The
+       openloop bench closes the fixture on itself and prints the largest node-voltage
+       difference against the closed loop (``doc/notes/openloop-base-load.md``).
+     - rows ``openloop_closure``, ``loop_gain``, ``tran_agreement``, ``coverage_low``,
+       ``coverage_high`` and ``overlap``
+   * - 22
+     - A model fitted to small-signal runs lands on the small-signal frequency, which the
+       class-C transient exceeds.
+     - high
+     - The model takes the pair's large-signal admittance from driven block runs (its
+       describing function); not built yet.
+     - row ``model_agreement`` of the model bench (on the pending list)
+   * - 23
+     - C2's return crossed the core through a 2.5 um Metal5 strap and the pair's 3 um rail,
+       about 3 ohm a side; by hand this took the least loop gain from 6.40 to 4.73 dB.
+     - high
+     - The two C2 face each other across the bank and their ground plates are joined under
+       it by one Metal5 and TopMetal1 bar, tapped to VSS at the axis; its resistance and
+       inductance are estimated in ``layout/wiring.py``.
+     - row ``loop_gain``, and the recorded ``make wiring`` runs
+   * - 24
+     - Bringing C1 out on the base ports would put it across the open-loop drive and take the
+       Colpitts feedback out of the emitter node.
+     - high
+     - BP and BN stay the bases alone; C1 is on TP and TN at the top edge. A C1 on the driven
+       port would take its current from the drive and not the tank, so the closed fixture
+       would no longer match the closed loop.
+     - row ``openloop_closure``
+   * - 25
+     - A model whose tank came from the schematic leaves would miss the extracted wiring,
+       which moved the frequency 2 to 5%.
+     - high
+     - The model's tank is to be measured on the extracted core; not built yet.
+     - row ``model_agreement`` of the model bench (on the pending list)
+   * - 26
+     - Adjacent codes overlap, so phase noise read at one code could be the better of two.
+     - low
+     - The model bench is to print the worst over every code and tune that reaches
+       5.85 GHz; not built yet.
+     - row ``phase_noise`` of the model bench (on the pending list)

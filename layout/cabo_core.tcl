@@ -1,12 +1,16 @@
 # CABO core: pair, varactor, bank, bias and tap placed and wired into cabo_core.
 # Run from the project's root (make gds does):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cabo_core.tcl
-# Writes build/layout/cabo_core.gds. Units are um; the differential axis is x = 0.
+# Writes build/layout/cabo_core.gds. Units are um; the differential axis is x = 0, the top edge y = 0.
 #
-# Floorplan, top down: bank, channel B, varactor, pair, channel C, tap, channel D, bias
-# (flipped, so that its pins face the tap). The tank runs on TopMetal2 from the top edge
-# down to the pair, the centre tap on TopMetal2 up the axis between the tank straps.
-# VSS and VDD spines on TopMetal1 run down the left and right sides.
+# Floorplan, top down: row 1 (the bank on the axis between the two halves of the pair, whose
+# tank ports, C1 and bases sit at the top edge), the pair's crossing under the bank (C2's
+# return, rails, switches), channel B, varactor, channel C, tap, channel D, bias (flipped, so
+# that its pins face the tap). TP and TN are short TopMetal2 bars at the top edge; the
+# varactor's own feed (TVP, TVN) and the centre tap run on TopMetal2 down the axis.
+# VSS and VDD spines on TopMetal1 run down the left and right sides; a second VDD spine on the
+# left feeds side P of the pair, and the two sides' collector supplies meet on TopMetal1 under
+# the bank.
 #
 # In the varactor, tap and bias each net has one vertical Metal4 spine in a channel. Device
 # terminals reach it on horizontal Metal3 (caps on Metal5), each at a height of its own, so
@@ -16,7 +20,9 @@
 set pair_nq 3        ;# npn13G2 Nx=10 a side in the pair
 set re_w 400         ;# emitter degeneration rppd width (um): 0.4 ohm with its end resistance
 set re_l 0.5         ;# emitter rppd length (um); the kit's minimum is 0.5 (Rppd.a, Rppd.e)
-set re_seg 16        ;# emitter rppd drawn as this many equal stripes in parallel (25 um each)
+set re_seg 16        ;# emitter rppd drawn as two columns of this many stripes in parallel (12.5 um each)
+set tail_nf 100      ;# tail fingers of 10 um (l 0.5), drawn as two devices; the floorplan has room for 120
+set sw_nf 60         ;# enable switch fingers of 10 um (l 0.13): each mV it drops comes off the tail's headroom
 set bank_sw_w 68     ;# bank switch width (um), eight fingers; 136 um put the range's top under 5.91 GHz at ss
 # Tap: RREF rsil 0.5 x 236 (3.2 kohm) as 2 segments of 118 um. Each
 # further segment adds two contact heads, +0.55 % of the value.
@@ -371,11 +377,15 @@ proc npn1 {name x y} {
 
 # Leaf cells
 
-# cabo_pair: Colpitts pair, its emitter resistors, tails and enable switches, and CK on the axis
+# cabo_pair: the two halves of the Colpitts pair flank the bank at the top edge (y = 0; the
+# bank's outline is x = +-21.5 down to y = -102.5), and everything that crosses the axis runs
+# below the bank: C2's return, the VDD and VSS rails, the enable switches, VBT and ENABLE.
+# Side N (x > 0) is given; side P is its mirror image.
 proc draw_cabo_pair {} {
-    global pair_nq re_w re_l re_seg
+    global pair_nq re_w re_l re_seg tail_nf sw_nf
     # Magic's generator would quietly draw 0.5 um and leave the straps off the resistor's ends
     if {$re_l < 0.5} { error "rppd length $re_l um is below the kit's 0.5 um" }
+    if {$tail_nf % 2} { error "tail_nf $tail_nf is drawn as two equal devices and must be even" }
     cellname create cabo_pair
     load cabo_pair
     box values 0 0 0 0
@@ -384,136 +394,222 @@ proc draw_cabo_pair {} {
     set q [npn 10]
     set c1 [device cap_cmim w 30 l 30]
     set c2 [device cap_cmim w 37 l 37 wmax 37 lmax 37]
-    set ck [device cap_cmim w 26 l 26]
-    set re [device rppd w [expr {$re_w / double($re_seg)}] l $re_l m $re_seg bar 0 guard 0]
+    # CK as two halves of half its area, one a side; LVS adds them
+    set ck [device cap_cmim w 18.385 l 18.385]
+    set wr [expr {$re_w / 2.0 / $re_seg}]
+    set re [device rppd w $wr l $re_l m $re_seg bar 0 guard 0]
     # Drain and source vias cover 90% of the finger, to clear the gate bar on Metal2
-    set tail [device sg13_lv_nmos w 10 l 0.5 nf 100 conn_gates 1 guard 1 viasrc 90 viadrn 90]
-    set sw [device sg13_lv_nmos w 10 l 0.13 nf 40 conn_gates 1 guard 1]
+    set nt [expr {$tail_nf / 2}]
+    set tail [device sg13_lv_nmos w 10 l 0.5 nf $nt conn_gates 1 guard 1 viasrc 90 viadrn 90]
+    set sw [device sg13_lv_nmos w 10 l 0.13 nf $sw_nf conn_gates 1 guard 1]
 
-    # Floorplan of side N (x > 0), from the axis outwards and from the bottom up
-    set xc1 17.6                          ;# C1
-    set xbus [expr {$xc1 + 17.0}]         ;# base bus, Metal1
-    set xq [expr {$xbus + 4.75}]          ;# npn origins (first emitter)
-    set xvdd [expr {$xq + 20.4}]          ;# collector bus, Metal1 and Metal2
-    set xc2 [expr {$xq + 42.5}]           ;# C2
-    set xt [expr {17.0 + 50 * 0.88 + 0.69}]   ;# tail
-    set xs [expr {17.0 + 20 * 0.51 + 0.69}]   ;# enable switch
-    set xr [expr {$xq + 8.325}]           ;# emitter resistor, under the npn column
-    set edge 109.5
-    set ys 9.97
-    set yt 23.01
+    # Floorplan of side N. Row 1, beside the bank: C1 at the top edge and C2 at the bank's
+    # bottom; beside them the emitter group (resistor column A, npns, resistor column B) at the
+    # top, the two tail devices and CK below it. Below the bank: C2's return, the rails, the switches.
+    set edge 134.0
+    set xc1 40.1                          ;# C1: Metal5 3 um outside the bank, 1.4 um below the edge
+    set yc1 -17.0
+    set xc2 43.6                          ;# C2: Metal5 from x = 24.5 down to the bank's bottom
+    set yc2 -83.4
+    set hw [expr {$wr / 2.0 - 0.07}]      ;# half length of a resistor head on Metal2
+    set xra [expr {58.0 + $wr / 2.0}]     ;# resistor column A
+    set xq [expr {$xra + $wr / 2.0 + 5.75}]    ;# npn origins, base bus 1 um beside column A
+    set xrb [expr {$xq + 23.4 + $wr / 2.0}]    ;# resistor column B, 1 um beside the collector bus
     set rp [expr {$re_l + 1.38}]          ;# stripe pitch of the resistor
     set rh [expr {($re_seg - 1) * $rp / 2.0}]
-    set yr [expr {$yt + 5.77 + 1.8 + $rh + 0.86}]
-    set yq0 [expr {$yr + $rh + 1.86 + 3.33}]
-    set yqn [expr {$yq0 + ($pair_nq - 1) * 6.71}]
-    # The capacitors, the EM ports and the top edge stay where the core's top cell wires to them
-    set yg 63.84
-    set ytop [expr {max(87.44, $yqn + 3.78 + 4.5)}]
-    set yck 29.9
-    set hw [expr {$re_w / double($re_seg) / 2.0 - 0.07}]   ;# half length of a resistor end on Metal2
-    set nj [expr {2 * int((2 * $hw + 1.25) / 4.5)}]           ;# straps across it, 2.25 apart
+    set yr [expr {-6.18 - $rh}]           ;# top stripe's poly 5.5 um below the edge
+    set ylo [expr {$yr - $rh - 0.81}]     ;# bars over the heads, lowest and highest edge
+    set yhi [expr {$yr + $rh + 0.81}]
+    set xe1 [expr {$xra + $hw + 0.3}]     ;# EQ plane between the columns
+    set xe2 [expr {$xrb - $hw - 0.3}]
+    set xt 93.0                           ;# tails, room for 60 fingers each
+    set yt1 -42.5
+    set yt2 -56.5
+    set xg [expr {$xt + 60 * 0.44 + 1.6}]    ;# tail gate strap (VBT), x - 1.2 to x
+    set xck 100.0
+    set yck -84.0
+    set hs [expr {$sw_nf * 0.255 + 0.1}]  ;# enable switch: half width of its bars
+    set xs [expr {2.2 + $hs}]             ;# inner edge 2.2 um from the axis
+    set ysw -127.4
 
     foreach s {-1 1} {
         set sd [expr {$s < 0 ? "p" : "n"}]
         set SD [string toupper $sd]
 
-        # Pair group: base bus, npn column, collector bus
+        # Pair group: npn column between the resistor columns, base bus on its inner side
         for {set k 0} {$k < $pair_nq} {incr k} {
-            set y [expr {$yq0 + $k * 6.71}]
+            set y [expr {$yr + ($k - ($pair_nq - 1) / 2.0) * 6.71}]
             place $q Q[expr {$s < 0 ? 1 : 2}][string index abcdefgh $k] $xq $y $s
-            # emitter up to the Metal5 plane (EQ)
-            via 2 5 [expr {$xq - 0.865}] [expr {$y - 0.725}] [expr {$xq + 17.515}] [expr {$y + 0.71}] $s
-            # base and collector stubs
-            rect m1 $xbus [expr {$y - 1.26}] [expr {$xq - 0.9}] [expr {$y - 1.02}] $s
-            rect m1 [expr {$xq + 17.5}] [expr {$y + 1.02}] [expr {$xvdd + 1}] [expr {$y + 1.46}] $s
+            rect m1 [expr {$xq - 4.75}] [expr {$y - 1.26}] [expr {$xq - 0.9}] [expr {$y - 1.02}] $s
+            rect m1 [expr {$xq + 17.5}] [expr {$y + 1.02}] [expr {$xq + 21.4}] [expr {$y + 1.46}] $s
         }
-        rect m1 $xbus [expr {$yq0 - 1.6}] [expr {$xbus + 1.0}] [expr {$yqn + 3.0}] $s
-        via 1 2 [expr {$xbus + 0.06}] [expr {$yqn + 2.0}] [expr {$xbus + 0.94}] [expr {$yqn + 2.9}] $s
-        pin B$SD m2 $xbus [expr {$yqn + 1.94}] [expr {$xbus + 1.0}] $ytop $s
-        rect m1 $xvdd [expr {$yq0 - 1.6}] [expr {$xvdd + 2.0}] [expr {$ytop - 2.0}] $s
-        via 1 2 [expr {$xvdd + 0.06}] [expr {$yq0 - 1.5}] [expr {$xvdd + 1.94}] [expr {$ytop - 2.06}] $s
-        via 2 3 [expr {$xvdd + 0.06}] [expr {$ytop - 2.9}] [expr {$xvdd + 1.94}] [expr {$ytop - 0.1}] $s
+        set yq0 [expr {$yr - ($pair_nq - 1) / 2.0 * 6.71}]
+        rect m1 [expr {$xq - 4.75}] [expr {$yq0 - 1.6}] [expr {$xq - 3.75}] -3.0 $s
+        via 1 2 [expr {$xq - 4.69}] -4.0 [expr {$xq - 3.81}] -3.06 $s
+        pin B$SD m2 [expr {$xq - 4.75}] -4.06 [expr {$xq - 3.75}] 0 $s
 
-        # EQ: Metal5 plane over the npn column and the resistor, clear of C1 and C2.
-        # Keep TopVia1 off it: the TopMetal1 sheet above it is EM.
-        rect m5 [expr {$xq - 3.35}] [expr {$yr - $rh - 0.7}] [expr {$xvdd + 2.0}] [expr {$yqn + 3.0}] $s
+        # Collector bus on Metal1 and Metal2 from the npns' ends to resistor column B, the EQ
+        # plane's Metal2 0.6 um away (M2.f); a VDD stack from Metal1 to TopMetal2 along the top
+        # edge out to TopMetal2 down the outer edge.
+        set xb0 [expr {$xq + 17.85}]
+        set xb1 [expr {$xrb - $wr / 2.0 - 0.48}]
+        rect m1 $xb0 [expr {$yq0 - 1.6}] [expr {$xb1 + 0.25}] 0 $s
+        via 1 2 [expr {$xb0 + 0.41}] [expr {$yq0 - 1.54}] [expr {$xb1 - 0.06}] -0.06 $s
+        rect m1 $xb0 -5.25 $edge 0 $s
+        via 1 5 [expr {$xb0 + 0.41}] -4.69 [expr {$edge - 0.06}] -0.06 $s
+        via 5 7 [expr {$xb0 + 0.9}] -3.9 [expr {$edge - 0.5}] -0.5 $s
+        # TopVia2 over all of the TopMetal1 strip: the stack's own area leaves room for one row
+        rect via6 [expr {$xb0 + 0.45}] -4.35 [expr {$edge - 0.05}] 0 $s
+        rect m7 $xb0 -6.0 $edge 0 $s
+        via 2 7 [expr {$edge - 5.5}] -12.5 [expr {$edge - 0.5}] -0.6 $s
+        # VDD riser, band and stub onto the crossing, each 29 um at most (Slt.c). The stub's
+        # 3 x 6 TopVia2 fill all the room that C2's and the bank's TopMetal1 leave the crossing.
+        rect m7 [expr {$edge - 6.0}] -131.4 [expr {$edge + 23.0}] 0 $s
+        rect m7 17.4 -131.4 $edge -102.5 $s
+        rect m7 17.4 -102.5 24.5 -89.5 $s
+        rect via6 17.4 -102.5 23.6 -89.5 $s
+        # Foot: TopMetal1 under the band beyond C2's return, down to the VDD rail beside the
+        # Metal4 tracks of CK and VBT
+        rect m6 64.4 -131.4 $edge -102.5 $s
+        rect via6 64.4 -131.4 $edge -102.5 $s
+        foreach {x1 x2} {66.0 98.9 101.1 119.3 121.5 133.5} {
+            via 3 6 $x1 -112.5 $x2 -105.5 $s
+        }
 
-        # Tank: C1 from TopMetal2 at the top edge to EM, C2 from EM to VSS
-        place $c1 C1$sd $xc1 $yg $s
-        place $c2 C2$sd $xc2 $yg $s
-        via 6 7 [expr {$xc1 - 2.0}] [expr {$yg + 6.0}] [expr {$xc1 + 2.0}] [expr {$yg + 13.0}] $s
-        pin T$SD m7 [expr {$xc1 - 2.5}] [expr {$yg + 6.0}] [expr {$xc1 + 2.5}] $ytop $s
-
-        # Emitter resistor: Metal3 straps, alternately onto the upper (EQ) and lower (EM) ends
-        place $re RE$sd $xr $yr $s
-        for {set j 0} {$j < $nj} {incr j} {
-            set xj [expr {$xr + ($j - ($nj - 1) / 2.0) * 2.25}]
-            set up [expr {$j % 2 == 0}]
+        # Emitter resistor: two columns of stripes. Each head gets a bar on Metal2 to Metal4
+        # with two rows of cuts along it; upper heads (EQ) run on into the plane over the npns,
+        # lower heads (EM) stack up to the Metal5 plane.
+        foreach xc [list $xra $xrb] nm {a b} xo [list $xe1 $xe2] {
+            place $re RE$sd$nm $xc $yr $s
+            set xa [expr {$xc - $hw}]
+            set xb [expr {$xc + $hw}]
             for {set k 0} {$k < $re_seg} {incr k} {
-                set yk [expr {$yr - $rh + $k * $rp + ($up ? 1 : -1) * ($re_l / 2.0 + 0.24)}]
-                rect via2 [expr {$xj - 0.4}] [expr {$yk - 0.135}] [expr {$xj + 0.4}] [expr {$yk + 0.135}] $s
-            }
-            if {$up} {
-                via 3 5 [expr {$xj - 0.44}] [expr {$yr - $rh - 0.5}] [expr {$xj + 0.44}] [expr {$yr + $rh + 0.5}] $s
-            } else {
-                rect m3 [expr {$xj - 0.5}] [expr {$yt + 2.0}] [expr {$xj + 0.5}] [expr {$yr + $rh + 0.7}] $s
+                set yk [expr {$yr - $rh + $k * $rp}]
+                foreach m {m2 m3 m4} {
+                    # column B's upper heads join EQ on Metal3 and Metal4, over the collector bus
+                    set xi [expr {$nm eq "b" && $m eq "m2" ? $xa : min($xa, $xo)}]
+                    rect $m $xi [expr {$yk + 0.17}] [expr {max($xb, $xo)}] [expr {$yk + 0.81}] $s
+                    rect $m $xa [expr {$yk - 0.81}] $xb [expr {$yk - 0.17}] $s
+                }
+                foreach v {via2 via3} {
+                    rect $v [expr {$xa + 0.06}] [expr {$yk + 0.175}] [expr {$xb - 0.06}] [expr {$yk + 0.805}] $s
+                }
+                foreach v {via2 via3 via4} {
+                    rect $v [expr {$xa + 0.06}] [expr {$yk - 0.805}] [expr {$xb - 0.06}] [expr {$yk - 0.175}] $s
+                }
             }
         }
+        # EQ: Metal2 to Metal4 over the npn column, joined by cuts all over
+        rect m2 $xe1 $ylo [expr {$xq + 17.55}] $yhi $s
+        rect via2 [expr {$xe1 + 0.06}] [expr {$ylo + 0.06}] [expr {$xq + 17.49}] [expr {$yhi - 0.06}] $s
+        foreach m {m3 m4} { rect $m $xe1 $ylo $xe2 $yhi $s }
+        foreach v {via3} {
+            rect $v [expr {$xe1 + 0.06}] [expr {$ylo + 0.06}] [expr {$xe2 - 0.06}] [expr {$yhi - 0.06}] $s
+        }
 
-        # Tail: drain bar (EM) above, source bar (ET) below, gate bars to the VBT strap
-        place $tail MT$sd $xt $yt $s
-        mos_bar $xt $yt 100 0.5 0 [expr {$yt + 0.6}] [expr {$yt + 4.3}] $s
-        mos_bar $xt $yt 100 0.5 1 [expr {$yt - 4.3}] [expr {$yt - 0.6}] $s
-        mos_gate $xt $yt 100 0.5 10 14.0 $s
+        # Tank capacitors: C1's top plate up to TopMetal2 over all of it
+        place $c1 C1$sd $xc1 $yc1 $s
+        place $c2 C2$sd $xc2 $yc2 $s
+        rect m7 [expr {$xc1 - 14.8}] [expr {$yc1 - 14.8}] [expr {$xc1 + 14.8}] 0 $s
+        rect via6 [expr {$xc1 - 14.3}] [expr {$yc1 - 14.3}] [expr {$xc1 + 14.3}] [expr {$yc1 + 14.3}] $s
+        pin T$SD m7 [expr {$xc1 - 14.8}] -2.0 [expr {$xc1 + 14.8}] 0 $s
 
-        # EM on TopMetal1: the drain bar stacked up, a sheet over the resistor and npn column to
-        # C2's top plate and the port, and a strap with Metal5 beneath up to C1's bottom plate
-        via 3 6 [expr {$xt - 44.0}] [expr {$yt + 0.7}] [expr {$xt + 44.0}] [expr {$yt + 4.2}] $s
-        rect m6 [expr {$xq - 0.5}] [expr {$yt + 0.25}] $xc2 [expr {$yqn + 2.5}] $s
-        pin EM$SD m6 $xc2 [expr {$yg - 3.0}] $edge [expr {$yg + 3.0}] $s
-        via 5 6 [expr {$xc1 + 0.85}] [expr {$yt + 4.2}] [expr {$xc1 + 12.95}] [expr {$yg - 17.9}] $s
-        rect m5 [expr {$xc1 + 0.4}] [expr {$yt + 4.2}] [expr {$xc1 + 13.4}] [expr {$yg - 15.0}] $s
+        # EM: Metal5 from C1's bottom plate over the emitter group and the tails, TopMetal1
+        # above it down onto C2's top plate, TopVia1 wherever both are. The kit wants a slit in
+        # any plate over 30 um square (Slt.c): the plates stop under 30 um tall above the
+        # tails, and holes between the tails and the emitter group leave bridges of 26 um.
+        rect m5 [expr {$xc1 + 15.2}] -63.6 124.0 -6.0 $s
+        rect m5 24.5 -63.6 [expr {$xc1 + 15.6}] [expr {$yc1 - 15.2}] $s
+        rect m6 56.55 -65.3 124.0 -6.0 $s
+        rect m6 24.5 -65.3 124.0 -33.45 $s
+        rect via5 57.1 -35.0 123.4 -6.5 $s
+        rect via5 25.0 -63.0 123.4 -38.5 $s
+        foreach x {51.0 79.0 107.0} {
+            box values [g [expr {min($s * $x, $s * ($x + 2.0))}]] -38.0 [g [expr {max($s * $x, $s * ($x + 2.0))}]] -35.5
+            erase m5
+            erase m6
+        }
+        pin EM$SD m6 124.0 -62.0 $edge -40.0 $s
 
-        # Enable switch: drain bar (ET) joined to the tail's source bar, source bar down to VSS
-        place $sw MS$sd $xs $ys $s
-        mos_bar $xs $ys 40 0.13 0 [expr {$ys + 0.6}] [expr {$ys + 4.7}] $s
-        mos_bar $xs $ys 40 0.13 1 [expr {$ys - 4.7}] [expr {$ys - 0.6}] $s
-        mos_gate $xs $ys 40 0.13 10 14.0 $s
-        rect m3 [expr {$xs - 10.3}] [expr {$ys + 0.6}] [expr {$xs + 10.3}] [expr {$yt - 0.6}] $s
-        rect m3 [expr {$xs - 10.3}] 0 [expr {$xs + 10.3}] [expr {$ys - 0.6}] $s
+        # Tail: two devices of half the fingers; drains (EM) up to Metal5, sources (ET) to the ET track
+        foreach yt [list $yt1 $yt2] nm {a b} {
+            set xh [expr {$nt * 0.44}]
+            place $tail MT$sd$nm $xt $yt $s
+            mos_bar $xt $yt $nt 0.5 0 [expr {$yt + 0.6}] [expr {$yt + 4.3}] $s
+            mos_bar $xt $yt $nt 0.5 1 [expr {$yt - 4.3}] [expr {$yt - 0.6}] $s
+            mos_gate $xt $yt $nt 0.5 10 $xg $s
+            via 3 5 [expr {$xt - $xh + 0.06}] [expr {$yt + 0.7}] [expr {$xt + $xh - 0.06}] [expr {$yt + 4.2}] $s
+            rect m3 35.0 [expr {$yt - 4.3}] [expr {$xt - $xh}] [expr {$yt - 0.6}] $s
+            rect via3 35.2 [expr {$yt - 4.1}] 62.8 [expr {$yt - 0.8}] $s
+            rect m1 [expr {$xt + $xh + 0.45}] [expr {$yt - 1.0}] 124.0 [expr {$yt + 1.0}] $s
+        }
+        # tail guard rings down to the VSS rail
+        rect m1 123.0 -118.5 124.0 [expr {$yt1 + 1.0}] $s
+        # VBT: the gate straps joined, Metal4 down to the VBT line
+        set xv [expr {$xg - 1.2}]
+        rect m2 $xv [expr {$yt2 - 5.365}] $xg [expr {$yt1 + 5.365}] $s
+        via 2 4 [expr {$xv + 0.06}] [expr {$yt2 - 5.3}] [expr {$xg - 0.06}] [expr {$yt2 - 1.0}] $s
+        rect m4 $xv -139.0 $xg [expr {$yt2 - 1.0}] $s
+        via 2 4 [expr {$xv + 0.06}] -138.94 [expr {$xg - 0.06}] -138.06 $s
 
-        # Guard rings to VSS, from their outer sides: the gate bar runs close inside the lower side
-        rect m1 [expr {$xs + 10.65}] 2.5 [expr {$xs + 12.65}] $ys $s
-        rect m1 [expr {$xt + 44.45}] 2.5 [expr {$xt + 46.45}] $yt $s
+        # CK's half: bottom plate (VBT) out to the VBT track, top plate (ENABLE) down a Metal4 track
+        place $ck CK$sd $xck $yck $s
+        rect m5 [expr {$xck + 9.7}] [expr {$yck - 1.0}] $xg [expr {$yck + 1.0}] $s
+        rect via4 [expr {$xv + 0.1}] [expr {$yck - 0.9}] [expr {$xg - 0.1}] [expr {$yck + 0.9}] $s
+        rect m6 [expr {$xck - 2.0}] [expr {$yck - 15.0}] [expr {$xck + 2.0}] [expr {$yck - 8.0}] $s
+        via 4 6 [expr {$xck - 1.5}] [expr {$yck - 14.5}] [expr {$xck + 1.5}] [expr {$yck - 12.5}] $s
+        rect m4 [expr {$xck - 0.6}] -136.0 [expr {$xck + 0.6}] [expr {$yck - 12.5}] $s
+        via 2 4 [expr {$xck - 0.5}] -135.9 [expr {$xck + 0.5}] -135.1 $s
 
-        # VBT: tail gate strap up to CK's bottom plate (Metal5)
-        via 2 5 14.06 [expr {$yt - 4.5}] 15.14 [expr {$yt + 4.5}] $s
-        rect m5 13.0 [expr {$yt - 4.6}] 15.2 [expr {$yt + 4.6}] $s
+        # Enable switch beside the axis: sources (upper half) straight up to the VSS rail,
+        # drains (ET) out to the ET track, gate strap down to the ENABLE line
+        place $sw MS$sd $xs $ysw $s
+        mos_bar $xs $ysw $sw_nf 0.13 1 [expr {$ysw + 0.6}] [expr {$ysw + 4.7}] $s
+        mos_bar $xs $ysw $sw_nf 0.13 0 [expr {$ysw - 4.7}] [expr {$ysw - 0.6}] $s
+        mos_gate $xs $ysw $sw_nf 0.13 10 [expr {$xs + $hs + 1.7}] $s
+        rect m3 [expr {$xs - $hs}] [expr {$ysw + 0.6}] [expr {$xs + $hs}] -118.0 $s
+        rect m2 [expr {$xs + $hs + 0.5}] -136.0 [expr {$xs + $hs + 1.7}] [expr {$ysw - 5.0}] $s
+        rect m1 [expr {$xs + $hs + 0.35}] $ysw [expr {$xs + $hs + 1.05}] -118.5 $s
+        # ET: the switch's drain bar out to a Metal4 plate under C2, 28 um wide (Slt.c),
+        # up to the tails' source bars
+        rect m3 [expr {$xs + $hs}] [expr {$ysw - 4.7}] 63.0 [expr {$ysw - 0.6}] $s
+        rect via3 35.2 [expr {$ysw - 4.5}] 62.8 [expr {$ysw - 0.8}] $s
+        rect m4 35.0 [expr {$ysw - 4.7}] 63.0 [expr {$yt1 - 0.6}] $s
 
-        # ENABLE: switch gate strap up to TopMetal1, over to CK's top plate
-        via 2 5 14.06 [expr {$ys + 1.3}] 15.14 [expr {$ys + 5.0}] $s
-        via 5 6 14.0 [expr {$ys + 1.3}] 15.2 [expr {$ys + 5.0}] $s
-        rect m6 10.0 [expr {$ys + 0.85}] 15.65 [expr {$yck - 10.0}] $s
-
-        # C2's bottom plate down the outer edge to the VSS rail
-        rect m5 [expr {$xc2 + 19.0}] [expr {$yg - 19.1}] $edge [expr {$yg - 15.0}] $s
-        rect m5 [expr {$edge - 2.5}] 0 $edge [expr {$yg - 15.0}] $s
-        via 1 5 [expr {$edge - 2.44}] 0.06 [expr {$edge - 0.06}] 2.94 $s
+        # C2's bottom plate into the return bar
+        rect m5 24.5 -102.5 62.7 -102.0 $s
     }
 
-    # CK on the axis: ENABLE to VBT
-    place $ck CK 0 $yck
-    rect m5 -1.0 [expr {$yck - 15.6}] 1.0 [expr {$yck - 13.0}]
-    via 4 5 -0.94 [expr {$yck - 15.54}] 0.94 [expr {$yck - 14.6}]
-    pin VBT m4 -1.0 0 1.0 [expr {$yck - 14.6}]
-    pin ENABLE m4 14.0 0 15.2 [expr {$ys + 2.0}]
+    # C2's return: Metal5 and TopMetal1 under the bank from one C2 to the other. Metal5 stops
+    # 28.9 um below C2's plates, whose 0.6 um edge makes it 29.5 (Slt.c). Below its first
+    # 12.8 um TopMetal1 keeps 2 um outside the varactor's feed, to add no tank capacitance.
+    rect m5 -62.7 -131.4 62.7 -102.5
+    rect m6 -62.7 -117.0 62.7 -104.2
+    rect via5 -62.2 -116.5 62.2 -104.7
+    foreach s {-1 1} {
+        rect m6 16.0 -131.4 62.7 -117.0 $s
+        rect via5 16.5 -130.9 62.2 -116.5 $s
+    }
 
-    # Rails
-    rect m1 -$edge 0 $edge 3.0
-    via 1 2 [expr {-$edge + 0.06}] 0.06 [expr {$edge - 0.06}] 2.94
-    pin VSS m3 -$edge 0 $edge 3.0
-    pin VDD m3 -$edge [expr {$ytop - 3.0}] $edge $ytop
+    # Collector supplies' crossing: TopMetal1 under the bank's drivers, the only TopMetal1
+    # room under CT and the varactor's feed
+    rect m6 -23.6 -102.5 23.6 -89.2
+
+    # VDD rail under it, VSS rail below, tapped to the return bar at the axis alone
+    pin VDD m3 -$edge -113.0 $edge -105.0
+    rect m1 -$edge -121.0 $edge -118.0
+    rect m2 -$edge -121.0 $edge -118.0
+    via 1 3 [expr {-$edge + 0.06}] -120.94 [expr {$edge - 0.06}] -118.06
+    pin VSS m3 -$edge -121.0 $edge -118.0
+    via 3 5 -0.9 -120.5 0.9 -117.6
+    rect m5 -1.0 -121.0 1.0 -116.5
+
+    # ENABLE and VBT lines
+    rect m2 [expr {-$xck - 0.6}] -136.0 $edge -135.0
+    pin ENABLE m2 [expr {$edge - 2.0}] -136.0 $edge -135.0
+    rect m2 -$edge -139.0 $xg -138.0
+    via 2 3 [expr {-$edge + 0.06}] -138.94 [expr {-$edge + 1.4}] -138.06
+    pin VBT m3 -$edge -139.0 [expr {-$edge + 1.46}] -138.0
 }
 
 # cabo_bank: three bits of 1, 2 and 4 units; a unit is CA (side P), the switch across the axis and CB (side N)
@@ -546,6 +642,10 @@ proc draw_cabo_bank {} {
     set h [expr {$wf / 2.0 - 0.135}]
     set yp 5.0
     set yn 9.3
+    # Tank strap on TopMetal2, x = 11.2 to 21, 5 um from the varactor's feed (TM2.bR). It
+    # steps out to x = 8.2 over the upper four rows alone (49.7 um): a run beside the feed
+    # over 50 um would need the 5 um there too.
+    set ystep [expr {$y0 + 3 * $pitch - 4.9}]
 
     # Units
     for {set i 0} {$i < 7} {incr i} {
@@ -564,8 +664,9 @@ proc draw_cabo_bank {} {
             rect m3 2.0 $ya 4.4 $yb $s
             via 3 5 3.66 [expr {$ya + 0.2}] 4.34 [expr {$yb - 0.2}] $s
             rect m5 3.55 $ya 4.6 $yb $s
-            # top plate to the tank's TopMetal2
-            via 6 7 9.2 [expr {$y - 1.0}] 11.2 [expr {$y + 1.0}] $s
+            # top plate up to the strap: TopVia2 over all of the plate under it, the area drawn
+            # as the plate itself, since the kit's cuts keep 0.5 um inside it (TV2.c, TV2.d)
+            rect via6 [expr {$y > $ystep ? 8.2 : 11.2}] [expr {$y - 4.9}] 15.1 [expr {$y + 4.9}] $s
             if {$i < 6 && [lindex $bits [expr {$i + 1}]] == $b} {
                 rect m5 4.5 [expr {$y + 5.6}] 15.9 [expr {$y + $pitch - 5.6}] $s
             }
@@ -583,8 +684,9 @@ proc draw_cabo_bank {} {
     # Switch guard rings: VSS spine on their side P
     rect m1 -3.3 13.0 -2.5 [expr {$y0 + 6 * $pitch + $wf / 2.0 + 0.75}]
     foreach s {-1 1} {
-        rect m7 8.2 [expr {$y0 - 2.0}] 12.2 [expr {$ytop - 2.0}] $s
-        pin T[expr {$s < 0 ? "P" : "N"}] m7 8.2 [expr {$ytop - 2.0}] 12.2 $ytop $s
+        rect m7 11.2 [expr {$y0 - 4.9}] 21.0 $ytop $s
+        rect m7 8.2 $ystep 11.2 $ytop $s
+        pin T[expr {$s < 0 ? "P" : "N"}] m7 8.2 [expr {$ytop - 2.0}] 21.0 $ytop $s
     }
 
     # Drivers: inverter B to NG on side N, off-node bias pair NG to BIAS (VREF) mirrored on side P
@@ -862,7 +964,7 @@ proc draw_cabo_bias {} {
     set xe -2.5
     # MOS column
     set y [mos_rows {
-        {MPB sg13_lv_pmos 260 2 52 VBB PG VDD VDD}
+        {MPB sg13_lv_pmos 240 2 48 VBB PG VDD VDD}
         {MP0 sg13_lv_pmos 160 2 32 X0 PG VDD VDD}
         {MPT sg13_lv_pmos 160 2 32 XT PG VDD VDD}
         {MPV sg13_lv_pmos 80 2 16 XV PG VDD VDD}
@@ -870,9 +972,9 @@ proc draw_cabo_bias {} {
         {MPTC sg13_lv_pmos 160 0.5 32 ITAP PC XT VDD}
         {MPVC sg13_lv_pmos 80 0.5 16 VREF PC XV VDD}
         {M0C sg13_lv_nmos 20 0.5 2 GB IREF D0 VSS}
-        {M0 sg13_lv_nmos 10 0.5 1 D0 GB VSS VSS}
+        {M0 sg13_lv_nmos 9 0.5 1 D0 GB VSS VSS}
         {M1C sg13_lv_nmos 64 2 8 PC IREF D1 VSS}
-        {M1 sg13_lv_nmos 10 0.5 1 D1 GB VSS VSS}
+        {M1 sg13_lv_nmos 9 0.5 1 D1 GB VSS VSS}
         {MSR sg13_lv_nmos 10 0.13 1 SR VDD VSS VSS}
     } $xe 0.0 sx]
     # short resistors side by side, ends at distinct heights; RER's
@@ -928,14 +1030,14 @@ proc draw_cabo_bias {} {
 # Top cell
 
 # Spaces between the cells
-set gA 4.0      ;# pair top to varactor bottom
-set gB 14.0     ;# channel B: VREF, VTUNE, B0 to B2
-set gC 12.0     ;# channel C: CT, VBT, ENABLE
+set gB 14.0     ;# channel B: VREF, VTUNE, B0 to B2, and the varactor's feed
+set gC 6.0      ;# channel C: CT
 set gD 10.0     ;# channel D: bias pins
-set xvss -124.0 ;# VSS spine centre
+set xvss -140.0 ;# VSS spine centre
 set xvdd 222.0  ;# VDD spine centre
-set xl -130.0   ;# left port ends
+set xl -146.0   ;# left port ends
 set xr 228.0    ;# right port ends
+set ytop 0.0    ;# top edge
 
 # Metal3 track at y from x1 to x2, and Metal4 track at x from y1 to y2, 0.6 um wide
 proc h3 {x1 x2 y} { rect m3 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}] }
@@ -1031,40 +1133,48 @@ draw_cabo_tap
 draw_cabo_varactor
 draw_cabo_bias
 
-# Placement
+# Placement: the pair's cell holds the top edge at y = 0 with the bank between its halves
 cellname create cabo_core
 lassign [outline cabo_pair] px1 py1 px2 py2
 lassign [outline cabo_varactor] vx1 vy1 vx2 vy2
 lassign [outline cabo_bank] bx1 by1 bx2 by2
 lassign [outline cabo_tap] tx1 ty1 tx2 ty2
 lassign [outline cabo_bias] ix1 iy1 ix2 iy2
-set yv [expr {$py2 + $gA - $vy1}]
-set yb [expr {$yv + $vy2 + $gB - $by1}]
-set ytop [expr {$yb + $by2}]
-set yt [expr {$py1 - $gC - $ty2}]
+set yb [expr {$ytop - $by2}]
+set yv [expr {$py1 - $gB - $vy2}]
+set yt [expr {$yv + $vy1 - $gC - $ty2}]
 set ybt [expr {$yt + $ty1 - $gD}]
 set yo [expr {$ybt + $iy1}]
 inst XP cabo_pair 0 0
-inst XV cabo_varactor 0 $yv
 inst XB cabo_bank 0 $yb
+inst XV cabo_varactor 0 $yv
 inst XT cabo_tap 0 $yt
 inst XI cabo_bias 0 $yo 1
 load cabo_core
 
-# Tank: one TopMetal2 strap a side from the pair up over the varactor and bank to the top edge
+# Tank: TopMetal2 bars along the top edge from the bank's straps to C1's plates
 foreach side {P N} {
-    set bs [list [at XP T$side] [at XV T$side] [at XB T$side]]
+    set bs [list [at XB T$side] [at XP T$side]]
     set x1 [tcl::mathfunc::min {*}[lmap b $bs {lindex $b 0}]]
     set x2 [tcl::mathfunc::max {*}[lmap b $bs {lindex $b 2}]]
-    rect m7 $x1 [lindex [lindex $bs 0] 1] $x2 $ytop
+    rect m7 $x1 [expr {$ytop - 12.0}] $x2 $ytop
     pin T$side m7 $x1 [expr {$ytop - 2.0}] $x2 $ytop
 }
 
-# Channel C heights, from the tap up
-set yc0 [expr {$py1 - $gC}]
-set y_ct [expr {$yc0 + 2.0}]
-set y_vbt [expr {$yc0 + 5.5}]
-set y_en [expr {$yc0 + 9.0}]
+# Varactor feed: TopMetal2 between CT and the bank's straps from the top edge down to
+# channel B, then out to the varactor's tank buses. Below the straps (they end 15 um above
+# the bank's bottom) it widens to 8 um, 5 um from CT, the kit's space beside wide TopMetal2 (TM2.bR).
+set yc [expr {$yv + $vy2}]
+set xv [lindex [at XV TN] 2]
+foreach side {P N} s {-1 1} {
+    rect m7 3.0 [expr {$yb + 10.0}] 6.2 $ytop $s
+    rect m7 6.0 [expr {$yc - 1.0}] 14.0 [expr {$yb + 13.0}] $s
+    rect m7 3.0 [expr {$yc - 1.0}] $xv [expr {$yc + 8.0}] $s
+    pin TV$side m7 3.0 [expr {$ytop - 2.0}] 6.2 $ytop $s
+}
+
+# Channel C height, above the tap
+set y_ct [expr {$yt + $ty2 + 2.0}]
 
 # Channel D heights, from the bias up
 set yd_iref [expr {$ybt + 1.5}]
@@ -1074,13 +1184,12 @@ set yd_vbb [expr {$ybt + 6.0}]
 set yd_itap [expr {$ybt + 7.5}]
 
 # Channel B heights, from the varactor up
-set yc [expr {$yv + $vy2}]
-set yb_vref [expr {$yc + 2.0}]
-set yb_vt [expr {$yc + 5.0}]
+set yb_vref [expr {$yc + 4.0}]
+set yb_vt [expr {$yc + 6.0}]
 set yb_b {}
 foreach k {0 1 2} { lappend yb_b [expr {$yc + 8.0 + 2.0 * $k}] }
 
-# CT: tap pin up to channel C, over to the axis, TopMetal2 up between the tank straps
+# CT: tap pin up to channel C, over to the axis, TopMetal2 up the axis to the top edge
 set b [at XT CT]
 set x [cx $b]
 v4 $x [lindex $b 1] [expr {$y_ct + 0.3}] 0.4
@@ -1090,20 +1199,16 @@ via 3 7 -0.95 [expr {$y_ct - 0.95}] 0.95 [expr {$y_ct + 0.95}]
 rect m7 -1.0 [expr {$y_ct - 1.0}] 1.0 $ytop
 pin CT m7 -1.0 [expr {$ytop - 2.0}] 1.0 $ytop
 
-# VBT: bias pin, channel D, up the left of the tap, channel C, into the pair's pin
-set xd [expr {$tx1 - 7.0}]
-bias_up VBT $yd_vbt $xd $y_vbt
+# VBT: bias pin, channel D, up the left side to the pair's line under the bank
 set b [at XP VBT]
-h3 [expr {$xd - 0.3}] [cx $b] $y_vbt
-jog [cx $b] $y_vbt
-v4 [cx $b] [expr {$y_vbt - 0.3}] [expr {[lindex $b 1] + 1.0}]
+set x [expr {$xvss + 9.0}]
+bias_up VBT $yd_vbt $x [cy $b]
+h3 [lindex $b 0] [expr {$x + 0.3}] [cy $b]
 
-# ENABLE: the pair's pin down to channel C, out to the right edge
+# ENABLE: the pair's line out to the right edge
 set b [at XP ENABLE]
-v4 [cx $b] [expr {$y_en - 0.3}] [expr {[lindex $b 1] + 1.0}]
-jog [cx $b] $y_en
-h3 [cx $b] $xr $y_en
-pin ENABLE m3 [expr {$xr - 2.0}] [expr {$y_en - 0.3}] $xr [expr {$y_en + 0.3}]
+rect m2 [lindex $b 0] [lindex $b 1] $xr [lindex $b 3]
+pin ENABLE m2 [expr {$xr - 2.0}] [lindex $b 1] $xr [lindex $b 3]
 
 # VREF: bias pin, channel D, up the left side to channel B, to the varactor and the bank
 set xs [expr {$xvss + 6.0}]
@@ -1124,7 +1229,7 @@ jog [cx $b] $yb_vt
 h3 $xl [expr {[cx $b] + 0.2}] $yb_vt
 pin VTUNE m3 $xl [expr {$yb_vt - 0.3}] [expr {$xl + 2.0}] [expr {$yb_vt + 0.3}]
 
-# B0 to B2: the bank's pins down into channel B, out to the right edge
+# B0 to B2: the bank's pins down past the pair into channel B, out to the right edge
 foreach k {0 1 2} {
     set b [at XB B$k]
     set y [lindex $yb_b $k]
@@ -1151,20 +1256,38 @@ h3 [cx $bt] [cx $b] $yd_itap
 jog [cx $bt] $yd_itap
 v4 [cx $bt] [expr {$yd_itap - 0.3}] [lindex $bt 3] 0.4
 
-# Spines, from the bias's rails to the bank's
+# Spines, from the bias's rails to the top edge
 set ylo [expr {$yo - $iy2}]
-rect m6 [expr {$xvss - 3.0}] [lindex [at XI VSS] 1] [expr {$xvss + 3.0}] [expr {$yb + 14.0}]
-rect m6 [expr {$xvdd - 3.0}] $ylo [expr {$xvdd + 3.0}] [expr {$yb + 3.0}]
-foreach n {XI XT XP XV} { to_spine [at $n VSS] $xvss }
+rect m6 [expr {$xvss - 3.0}] [lindex [at XI VSS] 1] [expr {$xvss + 3.0}] $ytop
+rect m6 [expr {$xvdd - 3.0}] $ylo [expr {$xvdd + 3.0}] $ytop
+foreach n {XI XT XV XP} { to_spine [at $n VSS] $xvss }
 foreach n {XI XT XP} { to_spine [at $n VDD] $xvdd }
-# The bank's VSS is a Metal1 rail inside it, and its VDD a Metal2 rail along its bottom
+pin VSS m6 [expr {$xvss - 3.0}] [expr {$ytop - 6.0}] [expr {$xvss + 3.0}] $ytop
+pin VDD m6 [expr {$xvdd - 3.0}] [expr {$ytop - 6.0}] [expr {$xvdd + 3.0}] $ytop
+
+# Left VDD spine, down to the pair's VDD rail. It feeds side P as the right one feeds side N;
+# the level above must join both VDD pins, since side P reaches the right spine only through
+# the crossing, about 0.4 ohm more.
+rect m6 [expr {-$xvdd - 3.0}] [expr {[lindex [at XP VDD] 1] - 1.0}] [expr {-$xvdd + 3.0}] $ytop
+to_spine [at XP VDD] -$xvdd
+pin VDD m6 [expr {-$xvdd - 3.0}] [expr {$ytop - 6.0}] [expr {-$xvdd + 3.0}] $ytop
+# Arms from the spines to the pair's risers (outer edge x = 157)
+foreach s {-1 1} {
+    rect m7 157.0 [expr {$ytop - 29.0}] [expr {$xvdd + 3.0}] $ytop $s
+    rect m6 146.0 [expr {$ytop - 29.0}] [expr {$xvdd + 3.0}] $ytop $s
+    rect via6 146.0 [expr {$ytop - 29.0}] [expr {$xvdd + 3.0}] $ytop $s
+}
+
+# The bank's rails into the pair's: VSS (Metal1, inside the bank) out at its sides and down,
+# VDD (Metal2, along its bottom) down on Metal3
 set b [at XB VSS]
-rect m1 [expr {[lindex $b 0] - 8.0}] [lindex $b 1] [lindex $b 0] [lindex $b 3]
-via 1 3 [expr {[lindex $b 0] - 7.9}] [expr {[lindex $b 1] + 0.1}] [expr {[lindex $b 0] - 6.1}] [expr {[lindex $b 3] - 0.1}]
-to_spine [list [expr {[lindex $b 0] - 8.0}] [lindex $b 1] [expr {[lindex $b 0] - 6.0}] [lindex $b 3]] $xvss
-to_spine [at XB VDD] $xvdd 2
-pin VSS m6 [expr {$xvss - 3.0}] [expr {$py1}] [expr {$xvss + 3.0}] [expr {$py1 + 6.0}]
-pin VDD m6 [expr {$xvdd - 3.0}] [expr {$py2 - 6.0}] [expr {$xvdd + 3.0}] $py2
+set bd [at XB VDD]
+foreach s {-1 1} {
+    rect m1 21.0 [lindex $b 1] 23.5 [lindex $b 3] $s
+    rect m1 21.7 -118.5 23.5 [lindex $b 3] $s
+    via 2 3 15.1 [expr {[lindex $bd 1] + 0.1}] 19.9 [expr {[lindex $bd 3] - 0.1}] $s
+    rect m3 15.0 -106.0 20.0 [expr {[lindex $bd 3] - 0.04}] $s
+}
 
 # Pair ports that leave the core for the buffer and the level above
 foreach n {EMP EMN} { pin $n m6 {*}[at XP $n] }

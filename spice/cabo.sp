@@ -5,9 +5,18 @@
 * cabo_vco keeps the tank nodes, the pair's bases and the emitters as ports, so that
 * the open-loop bench breaks the same netlist that the top level closes.
 .subckt cabo_vco VDD VSS ENABLE B2 B1 B0 VTUNE IREF OUTP OUTN TP TN BP BN EMP EMN
-xcore VDD VSS IREF ENABLE B2 B1 B0 VTUNE TP TN BP BN EMP EMN CT VBB cabo_core
+xcore VDD VSS IREF ENABLE B2 B1 B0 VTUNE TP TN TVP TVN BP BN EMP EMN CT VBB cabo_core
 xcoil TP TN CT cabo_coil
 xbuffer VDD VSS EMP EMN VBB ENABLE OUTP OUTN cabo_buffer
+
+* Varactor feed: the TopMetal2 straps from the core's top edge to the varactor, which the
+* capacitance-only extraction sees as one node each. Self inductance, coupling and
+* resistance a side are the estimate of layout/wiring.py from the drawn geometry.
+lfeed_p TP FVP 0.1507n
+rfeed_p FVP TVP 0.612
+lfeed_n TN FVN 0.1507n
+rfeed_n FVN TVN 0.612
+kfeed lfeed_p lfeed_n 0.3818
 
 * estimated wire loads, coil feed and output routing
 cw_coilp TP VSS 30f

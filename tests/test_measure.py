@@ -129,6 +129,25 @@ def test_inverted_loop_is_not_a_resonance():
         loop.resonance(freq, -resonance(freq, 5.5e9, 7.0, 2.0))
 
 
+def test_closure_residual_of_a_known_error():
+    freq = np.linspace(4e9, 7e9, 61)
+    closed = [resonance(freq, 5.5e9, 7.0, 2.0), 0.5 * resonance(freq, 5.5e9, 7.0, 2.0)]
+    assert loop.closure_residual(closed, closed) == pytest.approx(0.0)
+    # 2% off on the larger node, and 3% of the larger node on the smaller one, in either order
+    for order in (1, -1):
+        fixture = [closed[0] * 1.02, closed[1] + 0.03 * closed[0]][::order]
+        assert loop.closure_residual(fixture, closed[::order]) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_closure_residual_of_unequal_sweeps_fails():
+    freq = np.linspace(4e9, 7e9, 61)
+    closed = [resonance(freq, 5.5e9, 7.0, 2.0)]
+    with pytest.raises(MeasureError):
+        loop.closure_residual([closed[0][:30]], closed)
+    with pytest.raises(MeasureError):
+        loop.closure_residual(closed + closed, closed)
+
+
 def test_overlap_picks_the_worst_in_either_order():
     worst_last = [(5.00e9, 5.20e9), (5.12e9, 5.32e9), (5.27e9, 5.47e9)]
     worst_first = [(5.00e9, 5.20e9), (5.15e9, 5.35e9), (5.27e9, 5.47e9)]
@@ -181,6 +200,14 @@ def test_openloop_figures(tmp_path, capsys, monkeypatch):
     for code in range(8):
         scaled = common * (1 + 0.1 * (code == 5))
         write(tmp_path / f"common_{code}.txt", ["frequency", "loop", "loop"], [wide, scaled.real, scaled.imag])
+    sweep = np.linspace(4e9, 7e9, 61)
+    node = resonance(sweep, 5.5e9, 7.0, 1.0)
+    columns, names = [sweep], ["frequency"]
+    for name in post.CLOSURE_NODES:
+        for value, label in ((node * 1.01, f"v(x3.{name})"), (node, f"v({name}_ref)")):
+            columns += [value.real, value.imag]
+            names += [label, label]
+    write(tmp_path / "closure.txt", names, columns)
     post.openloop(tmp_path)
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
     assert float(figures["f_low_ghz"]) == pytest.approx(4.8, rel=1e-3)
@@ -192,6 +219,7 @@ def test_openloop_figures(tmp_path, capsys, monkeypatch):
     assert float(figures["kvco_max_mhz_per_v"]) == pytest.approx(500, rel=0.01)
     assert float(figures["upper_half_mhz_per_v"]) == pytest.approx(100 / 0.6, rel=0.01)
     assert float(figures["kvco_sign"]) == -1
+    assert float(figures["closure_residual_pct"]) == pytest.approx(1.0, rel=1e-6)
 
 
 def test_openloop_with_a_missing_code_fails(tmp_path):

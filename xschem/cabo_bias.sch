@@ -22,19 +22,19 @@ C {devices/lab_pin.sym} 380 0 0 0 {name=l3 lab=IREF}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l4 lab=D0}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l5 lab=VSS}
 T {input cascode; same length as M0 so D0 tracks} 320 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M0 w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M0 w=9u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l6 lab=D0}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l7 lab=GB}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l9 lab=VSS}
-T {one tail finger, drain at 0.12 V: 1:100 per tail} 720 60 0 0 0.2 0.2 {}
+T {9 um against each 1000 um tail: 5.56 mA a tail, for loop gain at ss, 85 C} 720 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M1C w=64u l=2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l10 lab=PC}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l11 lab=IREF}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l12 lab=D1}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l13 lab=VSS}
 T {long cascode: D1 moves 2 mV over the supply range, where M1 copies 1% a mV} 1120 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M1 w=9u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l14 lab=D1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l15 lab=GB}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l16 lab=VSS}
@@ -52,12 +52,12 @@ C {devices/lab_pin.sym} -20 400 0 0 {name=l23 lab=PG}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l24 lab=XT}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l25 lab=VDD}
 T {50 uA tap current; l=2u holds 5% to VDD-0.25 V} -80 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPB w=260u l=2u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 400 0 0 {name=MPB w=240u l=2u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 370 0 1 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l27 lab=PG}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l28 lab=VBB}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l29 lab=VDD}
-T {81 uA: replica plus buffer base current, 2.2 mA a side} 320 460 0 0 0.2 0.2 {}
+T {75 uA: replica plus buffer base current, 2.0 mA a side; 81 uA put the power at tt at 23.8 mW of 24} 320 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPV w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l31 lab=PG}

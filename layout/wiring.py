@@ -1,0 +1,280 @@
+"""Inductance and resistance of the core's RF wiring, which the capacitance-only extraction misses.
+
+python3 layout/wiring.py prints the estimate of every RF current loop as drawn by
+layout/cabo_core.tcl. Inductance is Grover's for straight bars, resistance the kit's sheet and
+cut resistances at typical (libs.tech/magic/ihp-sg13g2-extract.tech). Lengths are in um.
+
+python3 layout/wiring.py rerun FOLDER copies every case of a `signoff sim` run folder, puts the
+estimates that no bench simulates in front of the extracted core's devices in its cells.spice,
+runs ngspice and the bench's post step again, and prints each figure before and after.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+# sheet resistance (ohm a square) and thickness (um)
+SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
+         "TopMetal1": 0.018, "TopMetal2": 0.011}
+THICKNESS = {"Metal1": 0.42, "Metal2": 0.49, "Metal3": 0.49, "Metal4": 0.49, "Metal5": 0.49,
+             "TopMetal1": 2.0, "TopMetal2": 3.0}
+# ohm a cut
+CUT = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2, "TopVia2": 1.1}
+
+
+def self_nh(length, width, thickness):
+    """Self inductance of a straight rectangular bar (Grover, eq. 7.22 with the 0.2235 term)."""
+    if min(length, width, thickness) <= 0:
+        raise ValueError("a bar needs a positive length, width and thickness")
+    perimeter = width + thickness
+    return 0.2e-3 * length * (math.log(2 * length / perimeter) + 0.5 + 0.2235 * perimeter / length)
+
+
+def mutual_nh(length, distance):
+    """Mutual inductance of two parallel bars of equal length, centres `distance` apart."""
+    if length <= 0 or distance <= 0:
+        raise ValueError("parallel bars need a positive length and distance")
+    ratio = length / distance
+    return 0.2e-3 * length * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
+
+
+def pair_nh(length, width, thickness, distance):
+    """Differential inductance of a pair of equal bars carrying opposite currents: 2 (L - M)."""
+    return 2 * (self_nh(length, width, thickness) - mutual_nh(length, distance))
+
+
+def coupling(length, width, thickness, distance):
+    """Coupling factor k = M / L of a pair of equal bars."""
+    return mutual_nh(length, distance) / self_nh(length, width, thickness)
+
+
+def bar_ohm(layer, length, width):
+    """Resistance of a bar along its length."""
+    if length < 0 or width <= 0:
+        raise ValueError("a bar needs a length and a positive width")
+    return SHEET[layer] * length / width
+
+
+def cuts_ohm(via, count):
+    """Resistance of `count` cuts in parallel."""
+    if count < 1:
+        raise ValueError("a via stack needs at least one cut")
+    return CUT[via] / count
+
+
+def table(loops):
+    """Markdown rows of loops given as (name, resistance in ohm a side, inductance in nH)."""
+    rows = ["| Loop | R a side (ohm) | L a side, differential (nH) |", "|---|---|---|"]
+    for name, resistance, inductance in loops:
+        rows.append(f"| {name} | {resistance:.3f} | {inductance:.4f} |")
+    return "\n".join(rows)
+
+
+# Varactor feed, TopMetal2, one side: (length, width, centre distance to the other side's bar)
+# from the top edge down beside CT, below the bank's straps, then the varactor's own tank bus
+# to its middle segment; the channel B jog runs outward on each side and couples little.
+FEED = [(89.5, 3.2, 9.2), (64.5, 8.0, 20.0), (52.0, 3.0, 43.4)]
+FEED_JOG = (20.2, 9.0)
+
+
+def varactor_feed():
+    """Self inductance a side (nH), coupling factor and resistance a side (ohm) of the varactor's
+    feed, which spice/cabo.sp puts between TP, TN and TVP, TVN."""
+    thickness = THICKNESS["TopMetal2"]
+    inductance = sum(self_nh(length, width, thickness) for length, width, _ in FEED) + self_nh(*FEED_JOG, thickness)
+    mutual = sum(mutual_nh(length, distance) for length, _, distance in FEED)
+    resistance = sum(bar_ohm("TopMetal2", length, width) for length, width, _ in FEED) + bar_ohm("TopMetal2", *FEED_JOG)
+    return inductance, mutual / inductance, resistance
+
+
+def drawn_loops():
+    """The loops of the core as drawn, each (name, ohm a side, nH), from layout/cabo_core.tcl."""
+    top1, top2 = THICKNESS["TopMetal1"], THICKNESS["TopMetal2"]
+    feed_l, feed_k, feed_r = varactor_feed()
+    return [
+        # 12 um TopMetal2 bar from the bank's strap to C1, then 196 TopVia2 onto its plate
+        ("TP bar, port to C1", bar_ohm("TopMetal2", 17.1, 12) + cuts_ohm("TopVia2", 196), self_nh(17.1, 12, top2)),
+        # TopMetal2 12.8 um wide (x = 8.2 to 21) over the upper four rows, 9.8 um below, plus
+        # the bank capacitors' TopVia2 (15 a unit above, 10 below) shared by the seven units
+        ("bank strap, port to middle row", bar_ohm("TopMetal2", 44.8, 12.8) + cuts_ohm("TopVia2", 12) / 7,
+         pair_nh(44.8, 12.8, top2, 29.2) / 2),
+        ("bank strap, port to bottom row", bar_ohm("TopMetal2", 49.7, 12.8) + bar_ohm("TopMetal2", 32.9, 9.8),
+         (pair_nh(49.7, 12.8, top2, 29.2) + pair_nh(32.9, 9.8, top2, 32.2)) / 2),
+        ("varactor feed (simulated)", feed_r, feed_l * (1 - feed_k)),
+        # upper heads: 60 via2 and via3 a head on 32 heads, then the Metal2 to Metal4 plane
+        ("emitters to resistor, EQ side", 0.024, 0.0),
+        # lower heads: bars with 60 via2 to via4 a head, Metal5 and TopMetal1 planes, 2686 TopVia1
+        ("resistor to C2 and C1, EM side", 0.04, 0.0),
+        ("EM plane to the tail drains", 0.03, 0.0),
+        # Metal5 28.9 um and TopMetal1 12.8 to 27.2 um tall, 43.6 um from each C2 to the axis
+        # tap, 3908 TopVia1 between them
+        ("C2 return to the axis", 0.03, self_nh(43.6, 28.9, top1)),
+        ("tail sources to the switch drain", 0.35, 0.0),
+        ("switch sources to VSS", 0.05, 0.0),
+        # Metal1 and Metal2 collector bus (0.14), the top edge's stack (0.05), the 29 um
+        # TopMetal2 riser and arm to the spine on its own side (0.037)
+        ("collectors to the VDD spine", 0.14 + 0.05 + 0.037, 0.0),
+    ]
+
+
+def unmodelled():
+    """The estimates that no bench simulates, as insert() takes them: the bank's strap to its
+    middle row, the emitter leg's two sides, C2's return, the tail's and switch's sources and
+    the collectors' supply path."""
+    loops = {name: (resistance, inductance) for name, resistance, inductance in drawn_loops()}
+    bank = loops["bank strap, port to middle row"]
+    cap = "cap_cmim"
+    return [
+        ("bankp", (cap, ["TP", "xbank_.*"]), "TP", *bank),
+        ("bankn", (cap, ["TN", "xbank_.*"]), "TN", *bank),
+        ("eqp", ("rppd", ["xpair_eqp", "EMP", "VSS"]), "xpair_eqp", *loops["emitters to resistor, EQ side"]),
+        ("eqn", ("rppd", ["xpair_eqn", "EMN", "VSS"]), "xpair_eqn", *loops["emitters to resistor, EQ side"]),
+        ("emp", ("rppd", ["xpair_eqp.*", "EMP", "VSS"]), "EMP", *loops["resistor to C2 and C1, EM side"]),
+        ("emn", ("rppd", ["xpair_eqn.*", "EMN", "VSS"]), "EMN", *loops["resistor to C2 and C1, EM side"]),
+        ("c2p", (cap, ["EMP", "VSS"]), "VSS", *loops["C2 return to the axis"]),
+        ("c2n", (cap, ["EMN", "VSS"]), "VSS", *loops["C2 return to the axis"]),
+        ("tailp", ("sg13_lv_nmos", ["EMP", "vbt", "xpair_etp", "VSS"]), "xpair_etp", *loops["tail sources to the switch drain"]),
+        ("tailn", ("sg13_lv_nmos", ["xpair_etn", "vbt", "EMN", "VSS"]), "xpair_etn", *loops["tail sources to the switch drain"]),
+        ("switchp", ("sg13_lv_nmos", ["VSS", "ENABLE", "xpair_etp", "VSS"]), "VSS", *loops["switch sources to VSS"]),
+        ("switchn", ("sg13_lv_nmos", ["xpair_etn", "ENABLE", "VSS", "VSS"]), "VSS", *loops["switch sources to VSS"]),
+        ("collp", ("npn13g2", ["VDD", "BP", "xpair_eqp", "VSS"]), "VDD", *loops["collectors to the VDD spine"]),
+        ("colln", ("npn13g2", ["VDD", "BN", "xpair_eqn", "VSS"]), "VDD", *loops["collectors to the VDD spine"]),
+    ]
+
+
+def split_terminal(lines, device, old, new):
+    """Move terminal `old` of every device line matching `device` (model and node patterns)
+    to net `new`; returns the count moved."""
+    model, nodes = device
+    moved = 0
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) < 4 or not line.startswith("X") or model not in words:
+            continue
+        terminals = words[1:words.index(model)]
+        if len(terminals) != len(nodes) or not all(re.fullmatch(pattern, net) for pattern, net in zip(nodes, terminals)):
+            continue
+        if old not in terminals:
+            continue
+        words[1 + terminals.index(old)] = new
+        lines[index] = " ".join(words)
+        moved += 1
+    return moved
+
+
+def insert(cells, estimates):
+    """The cells.spice text with each estimate, (name, device, old net, resistance, inductance),
+    put between `old` and the matched devices' terminal. Fails when a pattern matches nothing."""
+    lines = cells.split("\n")
+    start = next((i for i, line in enumerate(lines) if line.lower().startswith(".subckt cabo_core ")), None)
+    end = next((i for i, line in enumerate(lines) if start is not None and i > start and line.lower().startswith(".ends")), None)
+    if start is None or end is None:
+        raise ValueError("no cabo_core subcircuit in the cells")
+    body = lines[start + 1:end]
+    added = []
+    for name, device, old, resistance, inductance in estimates:
+        new = f"{old}_{name}"
+        if split_terminal(body, device, old, new) == 0:
+            raise ValueError(f"{name}: no device {device} on {old}")
+        middle = f"{new}_r" if inductance > 0 else old
+        added.append(f"rwire_{name} {middle} {new} {resistance:.6g}")
+        if inductance > 0:
+            added.append(f"lwire_{name} {old} {middle} {inductance * 1e-9:.6g}")
+    return "\n".join(lines[:start + 1] + body + ["* estimated wiring (layout/wiring.py)"] + added + lines[end:])
+
+
+def figures(text):
+    """The 'name = number' lines of a post step's output."""
+    found = {}
+    for line in text.split("\n"):
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name.strip()] = float(value)
+    return found
+
+
+def strongest_tone_dbc(time, value, window=16e-9):
+    """The strongest spectral line apart from the fundamental and its harmonics, in dB against
+    the fundamental, over the last `window` of a transient; a second mode shows up here."""
+    import numpy as np
+    time, value = np.asarray(time), np.asarray(value)
+    if time[-1] - time[0] < window:
+        raise ValueError("the transient is shorter than the window")
+    step = np.median(np.diff(time))
+    grid = np.arange(time[-1] - window, time[-1], step)
+    sampled = np.interp(grid, time, value)
+    spectrum = np.abs(np.fft.rfft((sampled - sampled.mean()) * np.hanning(len(grid))))
+    freq = np.fft.rfftfreq(len(grid), step)
+    carrier = np.argmax(spectrum)
+    keep = np.ones(len(freq), bool)
+    for harmonic in range(1, int(freq[-1] / freq[carrier]) + 1):
+        keep &= np.abs(freq - harmonic * freq[carrier]) > 0.3e9
+    keep &= freq > 0.5e9
+    return 20 * np.log10(spectrum[keep].max() / spectrum[carrier])
+
+
+def rerun_case(case, root):
+    """One case of a run folder again, with the estimates in: its figures before and after."""
+    bench = case.parent.name
+    wired = case.parent.parent.parent / "wired" / bench / case.name
+    shutil.rmtree(wired, ignore_errors=True)
+    shutil.copytree(case, wired)
+    (wired / "cells.spice").write_text(insert((case / "cells.spice").read_text(), unmodelled()))
+    vdd = re.search(r"^\.param vdd=(\S+)", (case / "run.sp").read_text(), re.M)[1]
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(case.parent.parent.parent / "spice"), PDK="ihp-sg13g2")
+    simulation = subprocess.run(["ngspice", "-b", "run.sp"], cwd=wired, env=environment, capture_output=True, text=True)
+    (wired / "run.log").write_text(simulation.stdout + simulation.stderr)
+    if simulation.returncode != 0:
+        raise RuntimeError(f"{wired}: ngspice exited {simulation.returncode}")
+    results = []
+    for folder in (case, wired):
+        post = subprocess.run([sys.executable, "-m", "cabo.post", bench], cwd=root, capture_output=True, text=True,
+                              env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd))
+        if post.returncode != 0:
+            raise RuntimeError(f"{folder}: post step failed: {post.stderr.strip()}")
+        found = figures(post.stdout)
+        settled = folder / "settled.txt"
+        if bench == "tran":
+            rows = [line.split() for line in settled.read_text().split("\n")[1:] if line.strip()]
+            found["second_tone_dbc"] = strongest_tone_dbc([float(row[0]) for row in rows],
+                                                          [float(row[1]) - float(row[2]) for row in rows])
+        results.append(found)
+    return results
+
+
+def rerun(folder, workers):
+    """Every case of a run folder with the estimates in; prints a table of figures that moved."""
+    folder = Path(folder).resolve()
+    cases = sorted(path.parent for path in folder.glob("spec/*/*/run.sp"))
+    if not cases:
+        raise RuntimeError(f"{folder}: no cases to run")
+    root = Path(__file__).resolve().parent.parent
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(lambda case: rerun_case(case, root), cases))
+    print("| Bench | Case | Figure | Extracted | With the estimates | Change |")
+    print("|---|---|---|---|---|---|")
+    for case, (before, after) in zip(cases, results):
+        for name, value in before.items():
+            if name not in after:
+                raise RuntimeError(f"{case}: {name} is missing with the estimates in")
+            print(f"| {case.parent.name} | {case.name} | {name} | {value:.6g} | {after[name]:.6g} | {after[name] - value:+.4g} |")
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["rerun"] and len(argv) in (2, 3):
+        rerun(argv[1], int(argv[2]) if len(argv) == 3 else 4)
+        return 0
+    if argv:
+        print("usage: python3 layout/wiring.py [rerun FOLDER [WORKERS]]", file=sys.stderr)
+        return 2
+    print(table(drawn_loops()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

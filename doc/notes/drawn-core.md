@@ -1,9 +1,103 @@
 # Drawn core: what the extraction moved, and the fixes
 
-`layout/cabo_core.tcl` draws the leaves and places them, top down: bank, varactor, pair, tap, and the bias turned upside down so that
-its pins face the tap. The tank runs on TopMetal2 straps from the top edge to the pair, the
-centre tap on TopMetal2 up the axis between them, VSS and VDD on TopMetal1 spines at the sides.
-Each signal between cells runs in a channel between two cells, Metal3 across and Metal4 up.
+`layout/cabo_core.tcl` draws the leaves and places them, top down: row 1 at the top edge (the
+bank on the axis between the two halves of the pair), the pair's crossing under the bank,
+channel B, varactor, channel C, tap, and the bias turned upside down so that its pins face the
+tap. Each half of the pair has C1, its base port and its emitter group at the top edge beside
+the bank, C2 beside the bank's lower half, and the tails below the emitter group. TP and TN
+are short TopMetal2 bars at the top edge from the bank's straps to C1's plates; the varactor
+has its own feed (TVP, TVN) on TopMetal2 beside the centre tap down the axis. VSS and VDD run
+on TopMetal1 spines at the sides, with a second VDD spine on the left for side P of the pair.
+Other signals between cells run in channels, Metal3 across and Metal4 up.
+
+## Floorplan with the tank at the top edge
+
+Magic extracts capacitance only, so the wiring below is seen by no simulation; the figures are
+estimates from the kit's typical sheet and via resistances (a side, in ohm).
+
+| Path | Drawn | Estimate |
+|---|---|---|
+| TP/TN bar | TopMetal2, 12 um tall, from the bank's strap (x = 8.2) to C1's plate (x = 25.3); over C1 29.6 x 31.8 um with 196 TopVia2 | 0.02 |
+| Bank's strap | TopMetal2 12.8 um wide (x = 8.2 to 21) over the upper four rows (49.7 um), 9.8 um wide (x = 11.2 to 21) on down to the bottom row's plate (87.5 um) | 0.04 to the middle row, 0.08 to the bottom row |
+| Bank capacitors' plates to the strap | TopVia2 over all of each TopMetal1 plate under the strap: 15 a unit in the upper four rows, 10 in the lower three (180; one a unit before) | 0.07 and 0.11 a unit |
+| Varactor feed | TopMetal2 3.2 um wide for 89.5 um (centres 9.2 um apart, CT between), 8 um wide for 64.5 um (centres 20 um apart), 9 x 20.2 um out to the varactor's bus | 0.42 |
+| Emitters to the resistor's upper heads | Metal2 to Metal4 plane over the npns, bars 0.64 um tall over all 32 heads, 60 via2 a head; 30 via1 a head in the device. Column B's heads join on Metal3 and Metal4 alone, over the collector bus | 0.015 (0.024 with the device's via1) |
+| Lower heads to C2's top plate | bars with 60 via2, via3 and via4 a head, Metal5 and TopMetal1 planes with 2686 TopVia1 | 0.03 (0.04) |
+| Lower heads to C1's bottom plate | as above, Metal5 into the plate | 0.035 (0.045) |
+| Lower heads to the tail drains | as above, then 3393 TopVia1, 1288 via4 and via3, 468 via2 | 0.06 (0.07) |
+| C2's bottom plate to the axis | Metal5 125.4 x 28.9 um; TopMetal1 125.4 x 12.8 um, 27.2 um tall beyond 16 um from the axis; 3908 TopVia1; tapped to VSS at x = 0 alone | 0.03, 0.015 nH |
+| Collectors to the top edge | each npn's collector bar 0.23 um into a bus of Metal1 (5.3 um wide) and Metal2 (4.7 um) with 432 via1, 28.6 um tall | 0.14 (the three npns in parallel) |
+| Top edge to the outer edge | Metal1 to TopMetal2 stack, 4.4 to 6 um tall and 40 um long, with 756 via1 to via4 a layer, 196 TopVia1 and 41 TopVia2 | 0.05 |
+| VDD spine to the outer edge | TopMetal2 arm 29 um tall from the riser (x = 157) to the spine (x = 225), over TopMetal1 from x = 146 with 560 TopVia2; side P has its own spine at x = -222 | 0.037 to the stack's outer end, each side from its own spine |
+| Spine to the collector fingers | the three rows above | 0.23, both sides |
+| Outer edge down to the band | TopMetal2 riser 29 um wide (x = 128 to 157) for 131 um | 0.04 |
+| Band to the crossing | TopMetal2 28.9 um tall (y = -131.4 to -102.5) from x = 17.4 to the riser, TopMetal1 under it beyond C2's return (x = 64.4 to 134) with 490 TopVia2; a stub 7.1 x 13 um onto the crossing with 18 TopVia2 (3 x 6) | 0.055 + 0.06 |
+| Crossing | TopMetal1 47.2 x 13.3 um under the bank's drivers (x = -23.6 to 23.6, y = -102.5 to -89.2), between C2's return and the bank's capacitors | 0.054 |
+| Collector bus to collector bus | stacks, risers, bands and the crossing | 0.47; about 0.43 with the Metal3 VDD rail in parallel |
+| Band onto the VDD rail | three stacks from Metal3 to TopMetal1, 7 um tall, 63 um long in all, beside the Metal4 tracks of CK and VBT: 1980 via3 and via4, 625 TopVia1 | |
+| Tail sources to the switch drain (ET) | Metal3 source bars to a Metal4 plate 28 x 87 um | 0.35 |
+| Switch sources to the VSS rail | 80 fingers a side (800 um), via2 on every source stripe, a Metal3 plate 41 x 5.8 um; the two plates 4.4 um apart across the axis | under 0.05 |
+
+The bank's strap keeps 5 um from the varactor's feed, the kit's space beside TopMetal2 over
+5 um wide where the two run side by side for more than 50 um (TM2.bR). It comes out to 2 um
+from the feed only over the upper four rows, a 49.7 um run.
+
+The supply figures from the spine come from a finite-difference solution of the TopMetal1 and
+TopMetal2 shapes with their TopVia2 cuts (a run outside the project), with the stack and the
+collector bus added from the rows above. TopMetal2 cannot cross the axis, so each side is fed
+from its own spine, the left one carried down to the pair's VDD rail and labelled VDD. The
+level above must join both VDD pins: from the right spine alone side P sees about 0.6 ohm. The
+crossing is the only TopMetal1 room under CT and the varactor's feed, and its TopVia2 fill the
+stub. The new supply added 1.6 fF to TVP and TVN (4.1 fF to VDD, 2.4 fF less to VSS), 0.6 fF to
+TP, TN and CT, and 2.2 fF to EMP and EMN.
+
+The kit asks for a slit in any Metal5 or TopMetal1 plate over 30 um square (Slt.c), so the EM
+planes stop 29.5 um tall above the tails and three 2 um holes cross them there, and the ET
+plate is 28 um wide. The tail is two devices of `tail_nf / 2` fingers, with room for 60 each.
+
+## What the benches see of the wiring
+
+The varactor sits below the bank's drivers, 150 um from the top edge, because its bias
+filters and divider hang below its RF segments. Its feed is therefore a port pair of its own,
+and `spice/cabo.sp` puts the feed's estimate between TP, TN and TVP, TVN in every run:
+0.1507 nH a side with k = 0.382 (0.093 nH a side differential) and 0.61 ohm a side, from
+`layout/wiring.py`, which applies Grover's formulas for parallel bars and the kit's sheet and
+cut resistances to the drawn geometry. Everything else in the table above stays one node to
+the benches.
+
+`make wiring CORNER=...` runs the openloop and tran benches at one corner, puts the estimates
+of `layout/wiring.py` (the bank's strap to its middle row, both sides of the emitter leg, C2's
+return with its inductance, the tails' and switches' sources and the collectors' supply) into
+copies of each case's deck by hand-written netlist edits, runs them again and prints each
+figure before and after. Its `second_tone_dbc` is the strongest spectral line of the settled
+transient apart from the carrier and its harmonics, against the carrier; a second mode, as the
+first floorplan's straps gave, shows up there. The runs are in the table below (extracted core
+with the 0.855 nH coil, outside CI).
+
+| Figure (worst of the cases run) | Limit | ss_cold, extracted | ss_cold, with the estimates | ff_hot, extracted | ff_hot, with the estimates |
+|---|---|---|---|---|---|
+| Lowest zero-phase frequency (GHz) | at most 5.09 | 4.680 | 4.661 | 5.052 | 5.033 |
+| Highest zero-phase frequency (GHz) | at least 5.91 | 5.972 (85 C) | 5.948 (85 C) | 6.400 | 6.377 |
+| Least overlap (MHz) | at least 50 | 111.0 (85 C) | 105.7 (85 C) | 171.9 | 165.5 |
+| Least loop gain (dB) | at least 6 | 6.60 (85 C) | 6.17 (85 C) | 8.77 | 8.34 |
+| In-phase gain (dB) | at most 0 | -7.28 | -7.74 | -8.07 (-40 C) | -8.68 (-40 C) |
+| Transient against zero phase, codes 0, 3, 7 (%) | at most 1 | 0.55 (code 0) | 0.48 (code 0) | 0.82 (code 0) | 0.72 (code 0) |
+| Strongest second tone, codes 0, 3, 7 (dBc) | | -51.4 | -47.6 | -54.5 | -43.6 (code 7) |
+| Start-up (ns) | at most 20 | 12.9 (code 3) | 14.9 (code 3) | 6.3 (code 0) | 6.5 (code 0) |
+| Output of the weaker side (dBm) | at least -15 | -12.9 (code 0, 85 C) | -13.5 (code 0, 85 C) | -10.3 (code 0) | -10.9 (code 0) |
+
+Every figure moves towards its limit and stays inside it; the largest moves are 0.43 to 0.46 dB
+of loop gain and 0.4% of frequency. Put in one group at a time on the layout before the
+collectors' supply was redrawn, the tails' source wiring cost 0.13 dB and the bank's strap
+0.15 dB, and C2's return moved the top of the range 0.3% (`rebalance-after-the-redraw.md`).
+No code shows a second mode: the strongest line apart from the carrier's harmonics stays 43 dB down, at the
+level of the seeded noise kick. Runs: `make wiring CORNER=ss_cold` and `make wiring
+CORNER=ff_hot` on the core of this note, the tables in `build/runs/wiring_*.md`.
+
+Inductance is estimated for the straps and bars alone, as partial inductance of straight bars:
+the loops through the devices, the vias' own inductance and the coupling between different
+loops are left out, and so is any current crowding at the cut arrays. The resistance figures
+are at typical; the slow corner's metals are a few percent higher.
 
 ## Failures met
 
@@ -30,10 +124,18 @@ With 0.84 nH the crossings left 0.23% at the top (5.924 GHz at ss, 85 C, 1.08 V)
 at the bottom (5.055 GHz at ff, -40 C, 1.08 V). 0.836 nH splits that evenly: 5.938 and
 5.067 GHz, 0.47% and 0.46% (`crossing-runs.md`); the locked corners keep 0.55% at the
 bottom and 0.77% at the top. More room needs less fixed capacitance on the tank: the
-TopMetal2 straps are 15 um wide over the bank's switch nodes and the varactor's filter
-plates, and the CT line runs 300 um beside them. The extraction also puts 45 fF between
+TopMetal2 straps of the earlier floorplan were 15 um wide over the bank's switch nodes and the varactor's filter
+plates, and the CT line ran 300 um beside them. The extraction also puts 45 fF between
 NA2 and NB2, across bit 2's four switches (11 fF a unit, 23 and 11 fF for bits 1 and 0), in
 parallel with their off capacitance, where it narrows the range most.
+
+On the redrawn core, with the open-loop fixture that returns the base current (which reads
+about 0.9% higher) and the varactor's feed in the level above, 0.836 nH put the bottom at
+ff_hot at 5.113 GHz, over the limit. 0.86 nH gave 5.043 GHz at ff, -40 C, 1.08 V and
+5.963 GHz at ss, 85 C, 1.08 V; with the estimated wiring of `make wiring` the top fell to
+5.905 GHz before the bank's straps, C2's return and the collectors' supply were widened. The
+coil is now 0.855 nH, which splits the margin between the extracted figures and those with
+the estimates in (the table above and `crossing-runs.md`).
 
 ## Grounded couplings against Magic's netlist
 
@@ -69,6 +171,7 @@ the earlier one, and the extracted netlist is the same byte for byte.
 
 ## Planted layout fault
 
-`tests/faults/tank_strap_misses_varactor.patch` sizes the tank straps from the pair's and the
-bank's pins alone, so each strap stops 0.1 um short of the varactor's pin; LVS finds the five
-varactor capacitors on each side cut off the tank (run outside CI on a copy of the project).
+`tests/faults/tank_strap_misses_varactor.patch` keeps the varactor's feed the TopMetal2 space
+(2 um) away from the varactor's tank buses, as if they were another net's, so each feed stops
+short of its bus in channel B; LVS finds the five varactor capacitors on each side cut off
+TVP and TVN (run outside CI on a copy of the project).
