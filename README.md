@@ -55,47 +55,57 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
 
 ## Results
 
-These figures are sign-off's table from the clean-clone CI run of commit 6925684 (`.ci/run`,
-8 cores, 497 s, exit 0); the CI runs of 3e693e2 and 641aadf gave the same tables. The core is the extracted layout: Magic's capacitance-only extraction
+These figures are sign-off's table from the clean-clone CI run of commit ff6f584 (`.ci/run`,
+8 cores, 594 s, exit 0). The core is the extracted layout: Magic's capacitance-only extraction
 of `build/layout/cabo_core.gds`, with each MOS's fingers merged and the couplings under 1 fF
 grounded (`doc/notes/drawn-core.md`); the buffer is its xschem netlist and the coil the lumped
-0.836 nH model, with the estimated wire loads of the coil feed and outputs. Sign-off labels
-the rows "on the schematic" because the buffer has no layout. The commit after 6925684
-changes only this README.
+0.855 nH model, with the estimated wire loads of the coil feed and outputs and the estimated
+inductance and resistance of the varactor's feed (`layout/wiring.py`), which every figure
+below includes. Sign-off labels the rows "on the schematic" because the buffer has no layout.
+The commit after ff6f584 changes only this README.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.385 GHz | tt | met |
-| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.227 GHz | ss_cold | met |
-| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 5.062 GHz | ff_hot | met |
-| Highest open-loop zero-phase frequency | at least 5.91 GHz | 5.956 GHz | ss_cold | met |
-| Least overlap of adjacent codes | at least 50 MHz | 104.5 MHz | ss_cold | met |
-| Least overlap, 10 mismatch samples | at least 50 MHz | 131.0 MHz | tt | met |
-| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 1.84% | ff_hot, code 7 | missed (pending) |
-| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.40 dB | 85 C | met |
-| Open-loop gain, 10 mismatch samples (own row) | at least 6 dB | 8.46 dB | tt | met |
-| Pushing, 1.08 to 1.32 V, code 3 | at most 20 MHz/V (stretch 10) | 10.3 MHz/V | ff_hot | met (stretch missed) |
-| Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 14.1 ns | ss_cold, code 0 | met |
-| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -12.2 dBm | ss_cold, code 0 | met |
-| Output at ss, 85 C, code 0 (own row) | at least -15 dBm | -13.8 dBm | ss, 85 C | met |
-| Output, 10 mismatch samples (own row) | at least -15 dBm | -11.1 dBm | tt | met |
-| Peak Vce of any npn13G2 at 1.32 V | at most 1.5 V | 1.24 V | ff_hot | met |
-| Supply power with buffer, typical | at most 24 mW | 21.1 mW | tt | met |
+| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.333 GHz | tt | met |
+| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.177 GHz | ss_cold | met |
+| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 5.052 GHz | ff_hot | met |
+| Highest open-loop zero-phase frequency | at least 5.91 GHz | 5.986 GHz | ss_cold | met |
+| Least overlap of adjacent codes | at least 50 MHz | 113.8 MHz | ss_cold | met |
+| Least overlap, 10 mismatch samples | at least 50 MHz | 142.5 MHz | tt | met |
+| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 0.82% | ff_hot, code 0 | met |
+| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.60 dB | 85 C | met |
+| Open-loop gain, 10 mismatch samples (own row) | at least 6 dB | 8.51 dB | tt | met |
+| Open-loop fixture closed on itself against the closed loop (own row) | at most 1% | 0.14% | ss_cold | met |
+| Pushing, 1.08 to 1.32 V, code 3 | at most 20 MHz/V (stretch 10) | 9.13 MHz/V | ff_hot | met (stretch met) |
+| Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 12.9 ns | ss_cold, code 3 | met |
+| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -11.1 dBm | ss_cold, code 0 | met |
+| Output at ss, 85 C, code 0 (own row) | at least -15 dBm | -12.9 dBm | ss, 85 C | met |
+| Output, 10 mismatch samples (own row) | at least -15 dBm | -10.1 dBm | tt | met |
+| Peak Vce of any npn13G2 at 1.32 V | at most 1.5 V | 1.25 V | ff_hot | met |
+| Supply power with buffer, typical | at most 24 mW | 23.4 mW | tt | met |
 | Centre-tap regulator phase margin | at least 45 deg | 76.3 deg | ff_hot | met |
-| Base peak above VDD (figure), codes 0, 3, 7 | | 0.45 V | ss_cold, code 7 | printed |
-| In-phase open-loop gain (own row) | at most 0 dB | -7.84 dB | ss_cold | met |
-| IREF pin with 50 uA in (own row) | at most 0.9 V | 0.537 V | ss_cold | met |
-| Code 3 tuning gain, upper half of VTUNE (own row) | at least 100 MHz/V | 112.8 MHz/V | ff_hot | met |
-| Drawn core alone, code 3, mid-tune (`signoff/cabo_core.toml`) | 5.09 to 5.91 GHz | 5.227 GHz | ss_cold | met |
+| Base peak above VDD (figure), codes 0, 3, 7 | | 0.54 V | ss_cold, code 7 | printed |
+| In-phase open-loop gain (own row) | at most 0 dB | -7.28 dB | ss_cold | met |
+| IREF pin with 50 uA in (own row) | at most 0.9 V | 0.546 V | ss_cold | met |
+| Code 3 tuning gain, upper half of VTUNE (own row) | at least 100 MHz/V | 117.3 MHz/V | ff_hot | met |
+| Drawn core alone, code 3, mid-tune (`signoff/cabo_core.toml`) | 5.09 to 5.91 GHz | 5.177 GHz | ss_cold | met |
 | Phase noise, model agreement | | | | not built |
 
 The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS
-(`signoff/cabo_core.toml`, SIGNOFF PASS); its area is 0.657 mm2, most of it the bias block's
-filter capacitors. `signoff/pending` lists exactly what is missed or not built, and
-`doc/notes/` keeps each design failure with its cause and fix. The crossings that the ranges
-allow (ss at 85 C, ff at -40 C and 1.08 V, and the passives opposite to the transistors) were
-run outside CI on the extracted core (`doc/notes/crossing-runs.md`); there the range leaves
-0.46% at the bottom and 0.47% at the top.
+(`signoff/cabo_core.toml`, SIGNOFF PASS); its area is 0.623 mm2, most of it the bias block's
+filter capacitors. `signoff/pending` lists exactly what is not built, and `doc/notes/` keeps
+each design failure with its cause and fix.
+
+The capacitance-only extraction cannot see the rest of the core's wiring inductance and
+resistance: the bank's strap, the emitter leg, C2's return, the tails' and switches' sources
+and the collectors' supply. `make wiring` put their estimates into copies of the ss_cold and
+ff_hot decks outside CI: every figure moved towards its limit and stayed inside it, the least
+loop gain to 6.17 dB, the top of the range to 5.948 GHz and the bottom to 5.033 GHz, and no
+code showed a second tone (`doc/notes/drawn-core.md`). The crossings that the ranges allow
+(ss at 85 C, ff at -40 C and 1.08 V, and the passives opposite to the transistors) were run
+outside CI on the extracted core (`doc/notes/crossing-runs.md`); every row they judge holds,
+with 0.66% left at the bottom of the range (ff, -40 C, 1.08 V) and 0.97% against 1% for the
+transient at ff, -40 C, 1.08 V, code 0.
 
 ## Use
 
@@ -162,8 +172,9 @@ its row `core_function`.
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs
 `make test`, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. In a clean clone on 8 cores with an empty HOME and a copy of `shared/`
-beside it, the CI runs of commits 3e693e2, 641aadf and 6925684 took 531 s, 569 s and 497 s. It was 2145 to 2778 s before the tran
-deck's open-loop copy left the transient (`doc/notes/openloop-fixture-in-transient.md`).
+beside it, the CI run of commit ff6f584 took 594 s (497 to 569 s for the three commits before
+the redraw). It was 2145 to 2778 s before the tran deck's open-loop copy left the transient
+(`doc/notes/openloop-fixture-in-transient.md`).
 
 ## Planted faults
 
@@ -172,7 +183,7 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.19 dB at ss, 85 C and 4.09 dB at -40 C in the CI run of 6925684 |
+| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.33 dB at ss, 85 C and 4.15 dB at -40 C in the CI run of ff6f584 |
 | Varactor's feed kept a TopMetal2 space from the varactor's tank buses, which are left off TVP and TVN | `tests/faults/tank_strap_misses_varactor.patch` (in `signoff/cabo_core.toml`) | `lvs`, caught in the same run |
 
 The first circuit fault used to lengthen the pair's emitter resistors in the schematic alone;
