@@ -62,7 +62,7 @@ grounded (`doc/notes/drawn-core.md`); the buffer is its xschem netlist and the c
 0.855 nH model, with the estimated wire loads of the coil feed and outputs and the estimated
 inductance and resistance of the varactor's feed (`layout/wiring.py`), which every figure
 below includes. Sign-off labels the rows "on the schematic" because the buffer has no layout.
-The commit after ff6f584 changes only this README.
+The commits after ff6f584 change only this README and a figure column of one note.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
