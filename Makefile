@@ -65,7 +65,9 @@ crossings: netlists
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/runs/ss_hot -j $(CORES)
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=-40 --at vdd=1.08 --samples 0 --out build/runs/ff_cold -j $(CORES)
 
-# the estimated wiring that the extraction cannot see, put into copies of one corner's decks
+# the estimated wiring that the extraction cannot see, put into copies of one corner's decks.
+# signoff sim exits non-zero on a missed row, which is no reason to stop here; the rerun
+# fails on any case that has no deck or whose post step fails.
 CORNER ?= ss_cold
 wiring: netlists
 	@mkdir -p build/runs

@@ -16,8 +16,9 @@ x1 vdd 0 b2 b1 b0 vtune cabo_openloop drive_p={drive_p} drive_n={drive_n}
 * zero-AC probe across the tank, the input of the .noise run
 itank x1.tp x1.tn dc 0 ac 0
 
-* Fixture closed on itself beside the closed loop, each with its own pins and the same
-* differential test current at the tank. They enter the netlist only for the last AC run.
+* Fixture closed on itself beside the closed loop, with the same differential test current
+* at the tank. Both take their pins from one set of ideal sources, which couple nothing from
+* one to the other. They enter the netlist only for the last AC run.
 .if (closure == 1)
 vsup_closed vdd_closed 0 {vdd}
 vb2_closed b2_closed 0 {vdd * floor(code / 4)}
@@ -26,15 +27,10 @@ vb0_closed b0_closed 0 {vdd * (code - 2 * floor(code / 2))}
 vtune_closed vtune_closed 0 {tune_high * vdd}
 x3 vdd_closed 0 b2_closed b1_closed b0_closed vtune_closed cabo_openloop drive_p=0 drive_n=0 closed=1
 iinject_fixture x3.tp x3.tn dc 0 ac 1m
-vsup_ref vdd_ref 0 {vdd}
-vb2_ref b2_ref 0 {vdd * floor(code / 4)}
-vb1_ref b1_ref 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
-vb0_ref b0_ref 0 {vdd * (code - 2 * floor(code / 2))}
-vtune_ref vtune_ref 0 {tune_high * vdd}
-iref_ref vdd_ref iref_ref 50u
-rref_ref vdd_ref iref_ref 10meg
-renable_ref vdd_ref enable_ref 200
-xref vdd_ref 0 enable_ref b2_ref b1_ref b0_ref vtune_ref iref_ref outp_ref outn_ref tp_ref tn_ref tp_ref tn_ref emp_ref emn_ref cabo_vco
+iref_ref vdd_closed iref_ref 50u
+rref_ref vdd_closed iref_ref 10meg
+renable_ref vdd_closed enable_ref 200
+xref vdd_closed 0 enable_ref b2_closed b1_closed b0_closed vtune_closed iref_ref outp_ref outn_ref tp_ref tn_ref tp_ref tn_ref emp_ref emn_ref cabo_vco
 rload_p_ref outp_ref 0 50
 rload_n_ref outn_ref 0 50
 iinject_ref tp_ref tn_ref dc 0 ac 1m

@@ -540,7 +540,9 @@ proc draw_cabo_pair {} {
             mos_gate $xt $yt $nt 0.5 10 $xg $s
             via 3 5 [expr {$xt - $xh + 0.06}] [expr {$yt + 0.7}] [expr {$xt + $xh - 0.06}] [expr {$yt + 4.2}] $s
             rect m3 35.0 [expr {$yt - 4.3}] [expr {$xt - $xh}] [expr {$yt - 0.6}] $s
-            rect via3 35.2 [expr {$yt - 4.1}] 62.8 [expr {$yt - 0.8}] $s
+            # Metal4 doubles the source bar from the ET plate to the device's far end
+            rect m4 35.0 [expr {$yt - 4.3}] [expr {$xt + $xh}] [expr {$yt - 0.6}] $s
+            rect via3 35.2 [expr {$yt - 4.1}] [expr {$xt + $xh - 0.2}] [expr {$yt - 0.8}] $s
             rect m1 [expr {$xt + $xh + 0.45}] [expr {$yt - 1.0}] 124.0 [expr {$yt + 1.0}] $s
         }
         # tail guard rings down to the VSS rail
@@ -573,8 +575,14 @@ proc draw_cabo_pair {} {
         # ET: the switch's drain bar out to a Metal4 plate under C2, 28 um wide (Slt.c),
         # up to the tails' source bars
         rect m3 [expr {$xs + $hs}] [expr {$ysw - 4.7}] 63.0 [expr {$ysw - 0.6}] $s
-        rect via3 35.2 [expr {$ysw - 4.5}] 62.8 [expr {$ysw - 0.8}] $s
         rect m4 35.0 [expr {$ysw - 4.7}] 63.0 [expr {$yt1 - 0.6}] $s
+        # Metal4 over the switch's drain bar (clear of the band code and VREF tracks within
+        # 13 um of the axis), and Metal3 under the plate down to the VDD rail, halve the
+        # resistance under the tails: each mV there comes off their headroom
+        rect m4 13.5 [expr {$ysw - 4.7}] 35.0 [expr {$ysw - 0.6}] $s
+        rect via3 13.7 [expr {$ysw - 4.5}] 62.8 [expr {$ysw - 0.8}] $s
+        rect m3 35.0 -104.3 63.0 [expr {$yt2 - 4.3}] $s
+        rect via3 35.2 -104.1 62.8 [expr {$yt2 - 4.5}] $s
 
         # C2's bottom plate into the return bar
         rect m5 24.5 -102.5 62.7 -102.0 $s

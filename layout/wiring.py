@@ -17,6 +17,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from cabo.table import read  # noqa: E402
+
 # sheet resistance (ohm a square) and thickness (um)
 SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088, "Metal5": 0.088,
          "TopMetal1": 0.018, "TopMetal2": 0.011}
@@ -74,11 +79,14 @@ def table(loops):
     return "\n".join(rows)
 
 
-# Varactor feed, TopMetal2, one side: (length, width, centre distance to the other side's bar)
-# from the top edge down beside CT, below the bank's straps, then the varactor's own tank bus
-# to its middle segment; the channel B jog runs outward on each side and couples little.
-FEED = [(89.5, 3.2, 9.2), (64.5, 8.0, 20.0), (52.0, 3.0, 43.4)]
-FEED_JOG = (20.2, 9.0)
+# Varactor feed, TopMetal2, one side: (length, width, centre distance to the other side's bar).
+# From the top edge beside CT down to the wide part below the bank's straps (3.2 um, x = 3.0
+# to 6.2, 91 um to where the two parts overlap), the wide part down to channel B (8 um,
+# x = 6 to 14, 64.5 um), then the varactor's own tank bus (3 um at x = 21.7) to its middle
+# segment. The jog in channel B, 9 um tall and 11.7 um from the wide part's centre to the
+# bus, runs outward on each side and couples little.
+FEED = [(91.0, 3.2, 9.2), (64.5, 8.0, 20.0), (52.0, 3.0, 43.4)]
+FEED_JOG = (11.7, 9.0)
 
 
 def varactor_feed():
@@ -91,56 +99,89 @@ def varactor_feed():
     return inductance, mutual / inductance, resistance
 
 
+def spread_ohm(layer, feed, length, height):
+    """A bar fed uniformly along `length` and tapped at one end, `feed` um beyond it: the
+    uniform part counts a third of its length."""
+    return bar_ohm(layer, feed + length / 3.0, height)
+
+
 def drawn_loops():
-    """The loops of the core as drawn, each (name, ohm a side, nH), from layout/cabo_core.tcl."""
+    """The loops of the core as drawn, each (name, ohm a side, nH a side in the differential
+    mode), from the geometry of layout/cabo_core.tcl (side N; side P is its mirror)."""
     top1, top2 = THICKNESS["TopMetal1"], THICKNESS["TopMetal2"]
     feed_l, feed_k, feed_r = varactor_feed()
+    # tail sources: each of the two 50-finger devices' source bar, Metal3 and Metal4 with
+    # via3 all along (44 um, 3.7 um tall), runs 8 um on to the ET plate. The plate, Metal4
+    # 28 um wide, carries the upper device's half 14 um to the lower one, both halves
+    # 43.5 um on with Metal3 beneath it, then 24 um alone to the switch's drain bar (30.8 um,
+    # 4.1 um tall, Metal4 over the part beyond 13.5 um from the axis), fed along its length.
+    tail_bar = spread_ohm("Metal3", 8.0, 44.0, 3.7) / 2 / 2
+    et_plate = (bar_ohm("Metal4", 14.0, 28.0) / 2 + bar_ohm("Metal4", 43.5, 28.0) / 2
+                + bar_ohm("Metal4", 24.0, 28.0))
+    et_cuts = 2 * cuts_ohm("Via3", 540)
+    switch_bar = spread_ohm("Metal3", 0.0, 30.8, 4.1) / 2
     return [
-        # 12 um TopMetal2 bar from the bank's strap to C1, then 196 TopVia2 onto its plate
-        ("TP bar, port to C1", bar_ohm("TopMetal2", 17.1, 12) + cuts_ohm("TopVia2", 196), self_nh(17.1, 12, top2)),
+        # 12 um TopMetal2 bar from the bank's strap's centre (x = 14.6) to C1's (x = 40.1),
+        # then 196 TopVia2 onto its plate
+        ("TP bar, port to C1", bar_ohm("TopMetal2", 25.5, 12) + cuts_ohm("TopVia2", 196), self_nh(25.5, 12, top2)),
         # TopMetal2 12.8 um wide (x = 8.2 to 21) over the upper four rows, 9.8 um below, plus
-        # the bank capacitors' TopVia2 (15 a unit above, 10 below) shared by the seven units
+        # the bank capacitors' TopVia2 (10 to 15 a unit) shared by the seven units
         ("bank strap, port to middle row", bar_ohm("TopMetal2", 44.8, 12.8) + cuts_ohm("TopVia2", 12) / 7,
          pair_nh(44.8, 12.8, top2, 29.2) / 2),
         ("bank strap, port to bottom row", bar_ohm("TopMetal2", 49.7, 12.8) + bar_ohm("TopMetal2", 32.9, 9.8),
          (pair_nh(49.7, 12.8, top2, 29.2) + pair_nh(32.9, 9.8, top2, 32.2)) / 2),
         ("varactor feed (simulated)", feed_r, feed_l * (1 - feed_k)),
-        # upper heads: 60 via2 and via3 a head on 32 heads, then the Metal2 to Metal4 plane
-        ("emitters to resistor, EQ side", 0.024, 0.0),
-        # lower heads: bars with 60 via2 to via4 a head, Metal5 and TopMetal1 planes, 2686 TopVia1
-        ("resistor to C2 and C1, EM side", 0.04, 0.0),
-        ("EM plane to the tail drains", 0.03, 0.0),
-        # Metal5 28.9 um and TopMetal1 12.8 to 27.2 um tall, 43.6 um from each C2 to the axis
-        # tap, 3908 TopVia1 between them
-        ("C2 return to the axis", 0.03, self_nh(43.6, 28.9, top1)),
-        ("tail sources to the switch drain", 0.35, 0.0),
-        ("switch sources to VSS", 0.05, 0.0),
+        # upper heads: 30 via1 (the device's own) and 60 via2 and via3 on each of 32 heads,
+        # then the Metal2 to Metal4 plane over the npns; the planes' own spreading is taken
+        # as a few mohm in this row and the next two
+        ("emitters to resistor, EQ side", cuts_ohm("Via1", 30 * 32) + 2 * cuts_ohm("Via2", 60 * 32) + 0.005, 0.0),
+        # lower heads: 30 via1 and 60 via2 to via4 a head, then the Metal5 and TopMetal1
+        # planes (2686 TopVia1) across to C2's top plate
+        ("resistor to C2 and C1, EM side", cuts_ohm("Via1", 30 * 32) + 3 * cuts_ohm("Via2", 60 * 32)
+         + cuts_ohm("TopVia1", 2686) + 0.015, 0.0),
+        # Metal5 and TopMetal1 planes down to the tails, 3393 TopVia1, 1288 via3 and via4 and
+        # 468 via2 onto the drain stripes, whose single column of via2 each and the devices'
+        # own via1 bring it to 0.07 by the layout's count
+        ("EM plane to the tail drains", 0.07, 0.0),
+        # Metal5 28.9 um tall and TopMetal1 12.8 to 27.2 um tall in parallel, 43.6 um from
+        # C2's centre to the axis, 3908 TopVia1 between them
+        ("C2 return to the axis", 1 / (1 / bar_ohm("Metal5", 43.6, 28.9)
+                                       + 1 / (bar_ohm("TopMetal1", 27.6, 27.2) + bar_ohm("TopMetal1", 16.0, 12.8))),
+         self_nh(43.6, 28.9, top1)),
+        ("tail sources to the switch drain", tail_bar + et_plate + et_cuts + switch_bar, 0.0),
+        # the switch's source bar straight up 8.8 um to the VSS rail over its 30.8 um
+        ("switch sources to VSS", bar_ohm("Metal3", 8.8, 30.8) + cuts_ohm("Via2", 300), 0.0),
         # Metal1 and Metal2 collector bus (0.14), the top edge's stack (0.05), the 29 um
-        # TopMetal2 riser and arm to the spine on its own side (0.037)
+        # TopMetal2 riser and arm to the spine on its own side (0.037), the last by a
+        # finite-difference solution of the drawn shapes
         ("collectors to the VDD spine", 0.14 + 0.05 + 0.037, 0.0),
     ]
 
 
 def unmodelled():
-    """The estimates that no bench simulates, as insert() takes them: the bank's strap to its
-    middle row, the emitter leg's two sides, C2's return, the tail's and switch's sources and
-    the collectors' supply path."""
+    """The estimates that no bench simulates, as insert() takes them: every loop of
+    drawn_loops() but the varactor's feed, which spice/cabo.sp simulates, and the bank's strap
+    taken to its middle row."""
     loops = {name: (resistance, inductance) for name, resistance, inductance in drawn_loops()}
     bank = loops["bank strap, port to middle row"]
-    cap = "cap_cmim"
+    cap, nmos = "cap_cmim", "sg13_lv_nmos"
     return [
         ("bankp", (cap, ["TP", "xbank_.*"]), "TP", *bank),
         ("bankn", (cap, ["TN", "xbank_.*"]), "TN", *bank),
+        ("c1p", (cap, ["TP", "EMP"]), "TP", *loops["TP bar, port to C1"]),
+        ("c1n", (cap, ["TN", "EMN"]), "TN", *loops["TP bar, port to C1"]),
         ("eqp", ("rppd", ["xpair_eqp", "EMP", "VSS"]), "xpair_eqp", *loops["emitters to resistor, EQ side"]),
         ("eqn", ("rppd", ["xpair_eqn", "EMN", "VSS"]), "xpair_eqn", *loops["emitters to resistor, EQ side"]),
         ("emp", ("rppd", ["xpair_eqp.*", "EMP", "VSS"]), "EMP", *loops["resistor to C2 and C1, EM side"]),
         ("emn", ("rppd", ["xpair_eqn.*", "EMN", "VSS"]), "EMN", *loops["resistor to C2 and C1, EM side"]),
+        ("drainp", (nmos, ["EMP", "vbt", "xpair_etp", "VSS"]), "EMP", *loops["EM plane to the tail drains"]),
+        ("drainn", (nmos, ["xpair_etn", "vbt", "EMN", "VSS"]), "EMN", *loops["EM plane to the tail drains"]),
         ("c2p", (cap, ["EMP", "VSS"]), "VSS", *loops["C2 return to the axis"]),
         ("c2n", (cap, ["EMN", "VSS"]), "VSS", *loops["C2 return to the axis"]),
-        ("tailp", ("sg13_lv_nmos", ["EMP", "vbt", "xpair_etp", "VSS"]), "xpair_etp", *loops["tail sources to the switch drain"]),
-        ("tailn", ("sg13_lv_nmos", ["xpair_etn", "vbt", "EMN", "VSS"]), "xpair_etn", *loops["tail sources to the switch drain"]),
-        ("switchp", ("sg13_lv_nmos", ["VSS", "ENABLE", "xpair_etp", "VSS"]), "VSS", *loops["switch sources to VSS"]),
-        ("switchn", ("sg13_lv_nmos", ["xpair_etn", "ENABLE", "VSS", "VSS"]), "VSS", *loops["switch sources to VSS"]),
+        ("tailp", (nmos, ["EMP.*", "vbt", "xpair_etp", "VSS"]), "xpair_etp", *loops["tail sources to the switch drain"]),
+        ("tailn", (nmos, ["xpair_etn", "vbt", "EMN.*", "VSS"]), "xpair_etn", *loops["tail sources to the switch drain"]),
+        ("switchp", (nmos, ["VSS", "ENABLE", "xpair_etp", "VSS"]), "VSS", *loops["switch sources to VSS"]),
+        ("switchn", (nmos, ["xpair_etn", "ENABLE", "VSS", "VSS"]), "VSS", *loops["switch sources to VSS"]),
         ("collp", ("npn13g2", ["VDD", "BP", "xpair_eqp", "VSS"]), "VDD", *loops["collectors to the VDD spine"]),
         ("colln", ("npn13g2", ["VDD", "BN", "xpair_eqn", "VSS"]), "VDD", *loops["collectors to the VDD spine"]),
     ]
@@ -200,7 +241,6 @@ def figures(text):
 def strongest_tone_dbc(time, value, window=16e-9):
     """The strongest spectral line apart from the fundamental and its harmonics, in dB against
     the fundamental, over the last `window` of a transient; a second mode shows up here."""
-    import numpy as np
     time, value = np.asarray(time), np.asarray(value)
     if time[-1] - time[0] < window:
         raise ValueError("the transient is shorter than the window")
@@ -237,11 +277,9 @@ def rerun_case(case, root):
         if post.returncode != 0:
             raise RuntimeError(f"{folder}: post step failed: {post.stderr.strip()}")
         found = figures(post.stdout)
-        settled = folder / "settled.txt"
         if bench == "tran":
-            rows = [line.split() for line in settled.read_text().split("\n")[1:] if line.strip()]
-            found["second_tone_dbc"] = strongest_tone_dbc([float(row[0]) for row in rows],
-                                                          [float(row[1]) - float(row[2]) for row in rows])
+            settled = read(folder / "settled.txt", {"time": float, "v(outp)": float, "v(outn)": float})
+            found["second_tone_dbc"] = strongest_tone_dbc(settled["time"], settled["v(outp)"] - settled["v(outn)"])
         results.append(found)
     return results
 

@@ -12,11 +12,11 @@ xbuffer VDD VSS EMP EMN VBB ENABLE OUTP OUTN cabo_buffer
 * Varactor feed: the TopMetal2 straps from the core's top edge to the varactor, which the
 * capacitance-only extraction sees as one node each. Self inductance, coupling and
 * resistance a side are the estimate of layout/wiring.py from the drawn geometry.
-lfeed_p TP FVP 0.1507n
-rfeed_p FVP TVP 0.612
-lfeed_n TN FVN 0.1507n
-rfeed_n FVN TVN 0.612
-kfeed lfeed_p lfeed_n 0.3818
+lfeed_p TP FVP 0.1480n
+rfeed_p FVP TVP 0.606
+lfeed_n TN FVN 0.1480n
+rfeed_n FVN TVN 0.606
+kfeed lfeed_p lfeed_n 0.3949
 
 * estimated wire loads, coil feed and output routing
 cw_coilp TP VSS 30f

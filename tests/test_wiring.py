@@ -2,6 +2,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).parent.parent
@@ -75,7 +76,6 @@ def test_figures_of_a_post_step():
 
 
 def test_second_tone_of_a_two_tone_signal():
-    import numpy as np
     time = np.arange(0, 30e-9, 5e-12)
     carrier = np.sin(2 * np.pi * 5.0e9 * time) + 0.3 * np.sin(2 * np.pi * 10.0e9 * time)
     assert wiring.strongest_tone_dbc(time, carrier) < -60

@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} 1020 -30 0 0 {name=l115 lab=ETP}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l116 lab=ENABLE}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l117 lab=VSS}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l118 lab=VSS}
-T {enable switch under the tail, about 1.4 ohm on: each mV it drops comes off the tail's headroom at ss, 85 C (600 um against 400 um gave 0.2 dB of loop gain; 800 um put the power at tt over 24 mW). Above the tail its on-resistance, which follows VDD, pushed 118 MHz/V} 1040 40 0 0 0.2 0.2 {}
+T {enable switch under the tail, about 1.3 ohm on: each mV it drops comes off the tail's headroom at ss, 85 C (600 um against 400 um gave 0.2 dB of loop gain; 800 um put the power at tt over 24 mW). Above the tail its on-resistance, which follows VDD, pushed 118 MHz/V} 1040 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MTp l=0.5u w=1000u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l119 lab=EMP}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l120 lab=VBT}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l121 lab=ETP}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l122 lab=VSS}
-T {tail, 1000 um against a 9 um bias unit: 5.56 mA at 0.12 V} 1240 40 0 0 0.2 0.2 {}
+T {tail, 1000 um against a 9 um bias unit: 5.56 mA} 1240 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 400 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l123 lab=BN}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l124 lab=VDD}
@@ -78,13 +78,13 @@ C {devices/lab_pin.sym} 1020 370 0 0 {name=l137 lab=ETN}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l138 lab=ENABLE}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l139 lab=VSS}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l140 lab=VSS}
-T {enable switch under the tail, about 1.4 ohm on: each mV it drops comes off the tail's headroom at ss, 85 C (600 um against 400 um gave 0.2 dB of loop gain; 800 um put the power at tt over 24 mW). Above the tail its on-resistance, which follows VDD, pushed 118 MHz/V} 1040 440 0 0 0.2 0.2 {}
+T {enable switch under the tail, about 1.3 ohm on: each mV it drops comes off the tail's headroom at ss, 85 C (600 um against 400 um gave 0.2 dB of loop gain; 800 um put the power at tt over 24 mW). Above the tail its on-resistance, which follows VDD, pushed 118 MHz/V} 1040 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MTn l=0.5u w=1000u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l141 lab=EMN}
 C {devices/lab_pin.sym} 1180 400 0 0 {name=l142 lab=VBT}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l143 lab=ETN}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l144 lab=VSS}
-T {tail, 1000 um against a 9 um bias unit: 5.56 mA at 0.12 V} 1240 440 0 0 0.2 0.2 {}
+T {tail, 1000 um against a 9 um bias unit: 5.56 mA} 1240 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} -400 0 0 0 {name=Q1c model=npn13G2 spiceprefix=X Nx=10}
 C {devices/lab_pin.sym} -420 0 0 0 {name=lpc0 lab=BP}
 C {devices/lab_pin.sym} -380 -30 0 0 {name=lpc1 lab=VDD}

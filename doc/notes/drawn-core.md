@@ -12,19 +12,21 @@ Other signals between cells run in channels, Metal3 across and Metal4 up.
 
 ## Floorplan with the tank at the top edge
 
-Magic extracts capacitance only, so the wiring below is seen by no simulation; the figures are
-estimates from the kit's typical sheet and via resistances (a side, in ohm).
+Magic extracts capacitance only, so the wiring below is seen by no simulation but the
+varactor's feed; the figures are estimates from the kit's typical sheet and via resistances
+(a side, in ohm), and `layout/wiring.py` holds the arithmetic of each loop that `make wiring`
+puts in.
 
 | Path | Drawn | Estimate |
 |---|---|---|
-| TP/TN bar | TopMetal2, 12 um tall, from the bank's strap (x = 8.2) to C1's plate (x = 25.3); over C1 29.6 x 31.8 um with 196 TopVia2 | 0.02 |
+| TP/TN bar | TopMetal2, 12 um tall, from the bank's strap (x = 8.2) to C1's plate (x = 25.3); over C1 29.6 x 31.8 um with 196 TopVia2 | 0.03 (centre to centre), 0.01 nH |
 | Bank's strap | TopMetal2 12.8 um wide (x = 8.2 to 21) over the upper four rows (49.7 um), 9.8 um wide (x = 11.2 to 21) on down to the bottom row's plate (87.5 um) | 0.04 to the middle row, 0.08 to the bottom row |
 | Bank capacitors' plates to the strap | TopVia2 over all of each TopMetal1 plate under the strap: 15 a unit in the upper four rows, 10 in the lower three (180; one a unit before) | 0.07 and 0.11 a unit |
-| Varactor feed | TopMetal2 3.2 um wide for 89.5 um (centres 9.2 um apart, CT between), 8 um wide for 64.5 um (centres 20 um apart), 9 x 20.2 um out to the varactor's bus | 0.42 |
+| Varactor feed (simulated) | TopMetal2 3.2 um wide for 91 um (centres 9.2 um apart, CT between), 8 um wide for 64.5 um (centres 20 um apart), 9 um tall and 11.7 um out to the varactor's bus, then the bus (3 um) 52 um to its middle segment | 0.61, 0.148 nH a side with k = 0.395 |
 | Emitters to the resistor's upper heads | Metal2 to Metal4 plane over the npns, bars 0.64 um tall over all 32 heads, 60 via2 a head; 30 via1 a head in the device. Column B's heads join on Metal3 and Metal4 alone, over the collector bus | 0.015 (0.024 with the device's via1) |
 | Lower heads to C2's top plate | bars with 60 via2, via3 and via4 a head, Metal5 and TopMetal1 planes with 2686 TopVia1 | 0.03 (0.04) |
 | Lower heads to C1's bottom plate | as above, Metal5 into the plate | 0.035 (0.045) |
-| Lower heads to the tail drains | as above, then 3393 TopVia1, 1288 via4 and via3, 468 via2 | 0.06 (0.07) |
+| Lower heads to the tail drains | as above, then 3393 TopVia1, 1288 via4 and via3, 468 via2, one column a drain stripe | 0.07 with the device's via1 |
 | C2's bottom plate to the axis | Metal5 125.4 x 28.9 um; TopMetal1 125.4 x 12.8 um, 27.2 um tall beyond 16 um from the axis; 3908 TopVia1; tapped to VSS at x = 0 alone | 0.03, 0.015 nH |
 | Collectors to the top edge | each npn's collector bar 0.23 um into a bus of Metal1 (5.3 um wide) and Metal2 (4.7 um) with 432 via1, 28.6 um tall | 0.14 (the three npns in parallel) |
 | Top edge to the outer edge | Metal1 to TopMetal2 stack, 4.4 to 6 um tall and 40 um long, with 756 via1 to via4 a layer, 196 TopVia1 and 41 TopVia2 | 0.05 |
@@ -35,8 +37,8 @@ estimates from the kit's typical sheet and via resistances (a side, in ohm).
 | Crossing | TopMetal1 47.2 x 13.3 um under the bank's drivers (x = -23.6 to 23.6, y = -102.5 to -89.2), between C2's return and the bank's capacitors | 0.054 |
 | Collector bus to collector bus | stacks, risers, bands and the crossing | 0.47; about 0.43 with the Metal3 VDD rail in parallel |
 | Band onto the VDD rail | three stacks from Metal3 to TopMetal1, 7 um tall, 63 um long in all, beside the Metal4 tracks of CK and VBT: 1980 via3 and via4, 625 TopVia1 | |
-| Tail sources to the switch drain (ET) | Metal3 source bars to a Metal4 plate 28 x 87 um | 0.35 |
-| Switch sources to the VSS rail | 80 fingers a side (800 um), via2 on every source stripe, a Metal3 plate 41 x 5.8 um; the two plates 4.4 um apart across the axis | under 0.05 |
+| Tail sources to the switch drain (ET) | each tail device's source bar, Metal3 and Metal4 with via3 all along (44 um, 3.7 um tall), 8 um on to a Metal4 plate 28 um wide, which has Metal3 beneath it from the lower tail to the VDD rail (43.5 um) and runs 24 um alone to the switch's Metal3 drain bar (30.8 um, 4.1 um tall, Metal4 over it beyond 13.5 um from the axis) | 0.44 (0.81 before the Metal3 and Metal4 doubling) |
+| Switch sources to the VSS rail | 60 fingers a side (600 um), via2 on every source stripe, the Metal3 source bar straight up 8.8 um over 30.8 um to the rail; the two bars 4.4 um apart across the axis | 0.06 |
 
 The bank's strap keeps 5 um from the varactor's feed, the kit's space beside TopMetal2 over
 5 um wide where the two run side by side for more than 50 um (TM2.bR). It comes out to 2 um
@@ -76,23 +78,30 @@ with the 0.855 nH coil, outside CI).
 
 | Figure (worst of the cases run) | Limit | ss_cold, extracted | ss_cold, with the estimates | ff_hot, extracted | ff_hot, with the estimates |
 |---|---|---|---|---|---|
-| Lowest zero-phase frequency (GHz) | at most 5.09 | 4.680 | 4.661 | 5.052 | 5.033 |
-| Highest zero-phase frequency (GHz) | at least 5.91 | 5.972 (85 C) | 5.948 (85 C) | 6.400 | 6.377 |
-| Least overlap (MHz) | at least 50 | 111.0 (85 C) | 105.7 (85 C) | 171.9 | 165.5 |
-| Least loop gain (dB) | at least 6 | 6.60 (85 C) | 6.17 (85 C) | 8.77 | 8.34 |
-| In-phase gain (dB) | at most 0 | -7.28 | -7.74 | -8.07 (-40 C) | -8.68 (-40 C) |
-| Transient against zero phase, codes 0, 3, 7 (%) | at most 1 | 0.55 (code 0) | 0.48 (code 0) | 0.82 (code 0) | 0.72 (code 0) |
-| Strongest second tone, codes 0, 3, 7 (dBc) | | -51.4 | -47.6 | -54.5 | -43.6 (code 7) |
-| Start-up (ns) | at most 20 | 12.9 (code 3) | 14.9 (code 3) | 6.3 (code 0) | 6.5 (code 0) |
-| Output of the weaker side (dBm) | at least -15 | -12.9 (code 0, 85 C) | -13.5 (code 0, 85 C) | -10.3 (code 0) | -10.9 (code 0) |
+| Lowest zero-phase frequency (GHz) | at most 5.09 | 4.678 | 4.652 | 5.049 | 5.024 |
+| Highest zero-phase frequency (GHz) | at least 5.91 | 5.968 (85 C) | 5.920 (85 C) | 6.395 (-40 C) | 6.349 (-40 C) |
+| Least overlap (MHz) | at least 50 | 110.5 (85 C) | 104.4 (85 C) | 171.2 | 163.4 |
+| Least loop gain (dB) | at least 6 | 6.59 (85 C) | 6.12 (85 C) | 8.75 | 8.28 |
+| In-phase gain (dB) | at most 0 | -7.33 | -7.93 | -8.14 (-40 C) | -8.95 (-40 C) |
+| Fixture closed on itself (%) | at most 1 | 0.26 (85 C) | 0.25 (85 C) | 0.12 | 0.11 |
+| Transient against zero phase, codes 0, 3, 7 (%) | at most 1 | 0.55 (code 0) | 0.45 (code 0) | 0.81 (code 0) | 0.69 (code 0) |
+| Strongest second tone, codes 0, 3, 7 (dBc) | | -52.9 | -48.4 (code 7) | -52.6 | -49.0 (code 3) |
+| Start-up (ns) | at most 20 | 12.9 (code 3) | 14.7 (code 3) | 6.3 (code 0) | 6.6 (code 0) |
+| Output of the weaker side (dBm) | at least -15 | -13.0 (code 0, 85 C) | -13.6 (code 0, 85 C) | -10.4 (code 0) | -11.0 (code 0) |
 
-Every figure moves towards its limit and stays inside it; the largest moves are 0.43 to 0.46 dB
-of loop gain and 0.4% of frequency. Put in one group at a time on the layout before the
-collectors' supply was redrawn, the tails' source wiring cost 0.13 dB and the bank's strap
-0.15 dB, and C2's return moved the top of the range 0.3% (`rebalance-after-the-redraw.md`).
-No code shows a second mode: the strongest line apart from the carrier's harmonics stays 43 dB down, at the
-level of the seeded noise kick. Runs: `make wiring CORNER=ss_cold` and `make wiring
-CORNER=ff_hot` on the core of this note, the tables in `build/runs/wiring_*.md`.
+Every figure moves towards its limit and stays inside it, but two have little left: the least
+loop gain at ss, 85 C falls 0.47 dB to 6.12 dB, and the top of the range 0.8% to 5.920 GHz,
+0.17% over the row. Put in one group at a time, on the layout before the collectors' supply
+and the tails' source wiring were redrawn, the tails' source wiring (then 0.35 ohm) cost
+0.13 dB and the bank's strap 0.15 dB, and C2's return moved the top of the range 0.3%
+(`rebalance-after-the-redraw.md`). No code shows a second mode: the strongest line apart from
+the carrier's harmonics stays 48 dB down, at the level of the seeded noise kick. Runs: `make
+wiring CORNER=ss_cold` and `make wiring CORNER=ff_hot` on the core of this note, with the
+estimates of the table above (the tails' source wiring at 0.44 ohm); the tables are written
+to `build/runs/wiring_*.md`. A first pair of these runs, with the tails' source wiring
+counted at 0.35 ohm where the drawing then had 0.81 ohm, had overstated the margin; with
+0.81 ohm the least loop gain fell to 6.01 dB, which is why the source wiring was doubled in
+Metal3 and Metal4.
 
 Inductance is estimated for the straps and bars alone, as partial inductance of straight bars:
 the loops through the devices, the vias' own inductance and the coupling between different
