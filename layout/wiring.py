@@ -270,6 +270,11 @@ def rerun_case(case, root):
     (wired / "run.log").write_text(simulation.stdout + simulation.stderr)
     if simulation.returncode != 0:
         raise RuntimeError(f"{wired}: ngspice exited {simulation.returncode}")
+    # ngspice exits 0 after a failed analysis too, so the log is read for one
+    failed = re.search(r"(?im)^\s*(error|fatal)\b.*$|timestep too small|simulation\(s\) aborted",
+                       simulation.stdout + simulation.stderr)
+    if failed:
+        raise RuntimeError(f"{wired}: ngspice reported {failed[0].strip()!r}")
     results = []
     for folder in (case, wired):
         post = subprocess.run([sys.executable, "-m", "cabo.post", bench], cwd=root, capture_output=True, text=True,

@@ -55,40 +55,40 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
 
 ## Results
 
-These figures are sign-off's table from the clean-clone CI run of commit ff6f584 (`.ci/run`,
-8 cores, 594 s, exit 0). The core is the extracted layout: Magic's capacitance-only extraction
+These figures are sign-off's table from the clean-clone CI run of commit d67f478 (`.ci/run`,
+8 cores, 588 s, exit 0). The core is the extracted layout: Magic's capacitance-only extraction
 of `build/layout/cabo_core.gds`, with each MOS's fingers merged and the couplings under 1 fF
 grounded (`doc/notes/drawn-core.md`); the buffer is its xschem netlist and the coil the lumped
 0.855 nH model, with the estimated wire loads of the coil feed and outputs and the estimated
 inductance and resistance of the varactor's feed (`layout/wiring.py`), which every figure
 below includes. Sign-off labels the rows "on the schematic" because the buffer has no layout.
-The commits after ff6f584 change only this README and a figure column of one note.
+The commit after d67f478 changes this README and two notes, and adds a check of the ngspice log to `make wiring`'s rerun; CI was not run on it.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.333 GHz | tt | met |
-| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.177 GHz | ss_cold | met |
-| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 5.052 GHz | ff_hot | met |
-| Highest open-loop zero-phase frequency | at least 5.91 GHz | 5.986 GHz | ss_cold | met |
-| Least overlap of adjacent codes | at least 50 MHz | 113.8 MHz | ss_cold | met |
-| Least overlap, 10 mismatch samples | at least 50 MHz | 142.5 MHz | tt | met |
-| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 0.82% | ff_hot, code 0 | met |
-| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.60 dB | 85 C | met |
-| Open-loop gain, 10 mismatch samples (own row) | at least 6 dB | 8.51 dB | tt | met |
+| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.330 GHz | tt | met |
+| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.174 GHz | ss_cold | met |
+| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 5.049 GHz | ff_hot | met |
+| Highest open-loop zero-phase frequency | at least 5.91 GHz | 5.981 GHz | ss_cold | met |
+| Least overlap of adjacent codes | at least 50 MHz | 113.4 MHz | ss_cold | met |
+| Least overlap, 10 mismatch samples | at least 50 MHz | 141.9 MHz | tt | met |
+| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 0.81% | ff_hot, code 0 | met |
+| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.59 dB | 85 C | met |
+| Open-loop gain, 10 mismatch samples (own row) | at least 6 dB | 8.50 dB | tt | met |
 | Open-loop fixture closed on itself against the closed loop (own row) | at most 1% | 0.14% | ss_cold | met |
-| Pushing, 1.08 to 1.32 V, code 3 | at most 20 MHz/V (stretch 10) | 9.13 MHz/V | ff_hot | met (stretch met) |
+| Pushing, 1.08 to 1.32 V, code 3 | at most 20 MHz/V (stretch 10) | 9.19 MHz/V | ff_hot | met (stretch met) |
 | Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 12.9 ns | ss_cold, code 3 | met |
-| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -11.1 dBm | ss_cold, code 0 | met |
-| Output at ss, 85 C, code 0 (own row) | at least -15 dBm | -12.9 dBm | ss, 85 C | met |
-| Output, 10 mismatch samples (own row) | at least -15 dBm | -10.1 dBm | tt | met |
+| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -11.2 dBm | ss_cold, code 0 | met |
+| Output at ss, 85 C, code 0 (own row) | at least -15 dBm | -13.0 dBm | ss, 85 C | met |
+| Output, 10 mismatch samples (own row) | at least -15 dBm | -10.2 dBm | tt | met |
 | Peak Vce of any npn13G2 at 1.32 V | at most 1.5 V | 1.25 V | ff_hot | met |
-| Supply power with buffer, typical | at most 24 mW | 23.4 mW | tt | met |
+| Supply power with buffer, typical | at most 24 mW | 23.37 mW | tt | met |
 | Centre-tap regulator phase margin | at least 45 deg | 76.3 deg | ff_hot | met |
 | Base peak above VDD (figure), codes 0, 3, 7 | | 0.54 V | ss_cold, code 7 | printed |
-| In-phase open-loop gain (own row) | at most 0 dB | -7.28 dB | ss_cold | met |
+| In-phase open-loop gain (own row) | at most 0 dB | -7.33 dB | ss_cold | met |
 | IREF pin with 50 uA in (own row) | at most 0.9 V | 0.546 V | ss_cold | met |
-| Code 3 tuning gain, upper half of VTUNE (own row) | at least 100 MHz/V | 117.3 MHz/V | ff_hot | met |
-| Drawn core alone, code 3, mid-tune (`signoff/cabo_core.toml`) | 5.09 to 5.91 GHz | 5.177 GHz | ss_cold | met |
+| Code 3 tuning gain, upper half of VTUNE (own row) | at least 100 MHz/V | 116.8 MHz/V | ff_hot | met |
+| Drawn core alone, code 3, mid-tune (`signoff/cabo_core.toml`) | 5.09 to 5.91 GHz | 5.174 GHz | ss_cold | met |
 | Phase noise, model agreement | | | | not built |
 
 The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS
@@ -99,13 +99,14 @@ each design failure with its cause and fix.
 The capacitance-only extraction cannot see the rest of the core's wiring inductance and
 resistance: the bank's strap, the emitter leg, C2's return, the tails' and switches' sources
 and the collectors' supply. `make wiring` put their estimates into copies of the ss_cold and
-ff_hot decks outside CI: every figure moved towards its limit and stayed inside it, the least
-loop gain to 6.17 dB, the top of the range to 5.948 GHz and the bottom to 5.033 GHz, and no
-code showed a second tone (`doc/notes/drawn-core.md`). The crossings that the ranges allow
+ff_hot decks of d67f478 outside CI: every figure moved towards its limit and stayed inside it,
+but with little room at two rows. The least loop gain at ss, 85 C fell to 6.12 dB and the top
+of the range to 5.920 GHz, 0.17% over its limit; the bottom moved to 5.024 GHz, and no code
+showed a second tone (`doc/notes/drawn-core.md`). The crossings that the ranges allow
 (ss at 85 C, ff at -40 C and 1.08 V, and the passives opposite to the transistors) were run
-outside CI on the extracted core (`doc/notes/crossing-runs.md`); every row they judge holds,
-with 0.66% left at the bottom of the range (ff, -40 C, 1.08 V) and 0.97% against 1% for the
-transient at ff, -40 C, 1.08 V, code 0.
+outside CI on the extracted core of ff6f584 (`doc/notes/crossing-runs.md`); every row they
+judge holds, with 0.66% left at the bottom of the range (ff, -40 C, 1.08 V) and 0.97% against
+1% for the transient at ff, -40 C, 1.08 V, code 0.
 
 ## Use
 
@@ -172,8 +173,8 @@ its row `core_function`.
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs
 `make test`, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. In a clean clone on 8 cores with an empty HOME and a copy of `shared/`
-beside it, the CI run of commit ff6f584 took 594 s (497 to 569 s for the three commits before
-the redraw). It was 2145 to 2778 s before the tran deck's open-loop copy left the transient
+beside it, the CI runs of commits ff6f584 and d67f478 took 594 s and 588 s (497 to 569 s for
+the three commits before the redraw). It was 2145 to 2778 s before the tran deck's open-loop copy left the transient
 (`doc/notes/openloop-fixture-in-transient.md`).
 
 ## Planted faults
@@ -183,7 +184,7 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.33 dB at ss, 85 C and 4.15 dB at -40 C in the CI run of ff6f584 |
+| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.32 dB at ss, 85 C and 4.14 dB at -40 C in the CI run of d67f478 |
 | Varactor's feed kept a TopMetal2 space from the varactor's tank buses, which are left off TVP and TVN | `tests/faults/tank_strap_misses_varactor.patch` (in `signoff/cabo_core.toml`) | `lvs`, caught in the same run |
 
 The first circuit fault used to lengthen the pair's emitter resistors in the schematic alone;

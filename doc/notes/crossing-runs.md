@@ -69,9 +69,13 @@ holds the Vce case at 1.08 V instead of 1.32 V.
   specification states `loop_gain` at ss and 1.08 V only, so the ff figures are given for
   comparison.
 - The range's margins: the top leaves 1.05% at ss, 85 C (5.972 GHz) and the bottom 0.66% at
-  ff, -40 C, 1.08 V (5.056 GHz); with the estimated wiring put in (`drawn-core.md`) both ends
-  move down about 0.4%. Next is the loop gain at ss, 85 C, code 0: 6.60 dB, 0.17 dB over the
-  row with the estimated wiring.
+  ff, -40 C, 1.08 V (5.056 GHz); with the estimated wiring put in (`drawn-core.md`) the top
+  moves down 0.8% and the bottom 0.5%. Next is the loop gain at ss, 85 C, code 0: 6.60 dB,
+  6.12 dB with the estimated wiring.
+- These runs are of the circuits of ff6f584. The next commit doubled the tails' source wiring
+  in Metal3 and Metal4 and moved the varactor feed's estimate; at the locked corners that moved
+  the least loop gain at ss, 85 C from 6.60 to 6.59 dB and the range's ends by under 0.1%, and
+  the crossings were not run again.
 - `tran_agreement` holds everywhere, with least room at ff, -40 C, 1.08 V, code 0: 0.97%.
 - `power` is stated at typical only. At ff, 85 C, 1.32 V with wcs passives the VCO draws up to
   28.6 mW at code 7; at 1.08 V it is 19.1 to 24.1 mW.

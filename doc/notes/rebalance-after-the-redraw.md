@@ -35,7 +35,7 @@ sign-off still took the netlist as this circuit's; rows 8 on ran on the redrawn 
 | 15 | enable switches 800/0.13 um, M0 and M1 9.5 um | 6.41 dB | not run | |
 | 16 | enable switches 600/0.13 um | 6.60 dB | 23.75 mW | |
 | 17 | row 16 with the buffer's replica source 240 um instead of 260 um (2.0 mA a side instead of 2.2) | 6.60 dB | 23.40 mW | output at ss_cold, code 0, -11.1 dBm (CI run of ff6f584); with the estimated wiring 6.01 dB, once the tails' source wiring was counted as drawn (0.81 ohm) |
-| 18 | row 17 with the tails' source bars, the ET plate and the switch's drain bar doubled in Metal3 and Metal4 (0.44 ohm) | 6.59 dB | see the README | kept; with the estimated wiring 6.12 dB |
+| 18 | row 17 with the tails' source bars, the ET plate and the switch's drain bar doubled in Metal3 and Metal4 (0.44 ohm) | 6.59 dB | 23.37 mW | kept (CI run of d67f478); with the estimated wiring 6.12 dB |
 
 Rows 3, 13 and 14 show where the gain goes at ss, 85 C: the tail sits at the knee of
 saturation, so each mV of headroom taken by the switch or the wiring under it costs loop gain
