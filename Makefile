@@ -9,6 +9,7 @@ CELLS := cabo_pair cabo_varactor cabo_bank cabo_bias cabo_tap cabo_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/cabo.toml
 CORES ?= $(shell nproc)
+comma := ,
 BAND ?= 3
 VTUNE ?= 0.6
 
@@ -89,7 +90,19 @@ test:
 signoff: netlists
 	signoff run $(CONFIG) -j $(CORES)
 
-model datasheet:
+# the model bench at one corner or several (CORNER=tt,ss_cold,ff_hot), its table and tuning curves
+model: CORNER = tt
+model: netlists
+	@mkdir -p build/runs; rm -rf build/runs/model
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/runs/model -j $(CORES) > build/runs/model.log 2>&1 || true
+	@for corner in $(subst $(comma), ,$(CORNER)); do \
+		test -f build/runs/model/spec/model/$$corner/model.json || { tail -20 build/runs/model.log; echo "make model: no model at $$corner"; exit 1; }; \
+		python3 -m cabo.modelbench table build/runs/model/spec/model/$$corner/model.json || exit 1; \
+		python3 -m cabo.modelbench curves build/runs/model/spec/model/$$corner/model.json > build/runs/model/curves_$$corner.md || exit 1; \
+		echo "tuning curves in twentieths of VDD: build/runs/model/curves_$$corner.md"; \
+	done
+
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
 
 clean:
