@@ -74,10 +74,11 @@ wiring: netlists
 	signoff sim $(CONFIG) openloop tran --corner $(CORNER) --samples 0 --out build/runs/wiring_$(CORNER) -j $(CORES) > build/runs/wiring_$(CORNER).log 2>&1 || true
 	set -o pipefail; python3 layout/wiring.py rerun build/runs/wiring_$(CORNER) $(CORES) | tee build/runs/wiring_$(CORNER).md
 
-# open-loop figures of one band code at typical
+# open-loop figures of one band code at typical, a row per case (a missed row is no failure here)
 openloop: netlists
-	signoff sim $(CONFIG) openloop --corner tt --samples 0 --out build/runs/openloop -j $(CORES) \
-		| tr ',' '\n' | grep -E 'band$(BAND)_|tank_noise' | sed 's/^.*: //'
+	@mkdir -p build/runs; signoff sim $(CONFIG) openloop --corner tt --samples 0 --out build/runs/openloop -j $(CORES) > build/runs/openloop.log 2>&1; \
+	test -d build/runs/openloop/spec/openloop || { tail -20 build/runs/openloop.log; exit 1; }
+	@python3 -m cabo.report openloop build/runs/openloop $(BAND)
 
 # frequency at both supply ends
 pushing: netlists
@@ -89,8 +90,20 @@ test:
 signoff: netlists
 	signoff run $(CONFIG) -j $(CORES)
 
-model datasheet:
+model:
 	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+# doc/datasheet.md and its plots from the last sign-off run; a fresh clone runs sign-off first.
+# SOURCE names the run in the header, e.g. SOURCE="CI run of commit abc1234, 8 cores, 600 s".
+RUN ?= build/signoff/cabo
+SOURCE ?=
+datasheet: $(RUN)/report.json
+	python3 -m cabo.datasheet $(RUN) $(if $(SOURCE),--source "$(SOURCE)")
+
+# sign-off exits non-zero on a missed row, and its report still makes a datasheet
+build/signoff/cabo/report.json:
+	$(MAKE) extracted
+	$(MAKE) signoff || test -f $@
 
 clean:
 	rm -rf build

@@ -139,10 +139,11 @@ Tests of the measurement code:
 | `make corners` | the tran and openloop benches at tt, ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench at ss, 85 C and at ff, -40 C, 1.08 V |
 | `make wiring CORNER=ss_cold` | the openloop and tran benches at one corner, then again with the estimated wiring that the extraction cannot see put into copies of their decks (`layout/wiring.py`) |
-| `make openloop BAND=3` | the open-loop sweep at tt, and the figures of one code |
+| `make openloop BAND=3` | the open-loop sweep at tt, and a table of one code's zero-phase frequencies, loop gain and loaded Q, a row per case |
 | `make pushing VTUNE=0.6` | frequency at 1.08 and 1.32 V, at tt |
 | `make signoff` | `signoff run signoff/cabo.toml`, as CI does |
-| `make model`, `make datasheet` | not built yet; they say so and fail |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`RUN=` another run folder, `SOURCE=` the run's origin for the header); runs `make signoff` first where there is none, and fails while the run has no model bench |
+| `make model` | not built yet; it says so and fails |
 
 ## Layout
 
@@ -217,9 +218,9 @@ package `cabo/` from the tables the decks write.
 | `layout/` | the core's Magic script, the finger merge of its extraction, its picture and the wiring estimate |
 | `spice/` | cabo_coil (lumped coil), cabo_core and cabo (hand-written levels) |
 | `benches/` | ngspice decks and their shared pin drive and open-loop fixture |
-| `cabo/` | measurement code run after the decks |
+| `cabo/` | measurement code run after the decks, the tables of the make targets and the datasheet generator |
 | `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the generated datasheet |
 | `tests/` | tests of the measurement code, the finger merge and the wiring estimate; planted faults |
 
 References: J. R. Anderson, "Design of a Low-Voltage 5 to 6 GHz Voltage-Controlled Oscillator
