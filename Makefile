@@ -37,9 +37,11 @@ build/layout/cabo_core.gds: layout/cabo_core.tcl
 	@test -f $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
 # Magic's extraction and LVS of the drawn core, with each MOS's fingers merged for the benches
-extracted: netlists gds
+EXTRACTED := build/extracted/cabo_core_merged.spice
+extracted: $(EXTRACTED)
+$(EXTRACTED): $(NETLISTS) build/cabo_core.spice build/layout/cabo_core.gds layout/extract.toml layout/merge_fingers.py
 	signoff extract layout/extract.toml cabo_core
-	python3 layout/merge_fingers.py build/extracted/cabo_core.spice build/extracted/cabo_core_merged.spice
+	python3 layout/merge_fingers.py build/extracted/cabo_core.spice $@
 
 # the transient at tt on the extracted core (a missed row is in the table, not a failure), and the layout's picture
 layout: extracted
@@ -50,19 +52,19 @@ layout: extracted
 
 # whole VCO at typical alone: start-up, frequency and output level
 TYP_ROWS := 'oscillates in band, band code 3, mid-tune, typical|Enable edge|weaker side into 50 ohm, band code'
-typ: netlists
+typ: netlists $(EXTRACTED)
 	@mkdir -p build/runs; signoff sim $(CONFIG) tran --corner tt --at band=$(BAND) --at vdd=1.2 --at temp=27 --samples 0 --out build/runs/typ -j $(CORES) > build/runs/typ.log 2>&1; \
 	test -f build/runs/typ/spec/table.md || { tail -20 build/runs/typ.log; exit 1; }
 	@head -2 build/runs/typ/spec/table.md; grep -E $(TYP_ROWS) build/runs/typ/spec/table.md
 	@test $$(grep -E $(TYP_ROWS) build/runs/typ/spec/table.md | grep -c '| met') -eq 3 || { echo "make typ: a row above is not met (signoff's status)"; exit 1; }
 
 # transients and open-loop sweeps at every corner
-corners: netlists
+corners: netlists $(EXTRACTED)
 	signoff sim $(CONFIG) tran openloop --corner tt,ss_cold,ff_hot --samples 0 --out build/runs/corners -j $(CORES)
 
 # each block's shortest bench at the crossings the ranges allow: ss at 85 C, ff at -40 C and 1.08 V
 CROSSING_BENCHES := bias stability buffer tank openloop
-crossings: netlists
+crossings: netlists $(EXTRACTED)
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold --at temp=85 --samples 0 --out build/runs/ss_hot -j $(CORES)
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at temp=-40 --at vdd=1.08 --samples 0 --out build/runs/ff_cold -j $(CORES)
 
@@ -70,29 +72,30 @@ crossings: netlists
 # signoff sim exits non-zero on a missed row, which is no reason to stop here; the rerun
 # fails on any case that has no deck or whose post step fails.
 CORNER ?= ss_cold
-wiring: netlists
+wiring: netlists $(EXTRACTED)
 	@mkdir -p build/runs
 	signoff sim $(CONFIG) openloop tran --corner $(CORNER) --samples 0 --out build/runs/wiring_$(CORNER) -j $(CORES) > build/runs/wiring_$(CORNER).log 2>&1 || true
 	set -o pipefail; python3 layout/wiring.py rerun build/runs/wiring_$(CORNER) $(CORES) | tee build/runs/wiring_$(CORNER).md
 
-# open-loop figures of one band code at typical
-openloop: netlists
-	signoff sim $(CONFIG) openloop --corner tt --samples 0 --out build/runs/openloop -j $(CORES) \
-		| tr ',' '\n' | grep -E 'band$(BAND)_|tank_noise' | sed 's/^.*: //'
+# open-loop figures of one band code at typical, a row per case (a missed row is no failure here)
+openloop: netlists $(EXTRACTED)
+	@mkdir -p build/runs; signoff sim $(CONFIG) openloop --corner tt --samples 0 --out build/runs/openloop -j $(CORES) > build/runs/openloop.log 2>&1; \
+	test -d build/runs/openloop/spec/openloop || { tail -20 build/runs/openloop.log; exit 1; }
+	@python3 -m cabo.report openloop build/runs/openloop $(BAND)
 
 # frequency at both supply ends
-pushing: netlists
+pushing: netlists $(EXTRACTED)
 	signoff sim $(CONFIG) pushing --corner tt --at vtune=$(VTUNE) --out build/runs/pushing -j $(CORES)
 
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: extracted
 	signoff run $(CONFIG) -j $(CORES)
 
 # the model bench at one corner or several (CORNER=tt,ss_cold,ff_hot), its table and tuning curves
 model: CORNER = tt
-model: netlists
+model: netlists $(EXTRACTED)
 	@mkdir -p build/runs; rm -rf build/runs/model
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/runs/model -j $(CORES) > build/runs/model.log 2>&1 || true
 	@for corner in $(subst $(comma), ,$(CORNER)); do \
@@ -102,8 +105,16 @@ model: netlists
 		echo "tuning curves in twentieths of VDD: build/runs/model/curves_$$corner.md"; \
 	done
 
-datasheet:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# doc/datasheet.md and its plots from the last sign-off run; a fresh clone runs sign-off first.
+# SOURCE names the run in the header, e.g. SOURCE="CI run of commit abc1234, 8 cores, 600 s".
+RUN ?= build/signoff/cabo
+SOURCE ?=
+datasheet: $(RUN)/report.json
+	python3 -m cabo.datasheet $(RUN) $(if $(SOURCE),--source "$(SOURCE)")
+
+# sign-off exits non-zero on a missed row, and its report still makes a datasheet
+build/signoff/cabo/report.json:
+	$(MAKE) signoff || test -f $@
 
 clean:
 	rm -rf build
