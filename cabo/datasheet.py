@@ -693,9 +693,9 @@ def build(run, out, source, gds, config):
         noise = model["phase_noise"]
         point = noise["points"][noise["worst"]]
         md += [
-            f"{corner}: code {point['code']}, VTUNE {point['vtune']:g} V, loaded Q {point['q']:g}, noise factor "
-            f"{point['noise_factor']:g}, signal power {point['p_mw']:g} mW, flicker corner {point['fc_hz'] / 1e3:g} kHz, "
-            f"amplitude {point['amp_v']:g} V.",
+            f"{corner}: code {point['code']}, VTUNE {point['vtune']:.3f} V, loaded Q {point['q']:.2f}, noise factor "
+            f"{point['noise_factor']:.2f}, tank power {point['p_mw']:.2f} mW, flicker corner {point['fc_hz'] / 1e3:.0f} kHz, "
+            f"amplitude {point['amp_v']:.3f} V.",
             "",
             *_table(("Term (dBc/Hz)", "100 kHz", "1 MHz", "10 MHz"),
                     [(name, *(f"{value:.1f}" for value in values)) for name, values in noise_terms(point)]),

@@ -59,23 +59,36 @@ def _number(word):
     return float(match.group(1)) * _SCALE.get(match.group(2), 1.0)
 
 
-# tank against tune: a polynomial C-V fit
+# tank against tune: a C-V fit
 
-def fit_cv(vtune, value, degree=7, tolerance=0.0):
-    """Least-squares polynomial in VTUNE (volts) of one code's capacitance or conductance.
+# Each varactor segment's C-V is a smooth step whose knee sits where VTUNE passes its
+# channel level, so the fit's basis is a line plus steps of fixed width at fixed knees.
+KNEES = np.linspace(0.1, 1.2, 7)
+KNEE_WIDTH = 0.08
 
-    Returns the coefficients, highest power first. Every point must lie within 1.5% of the
-    data's span or `tolerance` of the fit, or the tank has a feature that the fit does not follow.
+
+def cv_basis(vtune):
+    """Columns 1, V and a logistic step at each knee, for VTUNE in volts."""
+    vtune = np.atleast_1d(np.asarray(vtune, float))[:, None]
+    return np.hstack([np.ones_like(vtune), vtune, 1 / (1 + np.exp(-(vtune - KNEES) / KNEE_WIDTH))])
+
+
+def fit_cv(vtune, value, tolerance=0.0):
+    """Least-squares weights of the C-V basis for one code's capacitance or conductance.
+
+    Every point must lie within 1.5% of the data's span or `tolerance` of the fit, or the
+    tank has a feature that the fit does not follow.
     """
     vtune, value = np.asarray(vtune, float), np.asarray(value, float)
-    if len(vtune) < degree + 3:
-        raise MeasureError(f"{len(vtune)} tune steps are too few for a degree-{degree} fit")
-    coefficients = np.polyfit(vtune, value, degree)
-    residual = np.abs(np.polyval(coefficients, vtune) - value).max()
+    basis = cv_basis(vtune)
+    if len(vtune) < basis.shape[1] + 2:
+        raise MeasureError(f"{len(vtune)} tune steps are too few for {basis.shape[1]} weights")
+    weights, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    residual = np.abs(basis @ weights - value).max()
     allowed = max(0.015 * np.ptp(value), tolerance)
     if residual > allowed:
         raise MeasureError(f"C-V fit misses a point by {residual:.3g}, more than {allowed:.3g}")
-    return coefficients
+    return weights
 
 
 class Tank:
@@ -95,8 +108,8 @@ class Tank:
             table = np.asarray(table)
             if table.shape != (len(self.vtune), len(self.freq)):
                 raise MeasureError(f"code {code}: tank table is {table.shape}, not {(len(self.vtune), len(self.freq))}")
-            # the five segments' knees leave up to 2 fF that the polynomial misses, 0.1% of frequency
-            capacitance = [fit_cv(self.vtune, table[:, j].imag / omega[j], tolerance=3e-15) for j in range(len(self.freq))]
+            # the fit leaves under 1 fF of the segments' knees, 0.05% of frequency
+            capacitance = [fit_cv(self.vtune, table[:, j].imag / omega[j], tolerance=2e-15) for j in range(len(self.freq))]
             conductance = [fit_cv(self.vtune, table[:, j].real, tolerance=3e-6) for j in range(len(self.freq))]
             self.fits[code] = (np.array(capacitance), np.array(conductance))
 
@@ -105,8 +118,8 @@ class Tank:
         if not self.vtune[0] - 1e-9 <= vtune <= self.vtune[-1] + 1e-9:
             raise MeasureError(f"VTUNE {vtune:.3f} V lies outside the tank runs ({self.vtune[0]} to {self.vtune[-1]} V)")
         capacitance, conductance = self.fits[code]
-        powers = vtune ** np.arange(capacitance.shape[1] - 1, -1, -1)
-        return conductance @ powers + 2j * np.pi * self.freq * (capacitance @ powers)
+        basis = cv_basis(vtune)[0]
+        return conductance @ basis + 2j * np.pi * self.freq * (capacitance @ basis)
 
 
 # the pair's describing function
@@ -208,24 +221,33 @@ def oscillation(freq, admittance, amplitudes):
 
     `admittance` holds the whole admittance as [amplitude, frequency] over `amplitudes` and
     `freq`. At each amplitude the frequency is where the susceptance rises through zero; the
-    amplitude is where the conductance at that frequency rises through zero. Returns (f, A),
-    or None when the conductance is already positive at the least amplitude (no start-up) or
-    never turns.
+    amplitude is where the conductance at that frequency rises through zero. The pair's
+    small-signal capacitance is the least, so at the smallest amplitudes the resonance may lie
+    above the sweep; those amplitudes are left out. Returns (f, A), or None when the
+    conductance is already positive at the least amplitude left (no start-up).
     """
-    found = []
+    found, kept = [], []
     for amplitude, y in zip(amplitudes, admittance):
         crossing = np.nonzero((y.imag[:-1] < 0) & (y.imag[1:] >= 0))[0]
-        if len(crossing) != 1:
+        if len(crossing) > 1:
             raise MeasureError(f"{len(crossing)} resonances over {freq[0] / 1e9:.2f} to {freq[-1] / 1e9:.2f} GHz at {amplitude:.3f} V, not one")
+        if not len(crossing):
+            if found:
+                raise MeasureError(f"the resonance leaves the sweep at {amplitude:.3f} V")
+            continue
         j = crossing[0]
         share = -y.imag[j] / (y.imag[j + 1] - y.imag[j])
         found.append((freq[j] + share * (freq[j + 1] - freq[j]), y.real[j] + share * (y.real[j + 1] - y.real[j])))
+        kept.append(amplitude)
+    if len(found) < 2:
+        raise MeasureError(f"no resonance over {freq[0] / 1e9:.2f} to {freq[-1] / 1e9:.2f} GHz")
+    amplitudes = np.array(kept)
     freqs, conductance = np.array(found).T
     if conductance[0] >= 0:
         return None
     turn = np.nonzero((conductance[:-1] < 0) & (conductance[1:] >= 0))[0]
     if not len(turn):
-        return None
+        raise MeasureError(f"the conductance is still negative at {amplitudes[-1]:.3f} V, the largest amplitude of the runs")
     k = turn[0]
     share = -conductance[k] / (conductance[k + 1] - conductance[k])
     return freqs[k] + share * (freqs[k + 1] - freqs[k]), amplitudes[k] + share * (amplitudes[k + 1] - amplitudes[k])

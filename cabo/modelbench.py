@@ -31,17 +31,20 @@ TEMP_ENDS = (-40, 85)
 # describing-function runs: code 3 at mid-tune, two frequencies, amplitudes around the settled one
 DRIVE_CODE, DRIVE_TUNE = 3, 0.6
 DRIVE_FREQ = (5.2e9, 5.9e9)
-DRIVE_AMPLITUDE = (0.35, 0.6, 0.85, 1.1, 1.35, 1.6)
+DRIVE_AMPLITUDE = (0.35, 0.6, 0.85, 1.1, 1.35, 1.6, 1.85)
 DRIVE_END, DRIVE_WINDOW = 6e-9, 2e-9
 # the tran bench's own code and tune, and its window
 TRAN_CODE, TRAN_TUNE = 3, 0.6
 TRAN_END, TRAN_WINDOW = 30e-9, 8e-9
 PN_FREQ = 5.85e9
 OFFSETS = np.logspace(4, 7, 31)
-# nodes of benches/model/lf.sp (tank runs either way) and of drive.sp (large-signal runs)
-AC_NODES = ("tune", "op1", "op2", "op3", "op4", "op5", "on1", "on2", "on3", "on4", "on5", "vb1", "vb2", "vb3", "vb4", "vref")
+# Nodes of benches/model/lf.sp: the gate and channel nodes move the varactor directly; the taps
+# and VREF reach it through them. VBT and CT move the pair (drive.sp, large-signal runs).
+DIRECT_NODES = ("tune", "op1", "on1", "op2", "on2", "op3", "on3", "op4", "on4", "op5", "on5")
+UPSTREAM_NODES = ("vb1", "vb2", "vb3", "vb4", "vref")
+AC_NODES = DIRECT_NODES + UPSTREAM_NODES
 DRIVE_NODES = {"vbt": ("ip_vbt", 0.25e-6, "v(x1.xvco.xcore.vbt)"), "ct": ("ip_ct", 300e-6, "v(x1.xvco.ct)")}
-AMPLITUDES = np.linspace(0.05, 1.6, 156)
+AMPLITUDES = np.linspace(0.05, 1.85, 181)
 
 
 # decks and runs
@@ -256,7 +259,7 @@ def phase_noise(folder, runner, corner, code, vtune, workers):
     name = f"pn_{code}_{vtune:.4f}"
     jobs = {
         f"{name}_fixture": ("fixture.sp", {"band": code, "vtune": vtune, "vsup": "vdd", "drive_p": 0.5, "drive_n": -0.5, "probe": 0}, corner.vdd0, corner.temp0),
-        f"{name}_lf": ("lf.sp", _pins(code, vtune, **{f"ip_{node}": 0 for node in AC_NODES}), corner.vdd0, corner.temp0),
+        f"{name}_lf": ("lf.sp", _pins(code, vtune, probe_ac=1, **{f"ip_{node}": 0 for node in AC_NODES}, **{f"ac_{node}": 0 for node in AC_NODES}), corner.vdd0, corner.temp0),
     }
     for node, (param, current, _) in DRIVE_NODES.items():
         for sign in (1, -1):
@@ -279,16 +282,28 @@ def phase_noise(folder, runner, corner, code, vtune, workers):
     corner_hz = model.flicker_corner(emitter["frequency"], emitter["onoise_spectrum"])
     terms = {"leeson": model.leeson(OFFSETS, PN_FREQ, quality, factor, power, corner_hz, temp)}
 
-    # frequency modulation of each low-frequency node
+    # frequency modulation of each low-frequency node, its DC sensitivity first
     d_f, d_a = corner.jacobian(code, vtune, f0, a0)
-    gains = {}
+    lf = folder / f"{name}_lf"
+    gains, steps = {}, {}
     for node in AC_NODES:
-        ys, vs = [], []
+        ys, ops = [], []
         for sign in (1, -1):
-            f, y = _sweep(folder / f"{name}_lf" / f"tank_{node}_{sign}.txt")
+            f, y = _sweep(lf / f"tank_{node}_{sign}.txt")
             ys.append(_at(f, y, f0))
-            vs.append(_printed(folder / f"{name}_lf" / f"op_{node}_{sign}.txt")[f"v(n_{node})"])
-        gains[node] = model.sensitivity(d_f, d_a, (ys[0] - ys[1]) / 2) / ((vs[0] - vs[1]) / 2)
+            ops.append(_printed(lf / f"op_{node}_{sign}.txt"))
+        steps[node] = {other: (ops[0][f"v(n_{other})"] - ops[1][f"v(n_{other})"]) / 2 for other in AC_NODES}
+        gains[node] = model.sensitivity(d_f, d_a, (ys[0] - ys[1]) / 2) / steps[node][node]
+    # A tap or VREF moves the varactor through the gate and channel nodes, which it reaches
+    # through filters; what its DC step does besides (VREF biases the bank) is taken as unfiltered.
+    spectra = {}
+    for node in UPSTREAM_NODES:
+        table = read(lf / f"transfer_{node}.txt", {"frequency": float, **{f"v(n_{other})": complex for other in AC_NODES}})
+        if not np.allclose(table["frequency"], OFFSETS, rtol=1e-6):
+            raise MeasureError(f"transfer_{node}.txt does not lie on the offsets")
+        through = sum(gains[other] * table[f"v(n_{other})"] / table[f"v(n_{node})"] for other in DIRECT_NODES)
+        rest = gains[node] - sum(gains[other] * steps[node][other] / steps[node][node] for other in DIRECT_NODES)
+        spectra[node] = np.abs(through + rest)
     for node, (param, current, probe) in DRIVE_NODES.items():
         ys, vs = [], []
         for sign in (1, -1):
@@ -300,12 +315,13 @@ def phase_noise(folder, runner, corner, code, vtune, workers):
     densities = {node: _density(folder / f"{name}_lf" / f"noise_{node}.txt") for node in AC_NODES}
     densities.update(_drive_densities(folder / f"{name}_lf"))
     for node, gain in gains.items():
-        terms[node] = model.fm_term(gain, densities[node], OFFSETS)
+        terms[node] = model.fm_term(spectra.get(node, gain), densities[node], OFFSETS)
     total = sum(terms.values())
     return {
         "code": code, "vtune": vtune, "f0_ghz": f0 / 1e9, "amp_v": a0, "q": quality, "noise_factor": factor,
         "p_mw": power / 1e-3, "conductance_ms": conductance / 1e-3, "fc_hz": corner_hz,
         "k_mhz_per_v": {node: gain / 1e6 for node, gain in gains.items()},
+        "k_1mhz_mhz_per_v": {node: float(np.interp(1e6, OFFSETS, spectrum)) / 1e6 for node, spectrum in spectra.items()},
         "offsets_hz": OFFSETS.tolist(),
         "terms_dbc": {node: model.dbc(value).tolist() for node, value in terms.items()},
         "total_dbc": model.dbc(total).tolist(),
@@ -327,10 +343,10 @@ def _drive_densities(folder):
 
 # the bench
 
-def bench(folder, header, cells, vdd0, temp0, workers):
+def bench(folder, header, cells, name, vdd0, temp0, workers):
     runner = Runner(folder, header, cells)
     corner = build(folder, runner, vdd0, temp0, workers)
-    figures, record = {}, {"vdd": vdd0, "temp": temp0, "source": "model fitted to block runs of the extracted core"}
+    figures, record = {}, {"corner": name, "vdd": vdd0, "temp": temp0, "source": "model fitted to block runs of the extracted core"}
 
     # against the transient
     tran_freq, tran_amp = transient(folder)
@@ -355,8 +371,13 @@ def bench(folder, header, cells, vdd0, temp0, workers):
     record["overlap_mhz"] = loop.overlap(bands) / 1e6
     record["f_low_ghz"] = min(low for low, _ in bands) / 1e9
     record["f_high_ghz"] = max(high for _, high in bands) / 1e9
-    ends = [corner.solve(TRAN_CODE, TRAN_TUNE, vdd=vdd) for vdd in SUPPLY_ENDS]
-    record["pushing_mhz_per_v"] = abs(ends[1][0] - ends[0][0]) / (SUPPLY_ENDS[1] - SUPPLY_ENDS[0]) / 1e6
+
+    # code 3 at the tran bench's tune across the supply and temperature ranges
+    record["conditions"] = []
+    for vdd in (SUPPLY_ENDS[0], 1.2, SUPPLY_ENDS[1]):
+        for temp in (TEMP_ENDS[0], 27, TEMP_ENDS[1]):
+            solved = corner.solve(TRAN_CODE, TRAN_TUNE, vdd=vdd, temp=temp)
+            record["conditions"].append({"vdd": vdd, "temp": temp, "freq_ghz": solved[0] / 1e9 if solved else None, "amp_v": solved[1] if solved else None})
 
     # phase noise at every code and tune that reach 5.85 GHz
     points = [phase_noise(folder, runner, corner, code, tune, workers) for code in CODES for tune in crossings(corner, code, vdd0, PN_FREQ)]
@@ -375,7 +396,6 @@ def bench(folder, header, cells, vdd0, temp0, workers):
     figures["model_f_low_ghz"] = record["f_low_ghz"]
     figures["model_f_high_ghz"] = record["f_high_ghz"]
     figures["model_overlap_mhz"] = record["overlap_mhz"]
-    figures["model_pushing_mhz_per_v"] = record["pushing_mhz_per_v"]
     for point in points:
         tag = f"code{point['code']}"
         figures[f"pn_{tag}_vtune_v"] = point["vtune"]
@@ -402,9 +422,17 @@ def table(path):
         cells = [rows[code, round(t, 6)] for t in (record["tune_v"][0], record["tune_v"][10], record["tune_v"][20])]
         lines.append(f"| {code} | " + " | ".join(f"{cell['freq_ghz']:.4f} | {cell['amp_v']:.3f}" for cell in cells) + f" | {record['kvco_mhz_per_v'][str(code)]:.0f} |")
     tran = record["tran"]
-    lines += ["", f"Range {record['f_low_ghz']:.4f} to {record['f_high_ghz']:.4f} GHz, least overlap {record['overlap_mhz']:.1f} MHz, pushing {record['pushing_mhz_per_v']:.2f} MHz/V (code 3, {TRAN_TUNE} V).",
+    lines += ["", f"Range {record['f_low_ghz']:.4f} to {record['f_high_ghz']:.4f} GHz, least overlap {record['overlap_mhz']:.1f} MHz.",
               f"Against the transient (code {tran['code']}, {tran['vtune']} V): model {tran['model_freq_ghz']:.4f} GHz, {tran['model_amp_v']:.3f} V; "
               f"transient {tran['freq_ghz']:.4f} GHz, {tran['amp_v']:.3f} V; {tran['f_agree_pct']:.2f}% and {tran['amp_agree_pct']:.1f}% apart.", ""]
+    lines.append(f"Code {TRAN_CODE} at {TRAN_TUNE} V across supply and temperature, from the runs at this corner's process (GHz, V):")
+    lines.append("")
+    lines.append("| VDD (V) | " + " | ".join(f"{temp:g} C" for temp in (TEMP_ENDS[0], 27, TEMP_ENDS[1])) + " |")
+    lines.append("|---|---|---|---|")
+    for vdd in (SUPPLY_ENDS[0], 1.2, SUPPLY_ENDS[1]):
+        cells = [row for row in record["conditions"] if row["vdd"] == vdd]
+        lines.append(f"| {vdd:g} | " + " | ".join("no oscillation" if row["freq_ghz"] is None else f"{row['freq_ghz']:.4f}, {row['amp_v']:.3f}" for row in cells) + " |")
+    lines.append("")
     noise = record["phase_noise"]
     for index, point in enumerate(noise["points"]):
         marker = " (worst)" if index == noise["worst"] else ""
@@ -412,12 +440,14 @@ def table(path):
                      f"P {point['p_mw']:.3f} mW, fc {point['fc_hz'] / 1e3:.0f} kHz, A {point['amp_v']:.3f} V")
         offsets = point["offsets_hz"]
         picks = [int(np.argmin(np.abs(np.array(offsets) - df))) for df in (1e5, 1e6, 1e7)]
-        lines.append("| Term | K (MHz/V) | 100 kHz (dBc/Hz) | 1 MHz | 10 MHz |")
-        lines.append("|---|---|---|---|---|")
+        lines.append("| Term | K at DC (MHz/V) | K at 1 MHz | 100 kHz (dBc/Hz) | 1 MHz | 10 MHz |")
+        lines.append("|---|---|---|---|---|---|")
         for node, values in sorted(point["terms_dbc"].items(), key=lambda item: -item[1][picks[1]]):
             gain = point["k_mhz_per_v"].get(node)
-            lines.append(f"| {node} | {'' if gain is None else f'{gain:.1f}'} | " + " | ".join(f"{values[k]:.1f}" for k in picks) + " |")
-        lines.append("| total | | " + " | ".join(f"{point['total_dbc'][k]:.1f}" for k in picks) + " |")
+            filtered = point["k_1mhz_mhz_per_v"].get(node)
+            lines.append(f"| {node} | {'' if gain is None else f'{gain:.1f}'} | {'' if filtered is None else f'{filtered:.1f}'} | "
+                         + " | ".join(f"{values[k]:.1f}" for k in picks) + " |")
+        lines.append("| total | | | " + " | ".join(f"{point['total_dbc'][k]:.1f}" for k in picks) + " |")
         lines.append("")
     return "\n".join(lines)
 
@@ -448,13 +478,14 @@ def main(argv=None):
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        name = os.environ["SIGNOFF_CORNER"]
         vdd0, temp0 = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"model: {missing} is not set", file=sys.stderr)
         return 1
     workers = int(os.environ.get("CABO_MODEL_JOBS", "2"))
     try:
-        figures = bench(folder, header, cells, vdd0, temp0, workers)
+        figures = bench(folder, header, cells, name, vdd0, temp0, workers)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -110,18 +110,21 @@ def test_pair_correction_is_zero_at_zero_amplitude_and_quadratic_between():
 # C-V fit and the tank
 
 def test_cv_fit_recovers_known_parameters():
-    # 800 fF falling by 60 fF/V with a bow of 20 fF/V^2: a wrong sign or volts taken as mV fails
-    known = [20e-15, -60e-15, 800e-15]
-    capacitance = np.polyval(known, TUNES)
-    fitted = model.fit_cv(TUNES, capacitance, degree=2)
-    assert fitted == pytest.approx(known, rel=1e-6, abs=1e-20)
-    assert np.polyval(fitted, 1.0) == pytest.approx(760e-15, rel=1e-9)
-    assert model.fit_cv(TUNES * 1e3, capacitance, degree=2)[1] == pytest.approx(-60e-18, rel=1e-6)
-
-
-def test_cv_fit_refuses_a_step():
+    # 700 fF plus 10 fF/V, with 30 fF steps at the second and fifth knees: a wrong sign or
+    # volts taken as mV fails
+    known = np.array([700e-15, 10e-15, 0, 30e-15, 0, 0, 30e-15, 0, 0])
+    capacitance = model.cv_basis(TUNES) @ known
+    fitted = model.fit_cv(TUNES, capacitance)
+    assert fitted == pytest.approx(known, abs=1e-19)
+    assert (model.cv_basis(1.0) @ fitted)[0] == pytest.approx((model.cv_basis(1.0) @ known)[0], rel=1e-9)
     with pytest.raises(MeasureError):
-        model.fit_cv(TUNES, np.where(TUNES > 0.6, 900e-15, 800e-15), degree=2)
+        model.fit_cv(TUNES * 1e3, capacitance)
+    assert model.fit_cv(TUNES, -capacitance)[3] == pytest.approx(-30e-15, rel=1e-6)
+
+
+def test_cv_fit_refuses_a_step_that_it_cannot_follow():
+    with pytest.raises(MeasureError):
+        model.fit_cv(TUNES, np.where(TUNES > 0.55, 900e-15, 800e-15) + np.where(TUNES > 1.0, -150e-15, 0))
 
 
 def test_extra_tank_capacitance_moves_the_frequency_by_its_known_amount():

@@ -26,19 +26,19 @@ eret ret ret_p x1.tn x1.emn -1
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(ret) itank lin 53 4.4g 7g
+noise v(ret) itank lin 73 4.4g 8g
 setplot noise1
 wrdata noise.txt inoise_spectrum
 destroy all
 save v(x1.tp) v(x1.tn) v(ret)
-ac lin 261 4.4g 7g
+ac lin 361 4.4g 8g
 let loop = v(ret)
 wrdata loop.txt loop
 alterparam drive_p=0
 alterparam drive_n=0
 alterparam probe=1
 reset
-ac lin 53 4.4g 7g
+ac lin 73 4.4g 8g
 let z = v(x1.tp) - v(x1.tn)
 wrdata tank.txt z
 .endc

@@ -17,7 +17,7 @@ foreach code 0 1 2 3 4 5 6 7
   foreach tune 0 0.12 0.24 0.36 0.48 0.6 0.72 0.84 0.96 1.08 1.2 1.32
     alterparam vtune=$tune
     reset
-    ac lin 53 4.4g 7g
+    ac lin 73 4.4g 8g
     let z = v(x1.tp) - v(x1.tn)
     wrdata tank_{$code}_{$tune}.txt z
   end

@@ -1,0 +1,60 @@
+# The model and its bench
+
+`cabo/model.py` holds the equations and `cabo/modelbench.py` the sign-off bench `model`,
+which simulates its own block runs of the extracted core at each corner
+(`benches/model/*.sp`) and fits the model to them. Nothing is read from the other benches.
+
+## What the bench runs
+
+| Run | Deck | At | Gives |
+|---|---|---|---|
+| Tank | `tank.sp` | every code, VTUNE 0 to 1.32 V in 0.12 V steps, at the corner, the supply ends other than its own, and the temperature end farthest from its own | the closed VCO's small-signal admittance at TP-TN, 4.4 to 8 GHz; the coil of `spice/cabo_coil.sp` is taken out, leaving the core's |
+| Drive | `drive.sp` | code 3, VTUNE 0.6 V, 5.2 and 5.9 GHz, 0.35 to 1.85 V differential peak, at the same conditions | the admittance that a sine on TP-TN sees, less the small-signal one: the pair's describing function |
+| Transient | `tran.sp` | code 3, VTUNE 0.6 V, the corner | frequency and amplitude at TP-TN, which the model is held to |
+| Open loop | `fixture.sp` | each code and tune where the model puts 5.85 GHz | loaded Q, the loaded tank's conductance, the whole noise the tank sees |
+| Low-frequency nodes | `lf.sp` | the same points | each node's noise, its DC sensitivity, and the taps' and VREF's transfer to the varactor at the offsets; the emitters' flicker corner |
+| Drive with a DC step | `drive.sp` | the same points, at the model's frequency and amplitude | the large-signal sensitivity to VBT and CT |
+
+The oscillation is where the coil's, the core's and the pair's correction's admittances sum to
+zero. Leeson's equation takes Q from the open loop, the tank power from the model's amplitude
+and the loaded tank's conductance, the noise factor as the tank's whole noise current against
+4kTG, and the flicker corner from a fit of white plus 1/f noise to the emitters' noise. Each
+low-frequency node adds (K v_n)^2 / (2 df^2); the terms are summed as if uncorrelated, so a
+tap's noise, which its channel nodes carry too, is counted twice, which errs high.
+
+## Failures met on the way
+
+**The small-signal tank is far from the oscillation.** At tt, code 3, VTUNE 0.6 V the closed
+VCO's small-signal susceptance crosses zero at 5.80 GHz with -4.2 mS of conductance, while the
+transient runs at 5.33 GHz. The pair's negative resistance in series with C1 and C2 hides most
+of their capacitance at small signal. Driven at 0.80 V the whole admittance is -0.04 - 0.05j mS
+at 5.33 GHz, which is the transient's point, so the model takes the pair from driven runs
+(the describing function) and only the tank from AC runs.
+
+**A polynomial C-V fit dipped at the tune ends.** A seventh-degree polynomial in VTUNE left
+1 fF at the segments' knees and dipped 2 fF below the data between 0 and 0.12 V, which put a
+10 MHz bump on the tuning curves. The fit is now a line plus logistic steps at seven fixed
+knees 0.08 V wide, linear in its weights: 0.25 fF at most from the data and no bump.
+
+**The first sensitivity runs moved the taps.** 1 uA into a channel node flows on through its
+6.5 kohm into the divider tap, whose DC resistance is hundreds of kohm, so the node moved by
+0.6 V and took its tap, its partner and the next taps with it. Each channel node's current now
+returns from its own tap, so only its channel resistor carries it (6.5 mV), and the taps take
+10 nA.
+
+**A DC sensitivity overstated VREF at 1 MHz.** VREF moves every segment at DC (613 MHz/V at tt,
+code 7), but only through the divider, whose taps hold 10 pF; at 1 MHz little of VREF's noise
+reaches the channel nodes. Its term read -109.9 dBc/Hz and was the largest. The taps and VREF
+now take their sensitivity at each offset from an AC run to the gate and channel nodes (40
+MHz/V for VREF at 1 MHz), and the term reads -133.6 dBc/Hz.
+
+**At ff_hot the small-signal resonance left the sweep.** At small amplitude the core's
+capacitance is least, and at ff_hot, code 7, VTUNE 0 the resonance lay above 7 GHz. The sweeps
+run to 8 GHz, and amplitudes whose resonance still lies above the sweep are left out of the
+solution. The oscillation there reaches 1.35 V, so the drives run to 1.85 V.
+
+## Agreement and limits
+
+The model resolves frequency to about 0.1% (the C-V fit, the quadratic in amplitude, the
+linear step between the two drive frequencies), so it cannot resolve pushing, which is
+9 MHz/V or 2 MHz over the supply range; the pushing bench's transients judge that row.
