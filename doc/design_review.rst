@@ -198,9 +198,12 @@ and their figures are in the README.
      - A model fitted to small-signal runs lands on the small-signal frequency, which the
        class-C transient exceeds.
      - high
-     - The model takes the pair's large-signal admittance from driven block runs (its
-       describing function); not built yet.
-     - row ``model_agreement`` of the model bench (on the pending list)
+     - The model takes only the tank from small-signal runs and the pair's large-signal
+       correction from runs that hold TP - TN to a sine at seven amplitudes and two
+       frequencies (its describing function), and solves for the frequency and amplitude
+       where the whole admittance is zero (``cabo/model.py``, ``doc/notes/model.md``).
+     - row ``model_agreement`` of the model bench; ``test_fundamental_of_a_hard_limiter`` and
+       ``test_drive_admittance_of_a_known_capacitor_and_resistor``
    * - 23
      - C2's return crossed the core through a 2.5 um Metal5 strap and the pair's 3 um rail,
        about 3 ohm a side; by hand this took the least loop gain from 6.40 to 4.73 dB.
@@ -221,11 +224,13 @@ and their figures are in the README.
      - A model whose tank came from the schematic leaves would miss the extracted wiring,
        which moved the frequency 2 to 5%.
      - high
-     - The model's tank is to be measured on the extracted core; not built yet.
-     - row ``model_agreement`` of the model bench (on the pending list)
+     - The model bench measures the tank by AC runs of the whole VCO with the extracted core
+       at TP and TN, every code and tune step, and takes the coil of ``spice/cabo_coil.sp``
+       out by its known admittance; the varactor's feed and the coil feed's wire loads stay in.
+     - row ``model_agreement``; ``test_extra_tank_capacitance_moves_the_frequency_by_its_known_amount``
    * - 26
      - Adjacent codes overlap, so phase noise read at one code could be the better of two.
      - low
-     - The model bench is to print the worst over every code and tune that reaches
-       5.85 GHz; not built yet.
-     - row ``phase_noise`` of the model bench (on the pending list)
+     - The model bench finds every code and tune where the model puts 5.85 GHz, runs the
+       noise at each, and prints the worst and each point's figure.
+     - row ``phase_noise``; ``test_worst_point_in_either_order``

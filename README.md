@@ -108,6 +108,29 @@ outside CI on the extracted core of ff6f584 (`doc/notes/crossing-runs.md`); ever
 judge holds, with 0.66% left at the bottom of the range (ff, -40 C, 1.08 V) and 0.97% against
 1% for the transient at ff, -40 C, 1.08 V, code 0.
 
+## Model
+
+`cabo/model.py` predicts frequency and amplitude against band code, tune, supply and
+temperature, and estimates phase noise. The sign-off bench `model` (`cabo/modelbench.py`,
+decks in `benches/model/`) simulates its own block runs of the extracted core at each corner:
+AC runs of the whole VCO at TP and TN for the tank (every code, VTUNE 0 to 1.32 V in 0.12 V
+steps), transients that hold TP - TN to a sine at seven amplitudes and two frequencies for the
+pair's describing function, the same at the supply ends and at a second temperature, and one
+transient of the whole VCO at the tran bench's code 3 and 0.6 V, which the model is held to.
+The model solves for the frequency where the coil's, the core's and the pair's susceptances
+cancel and the amplitude where the conductances do. The pair is needed because the class-C
+pair shows far less capacitance than its small-signal model: at tt, code 3, the small-signal
+resonance is at 5.80 GHz and the oscillation at 5.33 GHz (`doc/notes/model.md`).
+
+Phase noise is an estimate, since ngspice has no periodic noise analysis: Leeson's equation with
+the open loop's loaded Q, the tank power from the solved amplitude and the loaded tank's
+conductance, the noise factor from `.noise` of the open loop and the flicker corner from the
+emitters' noise, plus the frequency modulation of every low-frequency node that moves the
+frequency (the varactor's gates, its ten channel nodes, the divider taps, VREF, VBT and CT),
+each as (K v_n)^2 / (2 df^2) with K measured and v_n from `.noise`. The terms are summed as if
+uncorrelated, which counts a tap's noise at its channel nodes too and errs high. The bench
+finds every code and tune where the model puts 5.85 GHz and prints the worst.
+
 ## Use
 
 Sign-off needs the `signoff` command, which is on this machine and not part of the project,
@@ -142,8 +165,8 @@ Tests of the measurement code:
 | `make openloop BAND=3` | the open-loop sweep at tt, and a table of one code's zero-phase frequencies, loop gain and loaded Q, a row per case |
 | `make pushing VTUNE=0.6` | frequency at 1.08 and 1.32 V, at tt |
 | `make signoff` | `signoff run signoff/cabo.toml`, as CI does |
-| `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`RUN=` another run folder, `SOURCE=` the run's origin for the header); runs `make signoff` first where there is none, and fails while the run has no model bench |
-| `make model` | not built yet; it says so and fails |
+| `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`RUN=` another run folder, `SOURCE=` the run's origin for the header); runs `make signoff` first where there is none |
+| `make model` | the model bench at tt (`CORNER=` another corner, or several with commas): the model's frequency and amplitude of every code at VTUNE 0, VDD/2 and VDD, Kvco, overlap, code 3 across supply and temperature, and the phase noise at 100 kHz, 1 MHz and 10 MHz with every term; the tuning curves in twentieths of VDD go to `build/runs/model/curves_CORNER.md` |
 
 ## Layout
 
@@ -187,11 +210,13 @@ first lines say that it is a deliberate test bug.
 |---|---|---|
 | Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.32 dB at ss, 85 C and 4.14 dB at -40 C in the CI run of d67f478 |
 | Varactor's feed kept a TopMetal2 space from the varactor's tank buses, which are left off TVP and TVN | `tests/faults/tank_strap_misses_varactor.patch` (in `signoff/cabo_core.toml`) | `lvs`, caught in the same run |
+| Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench) |
 
 The first circuit fault used to lengthen the pair's emitter resistors in the schematic alone;
 with the drawn core that is caught by LVS before any row, and the pair's layout script can't
-draw a resistor ten times longer in place, so it gave way to the tail mirror's. The fault that
-moves a model figure comes with the model and is on the pending list.
+draw a resistor ten times longer in place, so it gave way to the tail mirror's. Three other
+slips were tried for the fault that moves a model figure before the channel resistors' kind
+(`doc/notes/model.md`).
 
 ## Benches
 
@@ -204,6 +229,7 @@ moves a model figure comes with the model and is on the pending list.
 | `bias` | the bias cell with the real tails and the buffer as loads | iref_pin_v, tail_ma, vref_v |
 | `core` (configuration `cabo_core`) | the core with the coil and the buffer, code 3, mid-tune, one 30 ns transient with ENABLE high | freq_ghz |
 | `buffer`, `tank` | the buffer on a sine drive; the bank and varactor C-V at 5.5 GHz | pout_dbm; capacitance, slope and Q |
+| `model` (command) | block runs of the extracted core at the corner (tank AC, driven transients, open loop, low-frequency noise and sensitivities, one transient of the whole VCO), the model's fit and its figures; writes `model.json` | pn_1mhz_dbc, f_agree_pct, amp_agree_pct, each point's phase noise and each term at 1 MHz |
 
 ngspice's devices are silent in transient, so the tran and pushing benches inject a seeded
 Gaussian current across the tank, sized from the open-loop bench's `.noise` figure at tt.
@@ -217,11 +243,11 @@ package `cabo/` from the tables the decks write.
 | `xschem/` | leaf cells: cabo_pair, cabo_varactor, cabo_bank, cabo_bias, cabo_tap, cabo_buffer |
 | `layout/` | the core's Magic script, the finger merge of its extraction, its picture and the wiring estimate |
 | `spice/` | cabo_coil (lumped coil), cabo_core and cabo (hand-written levels) |
-| `benches/` | ngspice decks and their shared pin drive and open-loop fixture |
-| `cabo/` | measurement code run after the decks, the tables of the make targets and the datasheet generator |
+| `benches/` | ngspice decks and their shared pin drive and open-loop fixture; `benches/model/` holds the model bench's block runs |
+| `cabo/` | measurement code run after the decks, the model and its bench, the tables of the make targets and the datasheet generator |
 | `signoff/` | configuration, locked limits and the pending list |
-| `doc/` | design review table, design notes and the generated datasheet |
-| `tests/` | tests of the measurement code, the finger merge and the wiring estimate; planted faults |
+| `doc/` | design review table, design notes, and the datasheet with its plots (generated by `make datasheet`) |
+| `tests/` | tests of the measurement code, the model, the datasheet's readers, the finger merge and the wiring estimate; planted faults |
 
 References: J. R. Anderson, "Design of a Low-Voltage 5 to 6 GHz Voltage-Controlled Oscillator
 for 802.11 Applications" (open-loop design, Colpitts equations); Y.-J. Yu, T.-W. Ahn and

@@ -58,3 +58,17 @@ solution. The oscillation there reaches 1.35 V, so the drives run to 1.85 V.
 The model resolves frequency to about 0.1% (the C-V fit, the quadratic in amplitude, the
 linear step between the two drive frequencies), so it cannot resolve pushing, which is
 9 MHz/V or 2 MHz over the supply range; the pushing bench's transients judge that row.
+
+## The planted fault that moves a model figure
+
+`tests/faults/channel_resistors_rhigh.patch` draws and netlists the varactor's channel
+resistors in rhigh, the first cut's kind, at the same size: about 34 kohm instead of 6.5 kohm.
+In the model bench at tt the worst phase noise at 1 MHz from 5.85 GHz goes from -107.4 to
+-97.8 dBc/Hz (code 7): the channel nodes' terms rise by 8 dB and the large-signal sensitivity
+to CT grows from 49 to 218 MHz/V. Three other slips were tried first, each in a scratch copy:
+
+| Slip | Outcome |
+|---|---|
+| VREF filter capacitors drawn as one 63 um unit each | the layout's plate ties miss a smaller plate, so LVS fails; not a fault that the two views share |
+| Channel resistors 125 um long instead of 12.5 um | they overlap the varactor's wiring and LVS fails |
+| VBT filter capacitor drawn as one unit (6 pF) | VBT's term rose 10 dB, but the amplitude rose too and the total stayed at -105 dBc/Hz |

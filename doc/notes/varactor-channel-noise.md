@@ -48,6 +48,6 @@ resistors with a 2 Mohm divider give -118.9 and -116.8 dBc/Hz (codes 5 and 6) bu
 of loop gain at code 0, VTUNE = VDD and 3.1 dB at VTUNE = 0, which fails the 6 dB row.
 
 The figures come from hand-written ngspice decks in a scratch copy of the project (the
-sensitivity steps and the weighted `.noise` sum), not from a sign-off bench; the model bench
-will carry these terms. With this varactor the whole VCO is the kept design of
+sensitivity steps and the weighted `.noise` sum), not from a sign-off bench. The model bench now
+carries these terms, node by node (`doc/notes/model.md`); its figures are in the README. With this varactor the whole VCO is the kept design of
 `transient-below-zero-phase.md`.
