@@ -28,12 +28,14 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { cat build/xschem/$*.log; echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -qi 'error\|not found' build/xschem/$*.log || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
-# drawn core: Magic places and wires the kit's devices; the script quits only at its end
+# drawn core: Magic places and wires the kit's devices; the script quits only at its end.
+# The kit's PCell library writes and deletes a fixed file name in the temporary folder, so
+# two builds at once (sign-off's fault copies) would race: each build gets a folder of its own.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 gds: build/layout/cabo_core.gds
 build/layout/cabo_core.gds: layout/cabo_core.tcl
-	@mkdir -p build/layout; rm -f $@
-	$(MAGIC) layout/cabo_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@mkdir -p build/layout build/tmp; rm -f $@
+	TMPDIR=$(CURDIR)/build/tmp $(MAGIC) layout/cabo_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -f $@ || { tail -20 build/layout/magic.log; echo "magic wrote no $@"; exit 1; }
 
 # Magic's extraction and LVS of the drawn core, with each MOS's fingers merged for the benches
