@@ -650,7 +650,7 @@ def build(run, out, source, gds, config):
         "## Model",
         "",
         f"Figures of the model bench (`spec/model/CORNER/model.json`): {models['tt'].get('source', MODEL_SOURCE)}. "
-        "Amplitude is the model's `amp_v`.",
+        "Amplitude is the differential peak amplitude at the tank, TP - TN.",
         "",
     ]
     for corner, model in models.items():

@@ -55,14 +55,18 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
 
 ## Results
 
-These figures are sign-off's table from the clean-clone CI run of commit d67f478 (`.ci/run`,
-8 cores, 588 s, exit 0). The core is the extracted layout: Magic's capacitance-only extraction
-of `build/layout/cabo_core.gds`, with each MOS's fingers merged and the couplings under 1 fF
-grounded (`doc/notes/drawn-core.md`); the buffer is its xschem netlist and the coil the lumped
-0.855 nH model, with the estimated wire loads of the coil feed and outputs and the estimated
-inductance and resistance of the varactor's feed (`layout/wiring.py`), which every figure
-below includes. Sign-off labels the rows "on the schematic" because the buffer has no layout.
-The commit after d67f478 changes this README and two notes, and adds a check of the ngspice log to `make wiring`'s rerun; CI was not run on it.
+These figures are sign-off's table from the clean-clone CI run of commit 7843108 (`.ci/run`,
+8 cores, 1195 s, exit 0), in which both configurations ended SIGNOFF PASS. The core is the
+extracted layout: Magic's capacitance-only extraction of `build/layout/cabo_core.gds`, with
+each MOS's fingers merged and the couplings under 1 fF grounded (`doc/notes/drawn-core.md`);
+the buffer is its xschem netlist and the coil the lumped 0.855 nH model, with the estimated
+wire loads of the coil feed and outputs and the estimated inductance and resistance of the
+varactor's feed (`layout/wiring.py`), which every figure below includes. Sign-off labels the
+rows "on the schematic" because the buffer has no layout. Phase noise and the model's
+agreement come from the model, fitted at each corner to block runs of that extracted core.
+`doc/datasheet.md` is generated from the same run. The commit after 7843108 adds this table,
+the datasheet and its plots, the model's recorded tuning curves (`doc/model-curves.md`) and a
+wording change in the datasheet generator.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -82,19 +86,28 @@ The commit after d67f478 changes this README and two notes, and adds a check of 
 | Output at ss, 85 C, code 0 (own row) | at least -15 dBm | -13.0 dBm | ss, 85 C | met |
 | Output, 10 mismatch samples (own row) | at least -15 dBm | -10.2 dBm | tt | met |
 | Peak Vce of any npn13G2 at 1.32 V | at most 1.5 V | 1.25 V | ff_hot | met |
-| Supply power with buffer, typical | at most 24 mW | 23.37 mW | tt | met |
+| Supply power with buffer, typical | at most 24 mW | 23.36 mW | tt | met |
 | Centre-tap regulator phase margin | at least 45 deg | 76.3 deg | ff_hot | met |
-| Base peak above VDD (figure), codes 0, 3, 7 | | 0.54 V | ss_cold, code 7 | printed |
+| Phase noise at 1 MHz from 5.85 GHz, model, every code and tune that reach it | at most -100 dBc/Hz (stretch -108 at tt) | -107.4 dBc/Hz | tt, code 7 | met (stretch missed by 0.6 dB) |
+| Model against the transient, code 3, VTUNE 0.6 V | at most 1% | 0.071% | tt | met |
 | In-phase open-loop gain (own row) | at most 0 dB | -7.33 dB | ss_cold | met |
 | IREF pin with 50 uA in (own row) | at most 0.9 V | 0.546 V | ss_cold | met |
 | Code 3 tuning gain, upper half of VTUNE (own row) | at least 100 MHz/V | 116.8 MHz/V | ff_hot | met |
 | Drawn core alone, code 3, mid-tune (`signoff/cabo_core.toml`) | 5.09 to 5.91 GHz | 5.174 GHz | ss_cold | met |
-| Phase noise, model agreement | | | | not built |
+
+The model's phase noise at 1 MHz is -107.4, -111.9 and -108.0 dBc/Hz at tt, ss_cold and
+ff_hot. At the worst point (tt, code 7, VTUNE 0.79 V) the largest terms are the centre tap's
+(-112.2 dBc/Hz), the varactor's gates (-115.6), the two channel nodes of the top segment
+(-116.0 each) and Leeson's (-116.1, with loaded Q 8.7, noise factor 4.5, 2.4 mW in the tank
+and a 390 kHz flicker corner). Below 100 kHz the flicker noise of VREF and of segment 5's
+filtered copy of it takes over (-34 dBc/Hz at 10 kHz at tt): a loop around CABO must hold
+those offsets. The model lands within 0.05 to 0.07% of the transient's frequency and 0.3 to
+3.1% of its amplitude at the three corners.
 
 The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS
 (`signoff/cabo_core.toml`, SIGNOFF PASS); its area is 0.623 mm2, most of it the bias block's
-filter capacitors. `signoff/pending` lists exactly what is not built, and `doc/notes/` keeps
-each design failure with its cause and fix.
+filter capacitors. `signoff/pending` is empty: every row is met and every part is built.
+`doc/notes/` keeps each design failure with its cause and fix.
 
 The capacitance-only extraction cannot see the rest of the core's wiring inductance and
 resistance: the bank's strap, the emitter leg, C2's return, the tails' and switches' sources
@@ -130,6 +143,10 @@ frequency (the varactor's gates, its ten channel nodes, the divider taps, VREF, 
 each as (K v_n)^2 / (2 df^2) with K measured and v_n from `.noise`. The terms are summed as if
 uncorrelated, which counts a tap's noise at its channel nodes too and errs high. The bench
 finds every code and tune where the model puts 5.85 GHz and prints the worst.
+
+`make model` prints the model's table at a corner; `doc/model-curves.md` records the tuning
+curves of every code in twentieths of VDD at the three corners from one such run, and
+`doc/datasheet.md`, with its plots, is generated by `make datasheet` from a sign-off run.
 
 ## Use
 
@@ -197,9 +214,10 @@ its row `core_function`.
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs
 `make test`, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. In a clean clone on 8 cores with an empty HOME and a copy of `shared/`
-beside it, the CI runs of commits ff6f584 and d67f478 took 594 s and 588 s (497 to 569 s for
-the three commits before the redraw). It was 2145 to 2778 s before the tran deck's open-loop copy left the transient
-(`doc/notes/openloop-fixture-in-transient.md`).
+beside it, the CI run of commit 7843108 took 1195 s, of which the model bench at three
+corners and its planted fault take about 600 s; the runs of ff6f584 and d67f478, before the
+model, took 594 s and 588 s. It was 2145 to 2778 s before the tran deck's open-loop copy left
+the transient (`doc/notes/openloop-fixture-in-transient.md`).
 
 ## Planted faults
 
@@ -208,9 +226,9 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.32 dB at ss, 85 C and 4.14 dB at -40 C in the CI run of d67f478 |
+| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.32 dB at ss, 85 C and 4.14 dB at -40 C in the CI run of 7843108 |
 | Varactor's feed kept a TopMetal2 space from the varactor's tank buses, which are left off TVP and TVN | `tests/faults/tank_strap_misses_varactor.patch` (in `signoff/cabo_core.toml`) | `lvs`, caught in the same run |
-| Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench) |
+| Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench): -97.8 dBc/Hz at tt in the CI run of 7843108 |
 
 The first circuit fault used to lengthen the pair's emitter resistors in the schematic alone;
 with the drawn core that is caught by LVS before any row, and the pair's layout script can't
