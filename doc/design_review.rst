@@ -120,8 +120,9 @@ and their figures are in the README.
        at every frequency. The transient then lies about 2% above the corrected point; the
        core was re-balanced with fewer emitters and 0.4 ohm of degeneration
        (``doc/notes/openloop-base-load.md``, ``doc/notes/transient-below-zero-phase.md``).
-     - rows ``tran_agreement`` (codes 0, 3, 7; still missed, on the pending list with the
-       attempts) and ``coverage_low``, ``coverage_high``, ``overlap``
+     - rows ``tran_agreement`` (codes 0, 3, 7; met once the open-loop fixture returned the
+       base current, ``doc/notes/rebalance-after-the-redraw.md``) and ``coverage_low``,
+       ``coverage_high``, ``overlap``
    * - 14
      - With the bench corrected the loop gain at ss, 85 C, 1.08 V, code 0 had little margin,
        and the tail sat at the knee of saturation.

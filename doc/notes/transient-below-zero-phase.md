@@ -33,8 +33,10 @@ Every step that brings the transient nearer the zero-phase point costs loop gain
 for each 0.4%, because both go through the emitter resistance. Meeting 1%
 with 0.5 dB of gain in hand needs about 3 dB more gain from elsewhere, and the power row
 leaves no room for more tail current (21.6 mW at tt, code 3, of 24 mW). The design kept holds
-the loop-gain row with 0.7 dB before drawing, and `tran_agreement` stays on the pending list
-with these figures. The next lever is an amplitude control that lowers the tail current once
+the loop-gain row with 0.7 dB before drawing, and `tran_agreement` stayed on the pending list
+with these figures. (Later, the open-loop fixture that returns the load core's base current
+put the zero-phase point within 0.81% of the transient, and the row is met:
+`rebalance-after-the-redraw.md`.) The next lever is an amplitude control that lowers the tail current once
 the oscillation has started, which would shrink the class-C bias shift at every code and the
 base's forward bias at the top codes.
 
