@@ -41,9 +41,9 @@ set wr_singlescale
 set wr_vecnames
 save v(x1.tp) v(x1.tn) v(x1.emp) v(x1.emn)
 
-* differential loop at every code and both tune ends
+* differential loop at every code, both tune ends and mid-tune
 foreach code 0 1 2 3 4 5 6 7
-  foreach tune 0 1
+  foreach tune 0 0.5 1
     alterparam code=$code
     alterparam tune_high=$tune
     reset

@@ -12,8 +12,8 @@ from .table import MeasureError, read
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 HEADER = re.compile(r"^\*\s*run at\s+(\w+),\s*([-+0-9.eE]+)\s*V,\s*([-+0-9.eE]+)\s*C\b")
-# the openloop bench sweeps code 3 alone in tenths of VDD (benches/openloop.sp)
-TUNED_CODE = 3
+# the openloop bench's .noise run is at code 3, VTUNE 0 (benches/openloop.sp)
+NOISE_CODE = 3
 
 
 def figures(path, strict=True):
@@ -92,8 +92,8 @@ def _resonance(path):
 
 
 def openloop_row(folder, code):
-    """Zero-phase frequencies at VTUNE 0, VDD/2 and VDD in GHz (None where not swept), least
-    loop gain in dB and least loaded Q of one code, for one case of the openloop bench."""
+    """Zero-phase frequencies at VTUNE 0, VDD/2 and VDD in GHz, least loop gain in dB (of the
+    two tune ends) and least loaded Q of one code, for one case of the openloop bench."""
     post = folder / "post.log"
     found = figures(post)
     ends = [_resonance(folder / f"loop_{code}_{tune}.txt")[0] / 1e9 for tune in (0, 1)]
@@ -101,7 +101,7 @@ def openloop_row(folder, code):
     printed = (figure(found, f"band{code}_low_ghz", post), figure(found, f"band{code}_high_ghz", post))
     if any(abs(mine - theirs) > 1e-4 * theirs for mine, theirs in zip(sorted(ends), printed)):
         raise MeasureError(f"{folder}: loop_{code}_*.txt give {sorted(ends)} GHz, post.log {list(printed)}")
-    middle = _resonance(folder / "tune_0.5.txt")[0] / 1e9 if code == TUNED_CODE else None
+    middle = _resonance(folder / f"loop_{code}_0.5.txt")[0] / 1e9
     return {
         "low": ends[0], "middle": middle, "high": ends[1],
         "gain": figure(found, f"band{code}_gain_db", post),
@@ -119,20 +119,16 @@ def openloop(run, code):
         "| Case | VDD (V) | Temp (C) | f0, VTUNE 0 (GHz) | f0, VDD/2 (GHz) | f0, VDD (GHz) | Loop gain (dB) | Loaded Q |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    missing, noise = False, []
+    noise = []
     for folder in cases(Path(run) / "spec" / "openloop"):
         _, vdd, temp = conditions(folder)
         row = openloop_row(folder, code)
-        middle = "-" if row["middle"] is None else f"{row['middle']:.4f}"
-        missing |= row["middle"] is None
-        lines.append(f"| {folder.name} | {vdd:g} | {temp:g} | {row['low']:.4f} | {middle} | "
+        lines.append(f"| {folder.name} | {vdd:g} | {temp:g} | {row['low']:.4f} | {row['middle']:.4f} | "
                      f"{row['high']:.4f} | {row['gain']:.2f} | {row['q']:.2f} |")
         # ngspice's print of the .noise run, among the other lines of its log
         noise.append(f"{folder.name} {figure(figures(folder / 'run.log', strict=False), 'tank_noise_pa', folder / 'run.log'):.1f}")
     lines += ["", "Loop gain and Q are the lesser of the two tune ends."]
-    if missing:
-        lines.append(f"-: the bench sweeps VTUNE in tenths of VDD for code {TUNED_CODE} alone, so other codes have no mid-tune point.")
-    lines.append(f"Tank noise current, code {TUNED_CODE}, VTUNE 0, 5.5 GHz (pA/rtHz): {', '.join(noise)}.")
+    lines.append(f"Tank noise current, code {NOISE_CODE}, VTUNE 0, 5.5 GHz (pA/rtHz): {', '.join(noise)}.")
     return "\n".join(lines)
 
 

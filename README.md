@@ -241,7 +241,7 @@ slips were tried for the fault that moves a model figure before the channel resi
 | Bench | What it does | Figures |
 |---|---|---|
 | `tran` | two 30 ns transients of the whole VCO: ENABLE rising at 1 ns, then ENABLE high from the operating point for the settled state; the open-loop AC of the same code, whose fixture enters the netlist for the AC run alone | freq_ghz, startup_ns, pout_dbm, vce_peak_v, base_peak_v, power_mw, f_error_pct |
-| `openloop` | both pairs broken at the base-emitter junction with opposite drives, each base's load drawn by a second core whose bases sit on the tank and whose whole base current is copied into the emitter node; every code at both tune ends; code 3 in tenths of VDD; in-phase runs; `.noise` of the tank; the fixture closed on itself against the closed loop | f_low_ghz, f_high_ghz, overlap_mhz, gain_min_db, q_min, cm_gain_max_db, upper_half_mhz_per_v, closure_residual_pct |
+| `openloop` | both pairs broken at the base-emitter junction with opposite drives, each base's load drawn by a second core whose bases sit on the tank and whose whole base current is copied into the emitter node; every code at both tune ends and mid-tune; code 3 in tenths of VDD; in-phase runs; `.noise` of the tank; the fixture closed on itself against the closed loop | f_low_ghz, f_high_ghz, overlap_mhz, gain_min_db, q_min, cm_gain_max_db, upper_half_mhz_per_v, closure_residual_pct |
 | `pushing` | two transients of code 3 at VTUNE 0.6 V, at 1.08 and 1.32 V | pushing_mhz_per_v |
 | `stability` | the centre-tap regulator's loop, broken at the pass gate | phase_margin_deg |
 | `bias` | the bias cell with the real tails and the buffer as loads | iref_pin_v, tail_ma, vref_v |
