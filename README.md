@@ -55,8 +55,9 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
 
 ## Results
 
-These figures are sign-off's table from the clean-clone CI run of commit 7843108 (`.ci/run`,
-8 cores, 1195 s, exit 0), in which both configurations ended SIGNOFF PASS. The core is the
+These figures are sign-off's table from the clean-clone CI run of commit f18f13b (`.ci/run`,
+8 cores, 1269 s, exit 0), in which both configurations ended SIGNOFF PASS; the CI run of
+7843108 gave the same values to the last digit. The core is the
 extracted layout: Magic's capacitance-only extraction of `build/layout/cabo_core.gds`, with
 each MOS's fingers merged and the couplings under 1 fF grounded (`doc/notes/drawn-core.md`);
 the buffer is its xschem netlist and the coil the lumped 0.855 nH model, with the estimated
@@ -64,9 +65,8 @@ wire loads of the coil feed and outputs and the estimated inductance and resista
 varactor's feed (`layout/wiring.py`), which every figure below includes. Sign-off labels the
 rows "on the schematic" because the buffer has no layout. Phase noise and the model's
 agreement come from the model, fitted at each corner to block runs of that extracted core.
-`doc/datasheet.md` is generated from the same run. The commit after 7843108 adds this table,
-the datasheet and its plots, the model's recorded tuning curves (`doc/model-curves.md`) and a
-wording change in the datasheet generator.
+`doc/datasheet.md` is generated from the same run. The commit after f18f13b changes only this
+README and the datasheet with its plots, which now name that run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -100,9 +100,12 @@ ff_hot. At the worst point (tt, code 7, VTUNE 0.79 V) the largest terms are the 
 (-112.2 dBc/Hz), the varactor's gates (-115.6), the two channel nodes of the top segment
 (-116.0 each) and Leeson's (-116.1, with loaded Q 8.7, noise factor 4.5, 2.4 mW in the tank
 and a 390 kHz flicker corner). Below 100 kHz the flicker noise of VREF and of segment 5's
-filtered copy of it takes over (-34 dBc/Hz at 10 kHz at tt): a loop around CABO must hold
-those offsets. The model lands within 0.05 to 0.07% of the transient's frequency and 0.3 to
-3.1% of its amplitude at the three corners.
+filtered copy of it takes over (its term reads -34 dBc/Hz at 10 kHz at tt, where an estimate
+of this small-angle form no longer holds): a loop around CABO must hold those offsets. The
+model lands within 0.05 to 0.07% of the transient's frequency and 0.3 to 3.1% of its amplitude
+at the three corners. The model bench, like every bench, simulates the extracted core with the
+varactor's estimated feed; the recorded runs with the rest of the estimated wiring (below)
+were not made with the model bench.
 
 The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS
 (`signoff/cabo_core.toml`, SIGNOFF PASS); its area is 0.623 mm2, most of it the bias block's
@@ -214,9 +217,9 @@ its row `core_function`.
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs
 `make test`, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. In a clean clone on 8 cores with an empty HOME and a copy of `shared/`
-beside it, the CI run of commit 7843108 took 1195 s, of which the model bench at three
-corners and its planted fault take about 600 s; the runs of ff6f584 and d67f478, before the
-model, took 594 s and 588 s. It was 2145 to 2778 s before the tran deck's open-loop copy left
+beside it, the CI runs of commits 7843108 and f18f13b took 1195 s and 1269 s, of which the
+model bench at three corners and its planted fault take about 600 s; the runs of ff6f584 and
+d67f478, before the model, took 594 s and 588 s. It was 2145 to 2778 s before the tran deck's open-loop copy left
 the transient (`doc/notes/openloop-fixture-in-transient.md`).
 
 ## Planted faults
@@ -226,9 +229,9 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.32 dB at ss, 85 C and 4.14 dB at -40 C in the CI run of 7843108 |
+| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.32 dB at ss, 85 C and 4.14 dB at -40 C in the CI run of f18f13b |
 | Varactor's feed kept a TopMetal2 space from the varactor's tank buses, which are left off TVP and TVN | `tests/faults/tank_strap_misses_varactor.patch` (in `signoff/cabo_core.toml`) | `lvs`, caught in the same run |
-| Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench): -97.8 dBc/Hz at tt in the CI run of 7843108 |
+| Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench): -97.8 dBc/Hz at tt in the CI run of f18f13b |
 
 The first circuit fault used to lengthen the pair's emitter resistors in the schematic alone;
 with the drawn core that is caught by LVS before any row, and the pair's layout script can't
