@@ -43,6 +43,7 @@ OFFSETS = np.logspace(4, 7, 31)
 DIRECT_NODES = ("tune", "op1", "on1", "op2", "on2", "op3", "on3", "op4", "on4", "op5", "on5")
 UPSTREAM_NODES = ("vb1", "vb2", "vb3", "vb4", "vref")
 AC_NODES = DIRECT_NODES + UPSTREAM_NODES
+# DC test currents of about 10 mV: VBT sits behind 40 kohm, CT behind the tap's 25 ohm and its loop
 DRIVE_NODES = {"vbt": ("ip_vbt", 0.25e-6, "v(x1.xvco.xcore.vbt)"), "ct": ("ip_ct", 300e-6, "v(x1.xvco.ct)")}
 AMPLITUDES = np.linspace(0.05, 1.85, 181)
 
