@@ -76,7 +76,7 @@ crossings: netlists $(EXTRACTED)
 CORNER ?= ss_cold
 wiring: netlists $(EXTRACTED)
 	@mkdir -p build/runs
-	signoff sim $(CONFIG) openloop tran --corner $(CORNER) --samples 0 --out build/runs/wiring_$(CORNER) -j $(CORES) > build/runs/wiring_$(CORNER).log 2>&1 || true
+	signoff sim $(CONFIG) openloop tran model --corner $(CORNER) --samples 0 --out build/runs/wiring_$(CORNER) -j $(CORES) > build/runs/wiring_$(CORNER).log 2>&1 || true
 	set -o pipefail; python3 layout/wiring.py rerun build/runs/wiring_$(CORNER) $(CORES) | tee build/runs/wiring_$(CORNER).md
 
 # open-loop figures of one band code at typical, a row per case (a missed row is no failure here)

@@ -6,8 +6,10 @@ cut resistances at typical (libs.tech/magic/ihp-sg13g2-extract.tech). Lengths ar
 
 python3 layout/wiring.py rerun FOLDER copies every case of a `signoff sim` run folder, puts the
 estimates that no bench simulates in front of the extracted core's devices in its cells.spice,
-runs ngspice and the bench's post step again, and prints each figure before and after.
+runs ngspice and the bench's post step again, and prints each figure before and after. A
+model bench corner is run again whole, with the estimates in the cells of all its block runs.
 """
+import json
 import math
 import os
 import re
@@ -289,15 +291,34 @@ def rerun_case(case, root):
     return results
 
 
+def rerun_model(case, workers):
+    """One corner of the model bench again, with the estimates in the cells its block runs
+    simulate: its figures before and after."""
+    from cabo import modelbench
+    wired = case.parent.parent.parent / "wired" / "model" / case.name
+    shutil.rmtree(wired, ignore_errors=True)
+    wired.mkdir(parents=True)
+    header = (case / "header.spice").read_text()
+    cells = insert((case / "cells.spice").read_text(), unmodelled())
+    record = json.loads((case / "model.json").read_text())
+    os.environ["SPICE_USERINIT_DIR"] = str(case.parent.parent.parent / "spice")
+    after = modelbench.bench(wired, header, cells, record["corner"], record["vdd"], record["temp"], workers)
+    return figures((case / "command.log").read_text()), after
+
+
 def rerun(folder, workers):
     """Every case of a run folder with the estimates in; prints a table of figures that moved."""
     folder = Path(folder).resolve()
     cases = sorted(path.parent for path in folder.glob("spec/*/*/run.sp"))
-    if not cases:
+    models = sorted(path.parent for path in folder.glob("spec/model/*/model.json"))
+    if not cases and not models:
         raise RuntimeError(f"{folder}: no cases to run")
     root = Path(__file__).resolve().parent.parent
     with ThreadPoolExecutor(workers) as pool:
         results = list(pool.map(lambda case: rerun_case(case, root), cases))
+    # the model bench runs its own simulations in parallel, so its corners go one at a time
+    cases += models
+    results += [rerun_model(case, workers) for case in models]
     print("| Bench | Case | Figure | Extracted | With the estimates | Change |")
     print("|---|---|---|---|---|---|")
     for case, (before, after) in zip(cases, results):

@@ -104,8 +104,8 @@ filtered copy of it takes over (its term reads -34 dBc/Hz at 10 kHz at tt, where
 of this small-angle form no longer holds): a loop around CABO must hold those offsets. The
 model lands within 0.05 to 0.07% of the transient's frequency and 0.3 to 3.1% of its amplitude
 at the three corners. The model bench, like every bench, simulates the extracted core with the
-varactor's estimated feed; the recorded runs with the rest of the estimated wiring (below)
-were not made with the model bench.
+varactor's estimated feed; with the rest of the estimated wiring put in as well (below), the
+worst phase noise stays at -107.4 dBc/Hz and the agreement within 0.07%.
 
 The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS
 (`signoff/cabo_core.toml`, SIGNOFF PASS); its area is 0.623 mm2, most of it the bias block's
@@ -114,11 +114,13 @@ filter capacitors. `signoff/pending` is empty: every row is met and every part i
 
 The capacitance-only extraction cannot see the rest of the core's wiring inductance and
 resistance: the bank's strap, the emitter leg, C2's return, the tails' and switches' sources
-and the collectors' supply. `make wiring` put their estimates into copies of the ss_cold and
-ff_hot decks of d67f478 outside CI: every figure moved towards its limit and stayed inside it,
-but with little room at two rows. The least loop gain at ss, 85 C fell to 6.12 dB and the top
-of the range to 5.920 GHz, 0.17% over its limit; the bottom moved to 5.024 GHz, and no code
-showed a second tone (`doc/notes/drawn-core.md`). The crossings that the ranges allow
+and the collectors' supply. `make wiring` put their estimates into copies of the tt, ss_cold
+and ff_hot decks and model bench runs of f18f13b outside CI: every figure moved towards its
+limit and stayed inside it, but with little room at two rows. The least loop gain at ss, 85 C
+fell to 6.12 dB and the top of the range to 5.920 GHz, 0.17% over its limit; the bottom moved
+to 5.024 GHz, no code showed a second tone, and the model's phase noise moved by at most
+0.5 dB, to -107.4 dBc/Hz at tt, -111.3 at ss_cold and -107.7 at ff_hot
+(`doc/notes/drawn-core.md`). The crossings that the ranges allow
 (ss at 85 C, ff at -40 C and 1.08 V, and the passives opposite to the transistors) were run
 outside CI on the extracted core of ff6f584 (`doc/notes/crossing-runs.md`); every row they
 judge holds, with 0.66% left at the bottom of the range (ff, -40 C, 1.08 V) and 0.97% against
@@ -181,7 +183,7 @@ Tests of the measurement code:
 | `make typ` | the tran bench at tt, code 3 (`BAND=` picks another code) |
 | `make corners` | the tran and openloop benches at tt, ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench at ss, 85 C and at ff, -40 C, 1.08 V |
-| `make wiring CORNER=ss_cold` | the openloop and tran benches at one corner, then again with the estimated wiring that the extraction cannot see put into copies of their decks (`layout/wiring.py`) |
+| `make wiring CORNER=ss_cold` | the openloop, tran and model benches at one corner, then again with the estimated wiring that the extraction cannot see put into copies of their decks and of the model's block runs (`layout/wiring.py`) |
 | `make openloop BAND=3` | the open-loop sweep at tt, and a table of one code's zero-phase frequencies, loop gain and loaded Q, a row per case |
 | `make pushing VTUNE=0.6` | frequency at 1.08 and 1.32 V, at tt |
 | `make signoff` | `signoff run signoff/cabo.toml`, as CI does |

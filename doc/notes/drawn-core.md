@@ -62,16 +62,17 @@ plate is 28 um wide. The tail is two devices of `tail_nf / 2` fingers, with room
 The varactor sits below the bank's drivers, 150 um from the top edge, because its bias
 filters and divider hang below its RF segments. Its feed is therefore a port pair of its own,
 and `spice/cabo.sp` puts the feed's estimate between TP, TN and TVP, TVN in every run:
-0.1507 nH a side with k = 0.382 (0.093 nH a side differential) and 0.61 ohm a side, from
+0.1480 nH a side with k = 0.395 (0.090 nH a side differential) and 0.61 ohm a side, from
 `layout/wiring.py`, which applies Grover's formulas for parallel bars and the kit's sheet and
 cut resistances to the drawn geometry. Everything else in the table above stays one node to
 the benches.
 
-`make wiring CORNER=...` runs the openloop and tran benches at one corner, puts the estimates
+`make wiring CORNER=...` runs the openloop, tran and model benches at one corner, puts the estimates
 of `layout/wiring.py` (the bank's strap to its middle row, both sides of the emitter leg, C2's
 return with its inductance, the tails' and switches' sources and the collectors' supply) into
 copies of each case's deck by hand-written netlist edits, runs them again and prints each
-figure before and after. Its `second_tone_dbc` is the strongest spectral line of the settled
+figure before and after; the model bench is run again whole, with the estimates in the
+cells of every block run. Its `second_tone_dbc` is the strongest spectral line of the settled
 transient apart from the carrier and its harmonics, against the carrier; a second mode, as the
 first floorplan's straps gave, shows up there. The runs are in the table below (extracted core
 with the 0.855 nH coil, outside CI).
@@ -88,6 +89,13 @@ with the 0.855 nH coil, outside CI).
 | Strongest second tone, codes 0, 3, 7 (dBc) | | -52.9 | -48.4 (code 7) | -52.6 | -49.0 (code 3) |
 | Start-up (ns) | at most 20 | 12.9 (code 3) | 14.7 (code 3) | 6.3 (code 0) | 6.6 (code 0) |
 | Output of the weaker side (dBm) | at least -15 | -13.0 (code 0, 85 C) | -13.6 (code 0, 85 C) | -10.4 (code 0) | -11.0 (code 0) |
+| Phase noise at 1 MHz from 5.85 GHz, model (dBc/Hz) | at most -100 | -111.9 | -111.3 | -108.0 | -107.7 |
+| Model against the transient, code 3 (%) | at most 1 | 0.047 | 0.066 | 0.057 | 0.033 |
+
+At tt, where the phase noise is worst, `make wiring CORNER=tt` gives -107.40 dBc/Hz with the
+estimates against -107.40 without (the worst point moves from code 7 to code 6, as the
+straps pull every code down 0.7%), and the model's agreement 0.036% against 0.071%. The model
+bench's runs with the estimates were made at commit f18f13b's circuits.
 
 Every figure moves towards its limit and stays inside it, but two have little left: the least
 loop gain at ss, 85 C falls 0.47 dB to 6.12 dB, and the top of the range 0.8% to 5.920 GHz,
