@@ -55,9 +55,9 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
 
 ## Results
 
-These figures are sign-off's table from the clean-clone CI run of commit f18f13b (`.ci/run`,
-8 cores, 1269 s, exit 0), in which both configurations ended SIGNOFF PASS; the CI run of
-7843108 gave the same values to the last digit. The core is the
+These figures are sign-off's table from the clean-clone CI run of commit 70b9aa2 (`.ci/run`,
+8 cores, 1123 s, exit 0), in which both configurations ended SIGNOFF PASS; the CI runs of
+7843108 and f18f13b gave the same values to the last digit. The core is the
 extracted layout: Magic's capacitance-only extraction of `build/layout/cabo_core.gds`, with
 each MOS's fingers merged and the couplings under 1 fF grounded (`doc/notes/drawn-core.md`);
 the buffer is its xschem netlist and the coil the lumped 0.855 nH model, with the estimated
@@ -65,7 +65,7 @@ wire loads of the coil feed and outputs and the estimated inductance and resista
 varactor's feed (`layout/wiring.py`), which every figure below includes. Sign-off labels the
 rows "on the schematic" because the buffer has no layout. Phase noise and the model's
 agreement come from the model, fitted at each corner to block runs of that extracted core.
-`doc/datasheet.md` is generated from the same run. The commit after f18f13b changes only this
+`doc/datasheet.md` is generated from the same run. The commit after 70b9aa2 changes only this
 README and the datasheet with its plots, which now name that run.
 
 | Row | Limit | Worst | Where | Status |
@@ -219,7 +219,8 @@ its row `core_function`.
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs
 `make test`, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. In a clean clone on 8 cores with an empty HOME and a copy of `shared/`
-beside it, the CI runs of commits 7843108 and f18f13b took 1195 s and 1269 s, of which the
+beside it, the CI runs of commits 7843108, f18f13b and 70b9aa2 took 1195 s, 1269 s and
+1123 s, of which the
 model bench at three corners and its planted fault take about 600 s; the runs of ff6f584 and
 d67f478, before the model, took 594 s and 588 s. It was 2145 to 2778 s before the tran deck's open-loop copy left
 the transient (`doc/notes/openloop-fixture-in-transient.md`).
@@ -231,9 +232,9 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.32 dB at ss, 85 C and 4.14 dB at -40 C in the CI run of f18f13b |
+| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.32 dB at ss, 85 C and 4.14 dB at -40 C in the CI run of 70b9aa2 |
 | Varactor's feed kept a TopMetal2 space from the varactor's tank buses, which are left off TVP and TVN | `tests/faults/tank_strap_misses_varactor.patch` (in `signoff/cabo_core.toml`) | `lvs`, caught in the same run |
-| Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench): -97.8 dBc/Hz at tt in the CI run of f18f13b |
+| Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench): -97.8 dBc/Hz at tt in the CI run of 70b9aa2 |
 
 The first circuit fault used to lengthen the pair's emitter resistors in the schematic alone;
 with the drawn core that is caught by LVS before any row, and the pair's layout script can't
