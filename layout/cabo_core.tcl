@@ -995,9 +995,9 @@ proc draw_cabo_bias {} {
     }
     set y [expr {$y - 8.0}]
     # long resistors, bent
-    foreach {nm w l b h x a c} {RV 1 80 4 17.0 -10.0 VREF VSS RFT 0.5 77 4 17.0 -10.0 GB VBT RBR 0.5 304 12 25.0 -12.0 VBB BR} {
+    foreach {nm kind w l b h x a c} {RV rppd 1 80 4 17.0 -10.0 VREF VSS RFT rhigh 0.5 309 12 26.0 -12.0 GB VBT RBR rppd 0.5 304 12 25.0 -12.0 VBB BR} {
         set y [expr {$y - $h}]
-        lassign [bent $nm rppd $w $l $b $x $y] t bt
+        lassign [bent $nm $kind $w $l $b $x $y] t bt
         tie $t 1 $sx($a)
         tie $bt 1 $sx($c)
         set y [expr {$y - 3.0}]
