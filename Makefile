@@ -13,7 +13,7 @@ comma := ,
 BAND ?= 3
 VTUNE ?= 0.6
 
-.PHONY: all netlists gds extracted typ corners crossings wiring openloop pushing test signoff layout model datasheet clean
+.PHONY: all netlists gds extracted typ corners crossings wiring openloop pushing test signoff layout model diffusion datasheet clean
 all: netlists gds
 netlists: $(NETLISTS) build/cabo_core.spice
 
@@ -45,11 +45,15 @@ $(EXTRACTED): $(NETLISTS) build/cabo_core.spice build/layout/cabo_core.gds layou
 	signoff extract layout/extract.toml cabo_core
 	python3 layout/merge_fingers.py build/extracted/cabo_core.spice $@
 
-# the transient at tt on the extracted core (a missed row is in the table, not a failure), and the layout's picture
+# the transient at tt on the extracted core, and the layout's picture. signoff sim exits non-zero
+# on a missed row too, so its exit alone does not fail the target: a missed row is printed, and
+# only a row that was not measured (a case that did not run) fails it.
 layout: extracted
-	@mkdir -p build/runs; signoff sim $(CONFIG) tran --corner tt --samples 0 --out build/runs/layout -j $(CORES) > build/runs/layout.log 2>&1; \
-	test -f build/runs/layout/spec/table.md || { tail -20 build/runs/layout.log; exit 1; }
-	@cat build/runs/layout/spec/table.md
+	@mkdir -p build/runs; status=0; signoff sim $(CONFIG) tran --corner tt --samples 0 --out build/runs/layout -j $(CORES) > build/runs/layout.log 2>&1 || status=$$?; \
+	test -f build/runs/layout/spec/table.md || { tail -20 build/runs/layout.log; exit 1; }; \
+	cat build/runs/layout/spec/table.md; \
+	unmeasured=$$(awk -F'|' 'NR > 2 && $$9 !~ /^ *(met|missed)/' build/runs/layout/spec/table.md); \
+	if [ $$status -ne 0 ] && [ -n "$$unmeasured" ]; then tail -20 build/runs/layout.log; echo "make layout: the tran bench exited $$status with a row not measured"; exit 1; fi
 	$(PYTHON_EXE) layout/picture.py build/layout/cabo_core.gds doc/layout.png
 
 # whole VCO at typical alone: start-up, frequency and output level
@@ -106,6 +110,14 @@ model: netlists $(EXTRACTED)
 		python3 -m cabo.modelbench curves build/runs/model/spec/model/$$corner/model.json > build/runs/model/curves_$$corner.md || exit 1; \
 		echo "tuning curves in twentieths of VDD: build/runs/model/curves_$$corner.md"; \
 	done
+
+# phase diffusion of the whole VCO at the model's worst point at tt, under a white current of
+# known density across the tank, against the model's Leeson form for the same current
+SEEDS ?= 6
+diffusion: netlists $(EXTRACTED)
+	test -f build/runs/model/spec/model/tt/model.json || $(MAKE) model
+	@rm -rf build/runs/diffusion; mkdir -p build/runs/diffusion
+	set -o pipefail; python3 -m cabo.diffusion build/runs/model/spec/model/tt build/runs/diffusion --seeds $(SEEDS) --jobs $(CORES) | tee build/runs/diffusion.md
 
 # doc/datasheet.md and its plots from the last sign-off run; a fresh clone runs sign-off first.
 # SOURCE names the run in the header, e.g. SOURCE="CI run of commit abc1234, 8 cores, 600 s".
