@@ -45,6 +45,11 @@ UPSTREAM_NODES = ("vb1", "vb2", "vb3", "vb4", "vref")
 AC_NODES = DIRECT_NODES + UPSTREAM_NODES
 # DC test currents of about 10 mV: VBT sits behind 40 kohm, CT behind the tap's 25 ohm and its loop
 DRIVE_NODES = {"vbt": ("ip_vbt", 0.25e-6, "v(x1.xvco.xcore.vbt)"), "ct": ("ip_ct", 300e-6, "v(x1.xvco.ct)")}
+# the entries of fmsum.sp's sum and of settle.sp's record
+SUM_NODES = DIRECT_NODES + ("vref", "vbt", "ct")
+# settle.sp's run, and the frequency error that counts as settled
+SETTLE_END = 1e-3
+SETTLE_TOLERANCE = 10e6
 AMPLITUDES = np.linspace(0.05, 1.85, 181)
 
 
@@ -297,7 +302,7 @@ def phase_noise(folder, runner, corner, code, vtune, workers):
         gains[node] = model.sensitivity(d_f, d_a, (ys[0] - ys[1]) / 2) / steps[node][node]
     # A tap or VREF moves the varactor through the gate and channel nodes, which it reaches
     # through filters; what its DC step does besides (VREF biases the bank) is taken as unfiltered.
-    spectra = {}
+    spectra, rests = {}, {}
     for node in UPSTREAM_NODES:
         table = read(lf / f"transfer_{node}.txt", {"frequency": float, **{f"v(n_{other})": complex for other in AC_NODES}})
         if not np.allclose(table["frequency"], OFFSETS, rtol=1e-6):
@@ -305,6 +310,7 @@ def phase_noise(folder, runner, corner, code, vtune, workers):
         through = sum(gains[other] * table[f"v(n_{other})"] / table[f"v(n_{node})"] for other in DIRECT_NODES)
         rest = gains[node] - sum(gains[other] * steps[node][other] / steps[node][node] for other in DIRECT_NODES)
         spectra[node] = np.abs(through + rest)
+        rests[node] = rest
     for node, (param, current, probe) in DRIVE_NODES.items():
         ys, vs = [], []
         for sign in (1, -1):
@@ -317,17 +323,88 @@ def phase_noise(folder, runner, corner, code, vtune, workers):
     densities.update(_drive_densities(folder / f"{name}_lf"))
     for node, gain in gains.items():
         terms[node] = model.fm_term(spectra.get(node, gain), densities[node], OFFSETS)
-    total = sum(terms.values())
+    independent = sum(terms.values())
+
+    # The nodes summed with their phase: one .noise run of the frequency itself. VREF's entry is
+    # only the part of its sensitivity that the gate and channel nodes leave unexplained (it
+    # biases the band bank), kept so that nothing is lost; its path through the divider reaches
+    # the sum at the channel nodes. What the taps leave unexplained is the bank's response to
+    # the few mV that VREF moves with them (0.1 to 8% of a tap's sensitivity at tt), which VREF's
+    # own entry carries in this run.
+    summed = {node: rests["vref"] if node == "vref" else gains[node] for node in SUM_NODES}
+    fm = fm_sum(runner, f"{name}_fmsum", code, vtune, summed, corner.vdd0, corner.temp0)
+    total = terms["leeson"] + fm
     return {
         "code": code, "vtune": vtune, "f0_ghz": f0 / 1e9, "amp_v": a0, "q": quality, "noise_factor": factor,
         "p_mw": power / 1e-3, "conductance_ms": conductance / 1e-3, "fc_hz": corner_hz,
         "k_mhz_per_v": {node: gain / 1e6 for node, gain in gains.items()},
         "k_1mhz_mhz_per_v": {node: float(np.interp(1e6, OFFSETS, spectrum)) / 1e6 for node, spectrum in spectra.items()},
+        "k_sum_mhz_per_v": {node: gain / 1e6 for node, gain in summed.items()},
         "offsets_hz": OFFSETS.tolist(),
         "terms_dbc": {node: model.dbc(value).tolist() for node, value in terms.items()},
+        "fm_dbc": model.dbc(fm).tolist(),
         "total_dbc": model.dbc(total).tolist(),
-        "pn_1mhz_dbc": float(model.dbc(np.interp(1e6, OFFSETS, total))),
+        "independent_total_dbc": model.dbc(independent).tolist(),
+        "pn_1mhz_dbc": _at_offset(total, 1e6),
+        "pn_100k_dbc": _at_offset(total, 1e5),
+        "independent_1mhz_dbc": _at_offset(independent, 1e6),
+        "independent_100k_dbc": _at_offset(independent, 1e5),
     }
+
+
+def _at_offset(ratio, offset):
+    return float(model.dbc(np.interp(offset, OFFSETS, ratio)))
+
+
+def fm_sum(runner, name, code, vtune, gains, vdd, temp):
+    """Phase noise of the frequency noise of the summed nodes, (K v)^2 / (2 df^2) of the sum."""
+    params = _pins(code, vtune, **{f"k_{node}": gains[node] / 1e6 for node in SUM_NODES})
+    where = runner.run(name, "fmsum.sp", params, vdd, temp)
+    # the sum's output is in MHz
+    return model.fm_term(1e6, _density(where / "noise_fm.txt"), OFFSETS)
+
+
+def frequency_error(path, gains):
+    """Time and the frequency error sum K_i (v_i(t) - v_i(end)) of settle.sp's record."""
+    table = read(path, {"time": float, **{f"v(n_{node})": float for node in SUM_NODES}})
+    error = sum(gains[node] * (table[f"v(n_{node})"] - table[f"v(n_{node})"][-1]) for node in SUM_NODES)
+    return table["time"], error
+
+
+def settling_time(time, error, tolerance, end):
+    """Time from which |error| stays within `tolerance`, in a record that must run to `end`.
+
+    The error is taken against the record's last value, so a record still moving at its end
+    would look settled: its last tenth must stay within a tenth of the tolerance, and the
+    settling time must fall before that tenth.
+    """
+    time, error = np.asarray(time, float), np.asarray(error, float)
+    if time[-1] < end * (1 - 1e-6):
+        raise MeasureError(f"the record ends at {time[-1] * 1e6:.1f} us, before {end * 1e6:.1f} us")
+    tail = error[time >= 0.9 * end]
+    if len(tail) < 2 or np.ptp(tail) > tolerance / 10:
+        raise MeasureError(f"the frequency still moves by {np.ptp(tail) / 1e6:.2f} MHz in the last tenth of the run")
+    outside = np.nonzero(np.abs(error) > tolerance)[0]
+    if not len(outside):
+        return 0.0
+    k = outside[-1]
+    share = (np.abs(error[k]) - tolerance) / (np.abs(error[k]) - np.abs(error[k + 1]))
+    settled = time[k] + share * (time[k + 1] - time[k])
+    if settled >= 0.9 * end:
+        raise MeasureError(f"the frequency settles at {settled * 1e6:.1f} us, in the last tenth of the run")
+    return settled
+
+
+def settle(folder, runner, point, vdd, temp):
+    """Stage three: the bias nodes' settling after IREF starts, at one point, as a frequency error."""
+    name = f"settle_{point['code']}_{point['vtune']:.4f}"
+    runner.run(name, "settle.sp", {"band": point["code"], "vtune": point["vtune"], "vsup": "vdd"}, vdd, temp)
+    gains = {node: value * 1e6 for node, value in point["k_sum_mhz_per_v"].items()}
+    time, error = frequency_error(folder / name / "settle.txt", gains)
+    settled = settling_time(time, error, SETTLE_TOLERANCE, SETTLE_END)
+    tail = error[time >= 0.9 * SETTLE_END]
+    return {"code": point["code"], "vtune": point["vtune"], "settle_us": settled / 1e-6, "tolerance_mhz": SETTLE_TOLERANCE / 1e6,
+            "end_us": SETTLE_END / 1e-6, "tail_mhz": float(np.ptp(tail)) / 1e6, "start_error_mhz": float(error[0]) / 1e6}
 
 
 def _density(path):
@@ -385,7 +462,12 @@ def bench(folder, header, cells, name, vdd0, temp0, workers):
     if not points:
         raise MeasureError("no code reaches 5.85 GHz in the model")
     worst = model.worst(points, "pn_1mhz_dbc")
-    record["phase_noise"] = {"f0_ghz": PN_FREQ / 1e9, "pn_1mhz_dbc": worst["pn_1mhz_dbc"], "worst": points.index(worst), "points": points}
+    worst_100k = model.worst(points, "pn_100k_dbc")
+    record["phase_noise"] = {"f0_ghz": PN_FREQ / 1e9, "pn_1mhz_dbc": worst["pn_1mhz_dbc"], "worst": points.index(worst),
+                             "pn_100k_dbc": worst_100k["pn_100k_dbc"], "worst_100k": points.index(worst_100k), "points": points}
+
+    # bias settling at the worst 1 MHz point
+    record["settle"] = settle(folder, runner, worst, vdd0, temp0)
 
     figures["pn_1mhz_dbc"] = worst["pn_1mhz_dbc"]
     figures["f_agree_pct"] = record["tran"]["f_agree_pct"]
@@ -401,13 +483,23 @@ def bench(folder, header, cells, name, vdd0, temp0, workers):
         tag = f"code{point['code']}"
         figures[f"pn_{tag}_vtune_v"] = point["vtune"]
         figures[f"pn_{tag}_1mhz_dbc"] = point["pn_1mhz_dbc"]
-    at_1mhz = list(OFFSETS).index(1e6) if 1e6 in OFFSETS else int(np.argmin(np.abs(OFFSETS - 1e6)))
+        figures[f"pn_{tag}_100k_dbc"] = point["pn_100k_dbc"]
+    at_1mhz = int(np.argmin(np.abs(OFFSETS - 1e6)))
+    at_100k = int(np.argmin(np.abs(OFFSETS - 1e5)))
     figures["pn_q_loaded"] = worst["q"]
     figures["pn_noise_factor"] = worst["noise_factor"]
     figures["pn_tank_power_mw"] = worst["p_mw"]
     figures["pn_flicker_corner_khz"] = worst["fc_hz"] / 1e3
     for node, values in worst["terms_dbc"].items():
         figures[f"pn_term_{node}_1mhz_dbc"] = values[at_1mhz]
+    figures["pn_fm_1mhz_dbc"] = worst["fm_dbc"][at_1mhz]
+    figures["pn_independent_1mhz_dbc"] = worst["independent_1mhz_dbc"]
+    figures["pn_100k_dbc"] = worst_100k["pn_100k_dbc"]
+    for node, values in worst_100k["terms_dbc"].items():
+        figures[f"pn_term_{node}_100k_dbc"] = values[at_100k]
+    figures["pn_fm_100k_dbc"] = worst_100k["fm_dbc"][at_100k]
+    figures["pn_independent_100k_dbc"] = worst_100k["independent_100k_dbc"]
+    figures["settle_us"] = record["settle"]["settle_us"]
     (folder / "model.json").write_text(json.dumps(record, indent=1))
     return figures
 
@@ -437,6 +529,8 @@ def table(path):
     noise = record["phase_noise"]
     for index, point in enumerate(noise["points"]):
         marker = " (worst)" if index == noise["worst"] else ""
+        if index == noise.get("worst_100k"):
+            marker += " (worst at 100 kHz)" if index != noise["worst"] else " (also at 100 kHz)"
         lines.append(f"Phase noise at {noise['f0_ghz']} GHz, code {point['code']}, VTUNE {point['vtune']:.3f} V{marker}: Q {point['q']:.2f}, F {point['noise_factor']:.2f}, "
                      f"P {point['p_mw']:.3f} mW, fc {point['fc_hz'] / 1e3:.0f} kHz, A {point['amp_v']:.3f} V")
         offsets = point["offsets_hz"]
@@ -448,8 +542,17 @@ def table(path):
             filtered = point["k_1mhz_mhz_per_v"].get(node)
             lines.append(f"| {node} | {'' if gain is None else f'{gain:.1f}'} | {'' if filtered is None else f'{filtered:.1f}'} | "
                          + " | ".join(f"{values[k]:.1f}" for k in picks) + " |")
+        if "fm_dbc" in point:
+            lines.append("| FM, nodes with their phase | | | " + " | ".join(f"{point['fm_dbc'][k]:.1f}" for k in picks) + " |")
         lines.append("| total | | | " + " | ".join(f"{point['total_dbc'][k]:.1f}" for k in picks) + " |")
+        if "independent_total_dbc" in point:
+            lines.append("| total, nodes as independent | | | " + " | ".join(f"{point['independent_total_dbc'][k]:.1f}" for k in picks) + " |")
         lines.append("")
+    if "settle" in record:
+        settled = record["settle"]
+        lines.append(f"Bias settling from IREF's start at code {settled['code']}, VTUNE {settled['vtune']:.3f} V: within "
+                     f"{settled['tolerance_mhz']:g} MHz after {settled['settle_us']:.1f} us ({settled['start_error_mhz']:.0f} MHz at the start; "
+                     f"{settled['tail_mhz']:.3f} MHz over the last tenth of the {settled['end_us']:.0f} us run).")
     return "\n".join(lines)
 
 

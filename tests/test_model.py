@@ -1,4 +1,5 @@
 """Tests of the CABO model on cases with a known answer."""
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -202,3 +203,60 @@ def test_conditions_reach_both_supply_ends_and_the_far_temperature():
     assert modelbench.conditions(1.2, 27) == [(1.2, 27), (1.08, 27), (1.32, 27), (1.2, -40)]
     assert modelbench.conditions(1.08, -40) == [(1.08, -40), (1.32, -40), (1.08, 85)]
     assert modelbench.conditions(1.32, 85) == [(1.32, 85), (1.08, 85), (1.32, -40)]
+
+
+# the correlated sum in ngspice
+
+def _noise_of_sum(tmp_path):
+    (tmp_path / "fm_sum.sp").write_text((CASES / "fm_sum.sp").read_text())
+    # no ngspice is a failure, not a skip
+    run = subprocess.run(["ngspice", "-b", "fm_sum.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {out: read(tmp_path / f"noise_{out}.txt", {"frequency": float, "onoise_spectrum": float})["onoise_spectrum"]
+            for out in ("one", "same", "opposed", "single", "apart")}
+
+
+def test_summed_nodes_add_in_amplitude_when_correlated_and_in_power_when_not(tmp_path):
+    density = _noise_of_sum(tmp_path)
+    # 4 k T R at 300 K and 1 kohm
+    assert density["one"] == pytest.approx(np.sqrt(4 * model.BOLTZMANN * 300 * 1e3), rel=1e-3)
+    # one source at two nodes: 6.02 dB; two sources: 3.01 dB; a factor of 2 in power fails either
+    assert model.dbc(density["same"] ** 2 / density["one"] ** 2) == pytest.approx(20 * np.log10(2), abs=0.05)
+    assert model.dbc(density["apart"] ** 2 / density["single"] ** 2) == pytest.approx(10 * np.log10(2), abs=0.05)
+    # and the sign of K is kept
+    assert np.all(density["opposed"] < 1e-3 * density["one"])
+
+
+# bias settling
+
+def _settle_record(path, tau):
+    """A made-up settle.sp record: the gate node falls with `tau` from 50 mV above its end, the rest flat."""
+    time = np.arange(0, modelbench.SETTLE_END + 1e-12, 1e-6)
+    columns = {f"v(n_{node})": np.full_like(time, 0.4) for node in modelbench.SUM_NODES}
+    columns["v(n_tune)"] = 0.6 + 0.05 * np.exp(-time / tau)
+    columns["v(n_vref)"] = 0.5 - 0.01 * np.exp(-time / tau)
+    lines = [" ".join(["time", *columns])] + [" ".join(f"{value:.12e}" for value in row) for row in zip(time, *columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_settling_of_a_known_exponential(tmp_path):
+    # 50 mV at 8 GHz/V less 10 mV at -10 GHz/V: 500 MHz at the start, within 10 MHz at tau ln 50
+    gains = {node: 0.0 for node in modelbench.SUM_NODES}
+    gains["tune"], gains["vref"] = 8e9, -10e9
+    time, error = modelbench.frequency_error(_settle_record(tmp_path / "settle.txt", 50e-6), gains)
+    assert error[0] == pytest.approx(500e6, rel=1e-6)
+    settled = modelbench.settling_time(time, error, 10e6, modelbench.SETTLE_END)
+    assert settled == pytest.approx(50e-6 * np.log(50), rel=2e-3)
+
+
+def test_a_record_that_never_settles_fails(tmp_path):
+    gains = {node: 0.0 for node in modelbench.SUM_NODES}
+    gains["tune"] = 8e9
+    time, error = modelbench.frequency_error(_settle_record(tmp_path / "settle.txt", 2e-3), gains)
+    with pytest.raises(MeasureError):
+        modelbench.settling_time(time, error, 10e6, modelbench.SETTLE_END)
+    # nor does a record shorter than the run
+    time, error = modelbench.frequency_error(_settle_record(tmp_path / "settle.txt", 50e-6), gains)
+    with pytest.raises(MeasureError):
+        modelbench.settling_time(time[:500], error[:500], 10e6, modelbench.SETTLE_END)

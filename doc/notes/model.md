@@ -14,13 +14,36 @@ which simulates its own block runs of the extracted core at each corner
 | Open loop | `fixture.sp` | each code and tune where the model puts 5.85 GHz | loaded Q, the loaded tank's conductance, the whole noise the tank sees |
 | Low-frequency nodes | `lf.sp` | the same points | each node's noise, its DC sensitivity, and the taps' and VREF's transfer to the varactor at the offsets; the emitters' flicker corner |
 | Drive with a DC step | `drive.sp` | the same points, at the model's frequency and amplitude | the large-signal sensitivity to VBT and CT |
+| Frequency noise | `fmsum.sp` | the same points, with the sensitivities above | `.noise` of the sum of K v over the nodes that move the varactor or the pair directly |
+| Settling | `settle.sp` | the worst point at 1 MHz, IREF rising from 0 over 100 ns, 1 ms | the gate, channel, CT, VBT and VREF voltages against time |
 
 The oscillation is where the coil's, the core's and the pair's correction's admittances sum to
 zero. Leeson's equation takes Q from the open loop, the tank power from the model's amplitude
 and the loaded tank's conductance, the noise factor as the tank's whole noise current against
-4kTG, and the flicker corner from a fit of white plus 1/f noise to the emitters' noise. Each
-low-frequency node adds (K v_n)^2 / (2 df^2); the terms are summed as if uncorrelated, so a
-tap's noise, which its channel nodes carry too, is counted twice, which errs high.
+4kTG, and the flicker corner from a fit of white plus 1/f noise to the emitters' noise.
+
+The low-frequency nodes add their frequency noise with its phase. A B source in `fmsum.sp`
+sums K_i v_i over the varactor's gates, its ten channel nodes, CT and VBT, each K measured at
+that node, and its `.noise` density S gives S^2 / (2 df^2). A divider tap's or VREF's noise
+reaches the sum through the channel nodes, once and with its sign. VREF also biases the band
+bank, a path that passes through none of these nodes: the part of VREF's DC sensitivity that
+the channel nodes do not explain enters the sum as VREF's own entry, unfiltered. Each node's
+own (K v_n)^2 / (2 df^2), with the taps' and VREF's K taken at each offset through the
+divider, stays as the breakdown; their plain sum, which counts a tap twice and ignores signs,
+is kept as `independent_total_dbc` for comparison.
+
+The worst point is picked over every code and tune that reach 5.85 GHz, separately at 1 MHz
+(`pn_1mhz_dbc`) and at 100 kHz (`pn_100k_dbc`).
+
+## Settling after IREF starts
+
+At the worst 1 MHz point `settle.sp` runs the whole VCO for 1 ms with IREF rising from 0 to
+50 uA over 100 ns through the pin's 10 Mohm. ENABLE is high from the start and there is no
+noise kick, so the pair stays at its operating point and the run takes microsecond steps. The
+frequency error is the sum of K_i (v_i(t) - v_i(end)) over the summed nodes with the same K's
+as the noise sum, and `settle_us` is the time from IREF's start after which it stays within
+10 MHz. The error is taken against the run's last value, so the last tenth of the run must
+move by less than 1 MHz, or the bench fails.
 
 ## Failures met on the way
 
