@@ -260,7 +260,7 @@ def _solved(corner, code, tune):
 
 
 def phase_noise(folder, runner, corner, code, vtune, workers):
-    """Stage two at one point where the model puts 5.85 GHz: Leeson's terms and every FM term."""
+    """Stage two at one point where the model puts 5.85 GHz: Leeson's term, every FM term and their sum with its phase."""
     f0, a0 = corner.solve(code, vtune)
     name = f"pn_{code}_{vtune:.4f}"
     jobs = {
@@ -535,18 +535,19 @@ def table(path):
                      f"P {point['p_mw']:.3f} mW, fc {point['fc_hz'] / 1e3:.0f} kHz, A {point['amp_v']:.3f} V")
         offsets = point["offsets_hz"]
         picks = [int(np.argmin(np.abs(np.array(offsets) - df))) for df in (1e5, 1e6, 1e7)]
-        lines.append("| Term | K at DC (MHz/V) | K at 1 MHz | 100 kHz (dBc/Hz) | 1 MHz | 10 MHz |")
-        lines.append("|---|---|---|---|---|---|")
+        summed = point.get("k_sum_mhz_per_v", {})
+        lines.append("| Term | K at DC (MHz/V) | K at 1 MHz | K in the sum | 100 kHz (dBc/Hz) | 1 MHz | 10 MHz |")
+        lines.append("|---|---|---|---|---|---|---|")
         for node, values in sorted(point["terms_dbc"].items(), key=lambda item: -item[1][picks[1]]):
             gain = point["k_mhz_per_v"].get(node)
             filtered = point["k_1mhz_mhz_per_v"].get(node)
             lines.append(f"| {node} | {'' if gain is None else f'{gain:.1f}'} | {'' if filtered is None else f'{filtered:.1f}'} | "
-                         + " | ".join(f"{values[k]:.1f}" for k in picks) + " |")
+                         f"{f'{summed[node]:.1f}' if node in summed else ''} | " + " | ".join(f"{values[k]:.1f}" for k in picks) + " |")
         if "fm_dbc" in point:
-            lines.append("| FM, nodes with their phase | | | " + " | ".join(f"{point['fm_dbc'][k]:.1f}" for k in picks) + " |")
-        lines.append("| total | | | " + " | ".join(f"{point['total_dbc'][k]:.1f}" for k in picks) + " |")
+            lines.append("| FM, nodes with their phase | | | | " + " | ".join(f"{point['fm_dbc'][k]:.1f}" for k in picks) + " |")
+        lines.append("| total | | | | " + " | ".join(f"{point['total_dbc'][k]:.1f}" for k in picks) + " |")
         if "independent_total_dbc" in point:
-            lines.append("| total, nodes as independent | | | " + " | ".join(f"{point['independent_total_dbc'][k]:.1f}" for k in picks) + " |")
+            lines.append("| total, nodes as independent | | | | " + " | ".join(f"{point['independent_total_dbc'][k]:.1f}" for k in picks) + " |")
         lines.append("")
     if "settle" in record:
         settled = record["settle"]

@@ -260,3 +260,33 @@ def test_a_record_that_never_settles_fails(tmp_path):
     time, error = modelbench.frequency_error(_settle_record(tmp_path / "settle.txt", 50e-6), gains)
     with pytest.raises(MeasureError):
         modelbench.settling_time(time[:500], error[:500], 10e6, modelbench.SETTLE_END)
+
+
+def test_summed_frequency_noise_comes_back_in_hz(tmp_path):
+    # fmsum.sp takes K in MHz/V and its output is in MHz: 1e-3 MHz/rtHz is 1 kHz/rtHz, which
+    # at 1 MHz gives (1e3)^2 / (2 x (1e6)^2) = 5e-7 (-63.01 dBc/Hz)
+    class Runner:
+        def run(self, name, deck, params, vdd, temp):
+            assert deck == "fmsum.sp" and params["k_tune"] == pytest.approx(-600) and params["k_ct"] == pytest.approx(50)
+            where = tmp_path / name
+            where.mkdir()
+            rows = [f"{f:.10e} 1e-3" for f in np.logspace(4, 7, 31)]
+            (where / "noise_fm.txt").write_text("frequency onoise_spectrum\n" + "\n".join(rows) + "\n")
+            return where
+
+    gains = {node: 100e6 for node in modelbench.SUM_NODES}
+    gains["tune"], gains["ct"] = -600e6, 50e6
+    fm = modelbench.fm_sum(Runner(), "pn_fmsum", 7, 0.79, gains, 1.2, 27)
+    assert model.dbc(fm[list(modelbench.OFFSETS).index(1e6)]) == pytest.approx(-63.0103, abs=1e-3)
+
+
+def test_table_shows_the_summed_noise_beside_its_terms_and_the_settling():
+    # the tt bench's record, its worst point alone
+    text = modelbench.table(CASES / "model_tt_worst.json")
+    rows = {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| ")}
+    assert rows["FM, nodes with their phase"].split("|")[5:8] == [" -78.0 ", " -106.5 ", " -130.1 "]
+    assert rows["total"].split("|")[6].strip() == "-106.1"
+    assert rows["total, nodes as independent"].split("|")[6].strip() == "-107.4"
+    # VREF's own entry in the sum is the bank's part of its sensitivity alone
+    assert rows["vref"].split("|")[4].strip() == "38.2"
+    assert "within 10 MHz after 45.0 us" in text

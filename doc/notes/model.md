@@ -35,15 +35,32 @@ is kept as `independent_total_dbc` for comparison.
 The worst point is picked over every code and tune that reach 5.85 GHz, separately at 1 MHz
 (`pn_1mhz_dbc`) and at 100 kHz (`pn_100k_dbc`).
 
+The plain sum does not always err high. At tt, code 7, VTUNE 0.79 V (model, extracted core,
+run `build/runs/model`):
+
+| Offset | Leeson | FM with phase | Total with phase | Total as independent |
+|---|---|---|---|---|
+| 100 kHz | -90.6 | -78.0 | -77.7 | -76.7 |
+| 1 MHz | -116.1 | -106.5 | -106.1 | -107.4 |
+
+At 100 kHz the taps lead, and counting each tap at its own node and again at its two channel
+nodes overstates it by 1 dB. At 1 MHz the two channel nodes of a segment, which share their
+tap's noise, add in amplitude, and CT's noise is correlated with the channel nodes' (CT, VREF
+and the channel nodes alone: -107.5 with phase, -109.2 as independent), likely because the bias
+cell's one PMOS mirror feeds both ITAP and VREF; the total is 1.3 dB worse than the plain sum.
+
 ## Settling after IREF starts
 
 At the worst 1 MHz point `settle.sp` runs the whole VCO for 1 ms with IREF rising from 0 to
 50 uA over 100 ns through the pin's 10 Mohm. ENABLE is high from the start and there is no
-noise kick, so the pair stays at its operating point and the run takes microsecond steps. The
+noise kick, so the pair stays at its operating point and the run takes 0.5 us steps. The
 frequency error is the sum of K_i (v_i(t) - v_i(end)) over the summed nodes with the same K's
 as the noise sum, and `settle_us` is the time from IREF's start after which it stays within
 10 MHz. The error is taken against the run's last value, so the last tenth of the run must
-move by less than 1 MHz, or the bench fails.
+move by less than 1 MHz, or the bench fails. At tt, code 7, the error starts at -416 MHz and
+stays within 10 MHz after 45.0 us. VREF comes within 1 mV of its end after 41 us, segment 5's
+channel nodes (210 MHz/V each) after 73 us and those of segments 2 to 4, whose K is small at
+this point, after about 100 us. The stage and the two sums' runs add about 10 s to the bench.
 
 ## Failures met on the way
 
