@@ -60,7 +60,9 @@ as the noise sum, and `settle_us` is the time from IREF's start after which it s
 move by less than 1 MHz, or the bench fails. At tt, code 7, the error starts at -416 MHz and
 stays within 10 MHz after 45.0 us. VREF comes within 1 mV of its end after 41 us, segment 5's
 channel nodes (210 MHz/V each) after 73 us and those of segments 2 to 4, whose K is small at
-this point, after about 100 us. The stage and the two sums' runs add about 10 s to the bench.
+this point, after about 100 us. CT and VBT settle here as they do around the idle pair, with
+the K's of the oscillating one, so their share of the error is an estimate. The stage and the
+two sums' runs add about 10 s to the bench.
 
 ## Failures met on the way
 
@@ -104,7 +106,7 @@ linear step between the two drive frequencies), so it cannot resolve pushing, wh
 `tests/faults/channel_resistors_rhigh.patch` draws and netlists the varactor's channel
 resistors in rhigh, the first cut's kind, at the same size: about 34 kohm instead of 6.5 kohm.
 In the model bench at tt the worst phase noise at 1 MHz from 5.85 GHz goes from -107.4 to
--97.8 dBc/Hz (code 7): the channel nodes' terms rise by 8 dB and the large-signal sensitivity
+-97.8 dBc/Hz (code 7; both with the terms summed as independent, before the sum with phase): the channel nodes' terms rise by 8 dB and the large-signal sensitivity
 to CT grows from 49 to 218 MHz/V. Three other slips were tried first, each in a scratch copy:
 
 | Slip | Outcome |
