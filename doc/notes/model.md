@@ -45,9 +45,20 @@ run `build/runs/model`):
 
 At 100 kHz the taps lead, and counting each tap at its own node and again at its two channel
 nodes overstates it by 1 dB. At 1 MHz the two channel nodes of a segment, which share their
-tap's noise, add in amplitude, and CT's noise is correlated with the channel nodes' (CT, VREF
-and the channel nodes alone: -107.5 with phase, -109.2 as independent), likely because the bias
-cell's one PMOS mirror feeds both ITAP and VREF; the total is 1.3 dB worse than the plain sum.
+tap's noise, add in amplitude, and CT's noise reaches the channel nodes through the tank and
+the varactor's series MIM capacitors, a path that CT's DC sensitivity cannot see, with the sign
+of CT's own term (CT, VREF and the channel nodes alone: -107.5 with phase, -109.2 as
+independent). The centre-tap regulator's amplifier leads the noise at both CT and segment 5's
+channel nodes in `.noise`'s device list. The total is 1.3 dB worse than the plain sum.
+
+| Corner | Worst at 1 MHz | With phase | As independent | Worst at 100 kHz | With phase | As independent | settle_us |
+|---|---|---|---|---|---|---|---|
+| tt | code 7, 0.791 V | -106.1 | -107.4 | code 7 | -77.7 | -76.7 | 45.0 |
+| ss_cold | code 7, 0.553 V | -111.9 | -111.9 | code 7 | -82.7 | -82.7 | 69.1 |
+| ff_hot | code 5, 0.497 V | -106.8 | -108.0 | code 5 | -77.1 | -75.4 | 30.8 |
+
+The corners are from runs `build/runs/model`, `model_ss` and `model_ff` of the model bench
+(model fitted to the extracted core), in dBc/Hz at 5.85 GHz.
 
 ## Settling after IREF starts
 
