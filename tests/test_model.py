@@ -1,4 +1,5 @@
 """Tests of the CABO model on cases with a known answer."""
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -202,3 +203,90 @@ def test_conditions_reach_both_supply_ends_and_the_far_temperature():
     assert modelbench.conditions(1.2, 27) == [(1.2, 27), (1.08, 27), (1.32, 27), (1.2, -40)]
     assert modelbench.conditions(1.08, -40) == [(1.08, -40), (1.32, -40), (1.08, 85)]
     assert modelbench.conditions(1.32, 85) == [(1.32, 85), (1.08, 85), (1.32, -40)]
+
+
+# the correlated sum in ngspice
+
+def _noise_of_sum(tmp_path):
+    (tmp_path / "fm_sum.sp").write_text((CASES / "fm_sum.sp").read_text())
+    # no ngspice is a failure, not a skip
+    run = subprocess.run(["ngspice", "-b", "fm_sum.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return {out: read(tmp_path / f"noise_{out}.txt", {"frequency": float, "onoise_spectrum": float})["onoise_spectrum"]
+            for out in ("one", "same", "opposed", "single", "apart")}
+
+
+def test_summed_nodes_add_in_amplitude_when_correlated_and_in_power_when_not(tmp_path):
+    density = _noise_of_sum(tmp_path)
+    # 4 k T R at 300 K and 1 kohm
+    assert density["one"] == pytest.approx(np.sqrt(4 * model.BOLTZMANN * 300 * 1e3), rel=1e-3)
+    # one source at two nodes: 6.02 dB; two sources: 3.01 dB; a factor of 2 in power fails either
+    assert model.dbc(density["same"] ** 2 / density["one"] ** 2) == pytest.approx(20 * np.log10(2), abs=0.05)
+    assert model.dbc(density["apart"] ** 2 / density["single"] ** 2) == pytest.approx(10 * np.log10(2), abs=0.05)
+    # and the sign of K is kept
+    assert np.all(density["opposed"] < 1e-3 * density["one"])
+
+
+# bias settling
+
+def _settle_record(path, tau):
+    """A made-up settle.sp record: the gate node falls with `tau` from 50 mV above its end, the rest flat."""
+    time = np.arange(0, modelbench.SETTLE_END + 1e-12, 1e-6)
+    columns = {f"v(n_{node})": np.full_like(time, 0.4) for node in modelbench.SUM_NODES}
+    columns["v(n_tune)"] = 0.6 + 0.05 * np.exp(-time / tau)
+    columns["v(n_vref)"] = 0.5 - 0.01 * np.exp(-time / tau)
+    lines = [" ".join(["time", *columns])] + [" ".join(f"{value:.12e}" for value in row) for row in zip(time, *columns.values())]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_settling_of_a_known_exponential(tmp_path):
+    # 50 mV at 8 GHz/V less 10 mV at -10 GHz/V: 500 MHz at the start, within 10 MHz at tau ln 50
+    gains = {node: 0.0 for node in modelbench.SUM_NODES}
+    gains["tune"], gains["vref"] = 8e9, -10e9
+    time, error = modelbench.frequency_error(_settle_record(tmp_path / "settle.txt", 50e-6), gains)
+    assert error[0] == pytest.approx(500e6, rel=1e-6)
+    settled = modelbench.settling_time(time, error, 10e6, modelbench.SETTLE_END)
+    assert settled == pytest.approx(50e-6 * np.log(50), rel=2e-3)
+
+
+def test_a_record_that_never_settles_fails(tmp_path):
+    gains = {node: 0.0 for node in modelbench.SUM_NODES}
+    gains["tune"] = 8e9
+    time, error = modelbench.frequency_error(_settle_record(tmp_path / "settle.txt", 2e-3), gains)
+    with pytest.raises(MeasureError):
+        modelbench.settling_time(time, error, 10e6, modelbench.SETTLE_END)
+    # nor does a record shorter than the run
+    time, error = modelbench.frequency_error(_settle_record(tmp_path / "settle.txt", 50e-6), gains)
+    with pytest.raises(MeasureError):
+        modelbench.settling_time(time[:500], error[:500], 10e6, modelbench.SETTLE_END)
+
+
+def test_summed_frequency_noise_comes_back_in_hz(tmp_path):
+    # fmsum.sp takes K in MHz/V and its output is in MHz: 1e-3 MHz/rtHz is 1 kHz/rtHz, which
+    # at 1 MHz gives (1e3)^2 / (2 x (1e6)^2) = 5e-7 (-63.01 dBc/Hz)
+    class Runner:
+        def run(self, name, deck, params, vdd, temp):
+            assert deck == "fmsum.sp" and params["k_tune"] == pytest.approx(-600) and params["k_ct"] == pytest.approx(50)
+            where = tmp_path / name
+            where.mkdir()
+            rows = [f"{f:.10e} 1e-3" for f in np.logspace(4, 7, 31)]
+            (where / "noise_fm.txt").write_text("frequency onoise_spectrum\n" + "\n".join(rows) + "\n")
+            return where
+
+    gains = {node: 100e6 for node in modelbench.SUM_NODES}
+    gains["tune"], gains["ct"] = -600e6, 50e6
+    fm = modelbench.fm_sum(Runner(), "pn_fmsum", 7, 0.79, gains, 1.2, 27)
+    assert model.dbc(fm[list(modelbench.OFFSETS).index(1e6)]) == pytest.approx(-63.0103, abs=1e-3)
+
+
+def test_table_shows_the_summed_noise_beside_its_terms_and_the_settling():
+    # the tt bench's record, its worst point alone
+    text = modelbench.table(CASES / "model_tt_worst.json")
+    rows = {line.split("|")[1].strip(): line for line in text.splitlines() if line.startswith("| ")}
+    assert rows["FM, nodes with their phase"].split("|")[5:8] == [" -78.0 ", " -106.5 ", " -130.1 "]
+    assert rows["total"].split("|")[6].strip() == "-106.1"
+    assert rows["total, nodes as independent"].split("|")[6].strip() == "-107.4"
+    # VREF's own entry in the sum is the bank's part of its sensitivity alone
+    assert rows["vref"].split("|")[4].strip() == "38.2"
+    assert "within 10 MHz after 45.0 us" in text
