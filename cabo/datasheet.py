@@ -1,8 +1,8 @@
 """CABO datasheet from a sign-off run: python3 -m cabo.datasheet [RUN] [--source TEXT].
 
-Writes doc/datasheet.md and its plots beside it. The figures come from the run folder (the
-sign-off table and values, the benches' logs and tables, the model bench's model.json) and
-the drawn core; a missing file, section or unreadable line stops it with the place at fault.
+Writes doc/datasheet.md and its plots beside it from the run folder (sign-off's table and
+values, the tran cases, the model bench's model.json) and the drawn core. A missing file,
+key or unreadable line stops it with the place at fault.
 """
 import argparse
 import csv
@@ -12,7 +12,7 @@ import os
 import re
 import subprocess
 import sys
-import time
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -33,17 +33,20 @@ ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_RUN = "build/signoff/cabo"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:purple", "ff_hot": "tab:red"}
+TERM_COLOURS = ("tab:orange", "tab:green", "tab:brown", "tab:olive")
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 MODEL_SOURCE = "model (fitted to block runs of the extracted core)"
 CIRCUIT_SOURCE = "extracted core, schematic buffer"
 CODES = range(8)
 TRAN_CODES = (0, 3, 7)
 OFFSETS = (1e5, 1e6, 1e7)
-FM_SHOWN = 5
-FM_PLOTTED = -160.0
+TERMS_SHOWN = 4
 BAND_GHZ = (5.15, 5.85)
-FIGSIZE = (6.4, 4.2)
+FIGSIZE = (6.4, 4.4)
 DPI = 100
+TEMPLATE = ROOT / "cabo" / "templates" / "datasheet.md"
+# what the recorded diffusion run found (doc/notes/phase-noise-estimate.md)
+LEESON_VERDICT = "(diffusion run pending)"
 # the machine's Python carries the klayout module; the project's venv does not
 KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 KLAYOUT_SIZE = """
@@ -74,24 +77,9 @@ def _number(text, where):
         raise DatasheetError(f"{where}: {text!r} is not a number") from None
 
 
-def parse_limit(text, where="limit"):
-    """(least, greatest) allowed from 'at least A, at most B'; None for a side with no limit."""
-    least = greatest = None
-    for part in filter(None, (part.strip() for part in text.split(","))):
-        match = re.fullmatch(r"at (least|most) (\S+)", part)
-        if not match:
-            raise DatasheetError(f"{where}: limit {text!r} is not 'at least A', 'at most B' or both")
-        value = _number(match.group(2), where)
-        if match.group(1) == "least":
-            least = value
-        else:
-            greatest = value
-    return least, greatest
-
-
 def parse_table(path):
     """Rows of sign-off's spec/table.md, each a dict of its columns (text) with the numbers
-    under 'worst', 'least' and 'greatest' (None when empty) and the limit as 'limits'."""
+    under 'worst', 'least' and 'greatest' (None when empty)."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file; is this a sign-off run folder?")
@@ -120,7 +108,6 @@ def parse_table(path):
             row[name.lower()] = _number(row[name], f"{where}, {name}")
         if row["worst"] is None and (row["least"] is not None or row["greatest"] is not None):
             raise DatasheetError(f"{where}: a range but no worst value")
-        row["limits"] = parse_limit(row["Limit"], where)
         rows.append(row)
     if not rows:
         raise DatasheetError(f"{path}: no rows")
@@ -204,7 +191,7 @@ def characteristics(rows, spec, values):
         found.append({
             "text": row["Row"],
             "limit": row["Limit"] + (" (stretch)" if entry.get("stretch") else ""),
-            "typical": typical(values.get(entry["name"], []), row["limits"]),
+            "typical": typical(values.get(entry["name"], []), (entry.get("min"), entry.get("max"))),
             "worst": "-" if row["worst"] is None else f"{row['Worst']} ({row['Where']})" if row["Where"] else row["Worst"],
             "range": "-" if row["least"] is None else row["Least"] if row["Least"] == row["Greatest"] else f"{row['Least']} to {row['Greatest']}",
             "unit": row["Unit"],
@@ -297,21 +284,22 @@ def layout_size(gds):
 
 # model bench
 
-def _need(mapping, key, where):
-    if not isinstance(mapping, dict) or key not in mapping:
-        raise DatasheetError(f"{where}: no {key}")
-    return mapping[key]
+MODEL_KEYS = ("corner", "vdd", "temp", "tune_v", "curves", "table", "kvco_mhz_per_v", "overlap_mhz", "f_low_ghz",
+              "f_high_ghz", "tran", "phase_noise", "settle")
+POINT_KEYS = ("code", "vtune", "q", "noise_factor", "p_mw", "fc_hz", "amp_v", "offsets_hz", "terms_dbc", "fm_dbc",
+              "total_dbc", "pn_1mhz_dbc", "pn_100k_dbc")
 
 
-def _series(mapping, key, length, where):
-    value = _need(mapping, key, where)
-    if not isinstance(value, list) or len(value) != length or not all(isinstance(item, (int, float)) for item in value):
-        raise DatasheetError(f"{where}: {key} is not a list of {length} numbers")
-    return np.array(value, dtype=float)
+def _missing(mapping, keys, where):
+    if not isinstance(mapping, dict):
+        raise DatasheetError(f"{where}: not a table of keys")
+    lost = [key for key in keys if key not in mapping]
+    if lost:
+        raise DatasheetError(f"{where}: no {', '.join(lost)}")
 
 
 def load_model(path):
-    """model.json of one corner, checked for every key the datasheet reads."""
+    """model.json of one corner, with the keys that the datasheet reads."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no such file; the model bench writes it")
@@ -319,49 +307,24 @@ def load_model(path):
         model = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path}: not JSON: {error}") from None
-    for key in ("corner", "vdd", "temp", "overlap_mhz", "f_low_ghz", "f_high_ghz"):
-        _need(model, key, path)
-    vdd = model["vdd"]
-    tune = _series(model, "tune_v", len(_need(model, "tune_v", path)), path)
-    if len(tune) < 3 or abs(tune[0]) > 1e-6 or abs(tune[-1] - vdd) > 1e-3 * vdd or np.any(np.diff(tune) <= 0):
-        raise DatasheetError(f"{path}: tune_v does not rise from 0 to vdd")
-    for code in CODES:
-        curve = _need(_need(model, "curves", path), str(code), f"{path}: curves")
-        for key in ("freq_ghz", "amp_v"):
-            _series(curve, key, len(tune), f"{path}: curves {code}")
-        _need(_need(model, "kvco_mhz_per_v", path), str(code), f"{path}: kvco_mhz_per_v")
-        for vtune in (0, vdd / 2, vdd):
-            model_point(model, code, vtune, path)
-    for key in ("code", "vtune", "freq_ghz", "amp_v", "model_freq_ghz", "model_amp_v", "f_agree_pct", "amp_agree_pct"):
-        _need(_need(model, "tran", path), key, f"{path}: tran")
-    noise = _need(model, "phase_noise", path)
-    for key in ("f0_ghz", "pn_1mhz_dbc"):
-        _need(noise, key, f"{path}: phase_noise")
-    points = _need(noise, "points", f"{path}: phase_noise")
-    worst = _need(noise, "worst", f"{path}: phase_noise")
-    if not isinstance(worst, int) or not 0 <= worst < len(points):
-        raise DatasheetError(f"{path}: phase_noise worst {worst!r} is no index of its {len(points)} points")
-    for index, point in enumerate(points):
-        where = f"{path}: phase_noise point {index}"
-        for key in ("code", "vtune", "q", "noise_factor", "p_mw", "fc_hz", "amp_v", "pn_1mhz_dbc"):
-            _need(point, key, where)
-        offsets = _series(point, "offsets_hz", len(_need(point, "offsets_hz", where)), where)
-        if np.any(np.diff(offsets) <= 0) or offsets[0] > 1e4 * 1.001 or offsets[-1] < 1e7 * 0.999:
-            raise DatasheetError(f"{where}: offsets_hz do not rise from 10 kHz to 10 MHz")
-        _series(point, "total_dbc", len(offsets), where)
-        terms = _need(point, "terms_dbc", where)
-        _need(terms, "leeson", f"{where}: terms_dbc")
-        for name in terms:
-            _series(terms, name, len(offsets), f"{where}: terms_dbc")
+    _missing(model, MODEL_KEYS, path)
+    _missing(model["curves"], [str(code) for code in CODES], f"{path}: curves")
+    noise = model["phase_noise"]
+    _missing(noise, ("f0_ghz", "pn_1mhz_dbc", "pn_100k_dbc", "worst", "worst_100k", "points"), f"{path}: phase_noise")
+    for index, point in enumerate(noise["points"]):
+        _missing(point, POINT_KEYS, f"{path}: phase_noise point {index}")
+        _missing(point["terms_dbc"], ("leeson",), f"{path}: phase_noise point {index}: terms_dbc")
+    for index in (noise["worst"], noise["worst_100k"]):
+        if not isinstance(index, int) or not 0 <= index < len(noise["points"]):
+            raise DatasheetError(f"{path}: phase_noise worst {index!r} is no index of its points")
+    _missing(model["settle"], ("code", "vtune", "settle_us"), f"{path}: settle")
     return model
 
 
 def model_point(model, code, vtune, where="model"):
     """The model table's row of one code at one tune voltage."""
-    for row in _need(model, "table", where):
-        if row.get("code") == code and abs(row.get("vtune", float("nan")) - vtune) < 1e-3:
-            for key in ("freq_ghz", "amp_v"):
-                _need(row, key, f"{where}: table row of code {code} at {vtune:g} V")
+    for row in model["table"]:
+        if row["code"] == code and abs(row["vtune"] - vtune) < 1e-3:
             return row
     raise DatasheetError(f"{where}: table has no row of code {code} at {vtune:.4g} V")
 
@@ -377,18 +340,47 @@ def _at(offsets, curve, offset):
     return float(np.interp(np.log10(offset), np.log10(offsets), curve))
 
 
-def noise_terms(point, shown=FM_SHOWN):
-    """(term, [dBc/Hz at each of OFFSETS]) of Leeson, the `shown` largest FM terms at 1 MHz,
-    the other FM terms summed as power, and the total."""
-    offsets = np.array(point["offsets_hz"], dtype=float)
+def largest_terms(point, count=TERMS_SHOWN, offsets=(1e6, 1e5)):
+    """The FM terms among the `count` largest at any of `offsets`, largest at the first first."""
+    grid = point["offsets_hz"]
+    terms = {name: curve for name, curve in point["terms_dbc"].items() if name != "leeson"}
+    picked = []
+    for offset in offsets:
+        for name in sorted(terms, key=lambda name: _at(grid, terms[name], offset), reverse=True)[:count]:
+            if name not in picked:
+                picked.append(name)
+    return picked
+
+
+def noise_terms(point):
+    """(term, [dBc/Hz at each of OFFSETS]): Leeson, the largest FM terms at 1 MHz and 100 kHz,
+    the other FM terms summed as power, the FM of every node summed with its correlations,
+    and the total."""
+    grid = np.array(point["offsets_hz"], dtype=float)
     terms = {name: np.array(curve, dtype=float) for name, curve in point["terms_dbc"].items()}
-    fm = sorted((name for name in terms if name != "leeson"), key=lambda name: _at(offsets, terms[name], 1e6), reverse=True)
-    rows = [("Leeson", terms["leeson"])] + [(name, terms[name]) for name in fm[:shown]]
-    if fm[shown:]:
-        summed = 10 * np.log10(sum(10 ** (terms[name] / 10) for name in fm[shown:]))
-        rows.append((f"other FM ({', '.join(fm[shown:])})", summed))
-    rows.append(("total", np.array(point["total_dbc"], dtype=float)))
-    return [(name, [_at(offsets, curve, offset) for offset in OFFSETS]) for name, curve in rows]
+    shown = largest_terms(point)
+    rest = [name for name in terms if name not in shown and name != "leeson"]
+    rows = [("Leeson", terms["leeson"])] + [(name, terms[name]) for name in shown]
+    if rest:
+        rows.append((f"other FM terms ({', '.join(rest)}), as power", 10 * np.log10(sum(10 ** (terms[name] / 10) for name in rest))))
+    rows += [("FM, correlated sum", np.array(point["fm_dbc"], dtype=float)), ("total", np.array(point["total_dbc"], dtype=float))]
+    return [(name, [_at(grid, curve, offset) for offset in OFFSETS]) for name, curve in rows]
+
+
+def beta_line(offset):
+    """The beta separation line in phase-noise terms, L = 4 ln 2 / (pi^2 df), as a ratio per Hz.
+
+    Where the phase noise lies above it, the frequency noise there sets the carrier's
+    linewidth and the small-angle reading L = S_phi / 2 no longer holds.
+    """
+    return 4 * np.log(2) / (np.pi**2 * np.asarray(offset, float))
+
+
+def validity_offset(offsets, total_dbc):
+    """The highest offset at which the total lies above the beta line, or None."""
+    offsets = np.asarray(offsets, float)
+    above = np.nonzero(np.asarray(total_dbc, float) > 10 * np.log10(beta_line(offsets)))[0]
+    return float(offsets[above[-1]]) if len(above) else None
 
 
 def fom(pn_dbc, f0_hz, power_mw):
@@ -400,7 +392,7 @@ def fom(pn_dbc, f0_hz, power_mw):
 
 def _figure(title, label):
     figure, axes = plt.subplots(figsize=FIGSIZE, dpi=DPI)
-    axes.set_title(f"{title}\n{label}", fontsize=9)
+    axes.set_title(textwrap.fill(f"{title} ({label})", 80), fontsize=9)
     axes.grid(True, which="major", alpha=0.3)
     return figure, axes
 
@@ -423,8 +415,6 @@ def tran_points(cases, corner):
         name = next((name for name in names if name in cases), None)
         if name is None:
             raise DatasheetError(f"spec/tran: no case {' or '.join(names)}")
-        if cases[name]["band"] != code:
-            raise DatasheetError(f"spec/tran/{name}: band {cases[name]['band']}, not {code}")
         found.append((code, cases[name]["vtune"], cases[name]["freq_ghz"]))
     return found
 
@@ -433,43 +423,46 @@ def plot_tuning(models, cases, path, label):
     figure, axes = _figure("Tuning of codes 0 to 7: model lines, extracted-core transients", label)
     axes.axhspan(*BAND_GHZ, color="0.88")
     for corner, model in models.items():
-        tune = np.array(model["tune_v"])
         for code in CODES:
-            axes.plot(tune, model["curves"][str(code)]["freq_ghz"], color=COLOURS[corner], linewidth=1)
+            axes.plot(model["tune_v"], model["curves"][str(code)]["freq_ghz"], color=COLOURS[corner], linewidth=1)
         points = tran_points(cases, corner)
         axes.plot([vtune for _, vtune, _ in points], [freq for _, _, freq in points], "o", color=COLOURS[corner],
                   markeredgecolor="black")
         axes.plot(model["tran"]["vtune"], model["tran"]["freq_ghz"], "s", color="none", markeredgecolor="black", markersize=9)
     handles = [Line2D([], [], color=COLOURS[corner], label=corner) for corner in models]
-    handles += [Line2D([], [], color="0.4", label="model"),
-                Line2D([], [], linestyle="none", marker="o", color="0.4", markeredgecolor="black", label="transient, codes 0, 3, 7"),
+    handles += [Line2D([], [], linestyle="none", marker="o", color="0.4", markeredgecolor="black", label="transient, codes 0, 3, 7"),
                 Line2D([], [], linestyle="none", marker="s", color="none", markeredgecolor="black", label="model bench's transient"),
                 Patch(color="0.88", label="5.15 to 5.85 GHz")]
-    axes.legend(handles=handles, fontsize=7, ncol=4, loc="upper center", bbox_to_anchor=(0.5, -0.13), frameon=False)
+    axes.legend(handles=handles, fontsize=7, ncol=3, loc="upper center", bbox_to_anchor=(0.5, -0.13), frameon=False)
     axes.set_xlabel("VTUNE (V)")
     axes.set_ylabel("frequency (GHz)")
     _save(figure, path)
 
 
-def plot_phase_noise(models, limit, stretch, path, label):
-    figure, axes = _figure("Phase noise of the worst 5.85 GHz point, model", label)
-    point = models["tt"]["phase_noise"]["points"][models["tt"]["phase_noise"]["worst"]]
+def plot_phase_noise(models, limits, path, label):
+    """Each corner's total at its worst 1 MHz point, the largest terms of the worst of them, the
+    beta line, and the offsets below which the estimate does not hold."""
+    figure, axes = _figure("Phase noise at 5.85 GHz, model", label)
+    worst = {corner: model["phase_noise"]["points"][model["phase_noise"]["worst"]] for corner, model in models.items()}
+    corner = max(worst, key=lambda name: worst[name]["pn_1mhz_dbc"])
+    point = worst[corner]
     offsets = np.array(point["offsets_hz"])
-    shown = (offsets >= 1e4 * 0.999) & (offsets <= 1e7 * 1.001)
-    for name, curve in point["terms_dbc"].items():
-        if name == "leeson" or _at(offsets, curve, 1e6) > FM_PLOTTED:
-            axes.semilogx(offsets[shown], np.array(curve)[shown], linewidth=1, label=name)
-    axes.semilogx(offsets[shown], np.array(point["total_dbc"])[shown], color="black", linewidth=2.5,
-                  label=f"tt total, code {point['code']}")
-    for corner in CORNERS[1:]:
-        other = models[corner]["phase_noise"]["points"][models[corner]["phase_noise"]["worst"]]
-        axes.semilogx(other["offsets_hz"], other["total_dbc"], "--", color=COLOURS[corner], linewidth=1.5,
-                      label=f"{corner} total, code {other['code']}")
-    axes.plot([1e6], [limit], "v", color="black", markersize=8)
-    axes.annotate(f"limit {limit:g}", (1e6, limit), textcoords="offset points", xytext=(8, 4), fontsize=8)
-    axes.plot([1e6], [stretch], "v", color="0.5", markersize=8)
-    axes.annotate(f"stretch {stretch:g}", (1e6, stretch), textcoords="offset points", xytext=(8, -10), fontsize=8)
-    axes.set_xlim(1e4, 1e7)
+    for name, colour in zip(largest_terms(point)[:TERMS_SHOWN], TERM_COLOURS):
+        axes.semilogx(offsets, point["terms_dbc"][name], linewidth=1, color=colour, label=f"{name}, {corner}")
+    axes.semilogx(offsets, point["terms_dbc"]["leeson"], "--", linewidth=1, color="black", label=f"Leeson, {corner}")
+    bound = []
+    for name, other in worst.items():
+        axes.semilogx(other["offsets_hz"], other["total_dbc"], color=COLOURS[name], linewidth=2.2, label=f"total {name}, code {other['code']}")
+        bound.append(validity_offset(other["offsets_hz"], other["total_dbc"]))
+    axes.semilogx(offsets, 10 * np.log10(beta_line(offsets)), ":", color="black", linewidth=1, label="beta line")
+    bound = [value for value in bound if value is not None]
+    if bound:
+        axes.axvspan(offsets[0], max(bound), color="0.85", label="estimate does not hold")
+    for offset, value, text in limits:
+        axes.plot([offset], [value], "v", color="black", markersize=7)
+        axes.annotate(text, (offset, value), textcoords="offset points", xytext=(6, 4), fontsize=7)
+    axes.set_xlim(offsets[0], offsets[-1])
+    axes.set_ylim(-170, -40)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     axes.legend(fontsize=7, ncol=2, loc="lower left")
@@ -523,13 +516,31 @@ def readme_parts(path):
     return diagram.group(1).rstrip("\n"), pins
 
 
-def spec_limit(spec, name, side):
+def origin(run):
+    """The run folder relative to its project, and the commit of the tree it was made in."""
+    run = Path(run).resolve()
+    done = subprocess.run(["git", "-C", str(run), "rev-parse", "--show-toplevel", "--short", "HEAD"], capture_output=True, text=True)
+    words = done.stdout.split()
+    if done.returncode != 0 or len(words) != 2:
+        raise DatasheetError(f"{run}: not inside a git tree, so the run's commit is unknown")
+    top, commit = Path(words[0]), words[1]
+    dirty = subprocess.run(["git", "-C", str(top), "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True).stdout.strip()
+    return str(run.relative_to(top)), commit + (" with uncommitted changes" if dirty else "")
+
+
+def spec_limit(spec, name, side="max"):
     for entry in spec.values():
-        if entry["name"] == name:
-            if side not in entry:
-                raise DatasheetError(f"[[spec]] {name} has no {side}")
+        if entry["name"] == name and side in entry:
             return entry[side]
-    raise DatasheetError(f"no [[spec]] row {name}")
+    raise DatasheetError(f"no [[spec]] row {name} with a {side}")
+
+
+def fill(template, values):
+    """The template with every {name} replaced; a name without a value, or a value without a place, fails."""
+    names = set(re.findall(r"\{(\w+)\}", template))
+    if names != set(values):
+        raise DatasheetError(f"template and figures differ: {sorted(names ^ set(values))}")
+    return re.sub(r"\{(\w+)\}", lambda match: str(values[match.group(1)]), template)
 
 
 def build(run, out, source, gds, config):
@@ -537,198 +548,103 @@ def build(run, out, source, gds, config):
     report = run / "report.json"
     if not report.is_file():
         raise DatasheetError(f"{report}: no such file; run make signoff first")
-    verdict = _need(json.loads(report.read_text()), "verdict", report)
-    stamp = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(report.stat().st_mtime))
-    label = source or f"local sign-off run of {stamp}"
-    run_label = f"{label}, {run}"
+    verdict = json.loads(report.read_text()).get("verdict")
+    if verdict is None:
+        raise DatasheetError(f"{report}: no verdict")
+    where, commit = origin(run)
+    label = f"sign-off run at commit {commit}"
 
     spec = load_spec(config)
     rows = characteristics(parse_table(run / "spec" / "table.md"), spec, read_values(run / "spec" / "values.csv"))
     cases = tran_cases(run)
     levels = {corner: harmonics(cases[corner]["folder"]) for corner in CORNERS}
     models = load_models(run)
-    if gds is None:
-        # the run's own flat copy of the signed-off core, else the drawing in this tree
-        gds = run / "cells" / "cabo_core" / "flat.gds"
-        if not gds.is_file():
-            gds = ROOT / "build" / "layout" / "cabo_core.gds"
-    width, height = layout_size(gds)
+    width, height = layout_size(Path(gds) if gds else run / "cells" / "cabo_core" / "flat.gds")
     if not (out / "layout.png").is_file():
         raise DatasheetError(f"{out / 'layout.png'}: no such file; make layout draws it")
     diagram, pins = readme_parts(ROOT / "README.md")
-    limit, stretch = spec_limit(spec, "phase_noise", "max"), spec_limit(spec, "phase_noise_stretch", "max")
+    limits = [(1e6, spec_limit(spec, "phase_noise"), "limit"), (1e6, spec_limit(spec, "phase_noise_stretch"), "stretch, tt"),
+              (1e5, spec_limit(spec, "phase_noise_100k"), "limit at 100 kHz")]
 
     out.mkdir(parents=True, exist_ok=True)
-    plot_tuning(models, cases, out / "tuning.png", run_label)
-    plot_phase_noise(models, limit, stretch, out / "phase_noise.png", run_label)
-    plot_startup(cases["tt"]["folder"], out / "startup.png", run_label)
+    plot_tuning(models, cases, out / "tuning.png", label)
+    plot_phase_noise(models, limits, out / "phase_noise.png", label)
+    plot_startup(cases["tt"]["folder"], out / "startup.png", label)
 
-    md = [
-        "# CABO datasheet",
-        "",
-        f"Generated by `make datasheet` (`python3 -m cabo.datasheet {run}`) from the sign-off run in `{run}`: "
-        f"{label}. Sign-off's verdict on that run: {verdict}. Do not edit; run `make datasheet` again.",
-        "",
-        "## Description",
-        "",
-        "CABO is a 5 GHz LC voltage-controlled oscillator, hard IP in IHP SG13G2, whose one core tunes the three "
-        "U-NII bands, 5.15 to 5.85 GHz, from 1.08 to 1.32 V and -40 to 85 C. A 3-bit switched-capacitor bank and an "
-        "anti-series MOS varactor on VTUNE set the frequency of a differential Colpitts of npn13G2 with the tank at "
-        "the bases, and a buffer drives 50 ohm on each side.",
-        "",
-        "## Block diagram",
-        "",
-        "```",
-        diagram,
-        "```",
-        "",
-        "## Pins",
-        "",
-        *pins,
-        "",
-        "## Operating conditions",
-        "",
-        *_table(("Condition", "Range"), [
-            ("VDD", "1.08 to 1.32 V"),
-            ("Temperature", "-40 to 85 C"),
-            ("IREF", "50 uA into the pin"),
-            ("VTUNE", "0 V to VDD"),
-            ("Band code B2 B1 B0", "0 to 7"),
-            ("Load", "50 ohm to ground on each of OUTP and OUTN, AC-coupled"),
-        ]),
-        "",
-        "## Electrical characteristics",
-        "",
-        "One row per sign-off row. Worst is sign-off's worst over the row's cases, with its case; Typical is the "
-        "row's value at tt (the worst of tt's cases where it has several); Range spans every case. Sign-off says "
-        "\"on the schematic\" because the buffer has no layout; the core in every bench is the extracted layout.",
-        "",
-        *_table(("Parameter", "Limit", "Typical", "Worst", "Range", "Unit", "Status", "Source"),
-                [(row["text"], row["limit"], row["typical"], row["worst"], row["range"], row["unit"], row["status"], row["source"])
-                 for row in rows]),
-        "",
-        "## Supply current",
-        "",
-        "Mean supply power over the last 8 ns of each transient case (core and buffer, extracted core), and the "
-        "supply current as that power over VDD. Cases run at VTUNE "
-        f"{cases['tt']['vtune']:g} V.",
-        "",
-        *_table(("Case", "VDD (V)", "Temp (C)", "Code", "Power (mW)", "Current (mA)"), supply_rows(cases)),
-        "",
-        "## Output harmonics",
-        "",
-        "Fundamental, second and third harmonic of each output over the last 8 ns of the settled transient, code "
-        f"{cases['tt']['band']}, extracted core and schematic buffer. The differential line is the power into "
-        "100 ohm differential.",
-        "",
-        *_table(("Corner", "Frequency (GHz)", "Output", "Fundamental (dBm)", "H2 (dBc)", "H3 (dBc)"),
-                [(corner, f"{levels[corner][0]:.4f}", output, f"{level:.1f}", f"{second:.1f}", f"{third:.1f}")
-                 for corner in CORNERS for output, (level, second, third) in levels[corner][1].items()]),
-        "",
-        f"Each side carries a strong second harmonic, {-levels['tt'][1]['OUTP, 50 ohm'][1]:.1f} dB below the "
-        "fundamental on OUTP at tt, which a user driving a single-ended load must filter; the differential output "
-        f"cancels it ({levels['tt'][1]['OUTP - OUTN, 100 ohm differential'][1]:.1f} dBc at tt).",
-        "",
-        "## Start-up",
-        "",
-        "![Start-up](startup.png)",
-        "",
-        f"Start-up of the extracted core at tt, code 3, ENABLE rising at {post.EDGE * 1e9:g} ns "
-        f"(`spec/tran/tt/enable_edge.txt` of {run_label}).",
-        "",
-        "## Layout",
-        "",
-        *_table(("Cell", "Width (um)", "Height (um)", "Area (mm2)"),
-                [("cabo_core", f"{width:.1f}", f"{height:.1f}", f"{width * height / 1e6:.3f}")]),
-        "",
-        f"Bounding box of `{gds}`, the drawn core without the coil and the buffer.",
-        "",
-        "![cabo_core](layout.png)",
-        "",
-        "Picture of `build/layout/cabo_core.gds` drawn by `make layout`; `make datasheet` does not redraw it.",
-        "",
-        "## Model",
-        "",
-        f"Figures of the model bench (`spec/model/CORNER/model.json`): {models['tt'].get('source', MODEL_SOURCE)}. "
-        "Amplitude is the differential peak amplitude at the tank, TP - TN.",
-        "",
-    ]
+    pn = {corner: model["phase_noise"] for corner, model in models.items()}
+    tuning, noise, validity = [], [], []
     for corner, model in models.items():
         vdd = model["vdd"]
-        md += [f"### Tuning, {corner} ({vdd:g} V, {model['temp']:g} C)", ""]
-        table = []
-        for code in CODES:
-            cells = [str(code)]
-            for vtune in (0, vdd / 2, vdd):
-                point = model_point(model, code, vtune)
-                cells += [f"{point['freq_ghz']:.4f}", f"{point['amp_v']:.3f}"]
-            table.append(cells + [f"{model['kvco_mhz_per_v'][str(code)]:.0f}"])
-        md += _table(("Code", "f, 0 V (GHz)", "Amp, 0 V (V)", f"f, {vdd / 2:g} V (GHz)", f"Amp, {vdd / 2:g} V (V)",
-                      f"f, {vdd:g} V (GHz)", f"Amp, {vdd:g} V (V)", "Kvco (MHz/V)"), table)
-        md += ["", f"Range {model['f_low_ghz']:.4f} to {model['f_high_ghz']:.4f} GHz, least overlap of adjacent codes "
+        cells = [[str(code)] + [f"{row[key]:{form}}" for vtune in (0, vdd / 2, vdd) for row in [model_point(model, code, vtune)]
+                                for key, form in (("freq_ghz", ".4f"), ("amp_v", ".3f"))] + [f"{model['kvco_mhz_per_v'][str(code)]:.0f}"]
+                 for code in CODES]
+        tuning += [f"### Tuning, {corner} ({vdd:g} V, {model['temp']:g} C)", "",
+                   *_table(("Code", "f, 0 V (GHz)", "Amp, 0 V (V)", f"f, {vdd / 2:g} V (GHz)", f"Amp, {vdd / 2:g} V (V)",
+                            f"f, {vdd:g} V (GHz)", f"Amp, {vdd:g} V (V)", "Kvco (MHz/V)"), cells),
+                   "", f"Range {model['f_low_ghz']:.4f} to {model['f_high_ghz']:.4f} GHz, least overlap of adjacent codes "
                    f"{model['overlap_mhz']:.1f} MHz.", ""]
-    md += [
-        "![Tuning](tuning.png)",
-        "",
-        f"Lines: the model at tt, ss_cold and ff_hot. Dots: the transients of the extracted core, codes 0, 3 and 7 "
-        f"at VTUNE {cases['tt']['vtune']:g} V; squares: the model bench's own transient. From {run_label}.",
-        "",
-        "### Model against the transient",
-        "",
-        *_table(("Corner", "Code", "VTUNE (V)", "Transient f (GHz)", "Model f (GHz)", "f difference (%)",
-                 "Transient amp (V)", "Model amp (V)", "Amp difference (%)"),
-                [(corner, model["tran"]["code"], f"{model['tran']['vtune']:g}", f"{model['tran']['freq_ghz']:.4f}",
-                  f"{model['tran']['model_freq_ghz']:.4f}", f"{model['tran']['f_agree_pct']:.2f}",
-                  f"{model['tran']['amp_v']:.3f}", f"{model['tran']['model_amp_v']:.3f}", f"{model['tran']['amp_agree_pct']:.1f}")
-                 for corner, model in models.items()]),
-        "",
-        "### Phase noise",
-        "",
-        f"The worst point at {models['tt']['phase_noise']['f0_ghz']:g} GHz of each corner, split into the Leeson "
-        f"term and the FM terms, which the model names after the node whose noise moves the frequency; the "
-        f"{FM_SHOWN} largest FM terms at 1 MHz are shown and the rest summed as power.",
-        "",
-    ]
-    for corner, model in models.items():
-        noise = model["phase_noise"]
-        point = noise["points"][noise["worst"]]
-        md += [
-            f"{corner}: code {point['code']}, VTUNE {point['vtune']:.3f} V, loaded Q {point['q']:.2f}, noise factor "
-            f"{point['noise_factor']:.2f}, tank power {point['p_mw']:.2f} mW, flicker corner {point['fc_hz'] / 1e3:.0f} kHz, "
-            f"amplitude {point['amp_v']:.3f} V.",
-            "",
-            *_table(("Term (dBc/Hz)", "100 kHz", "1 MHz", "10 MHz"),
-                    [(name, *(f"{value:.1f}" for value in values)) for name, values in noise_terms(point)]),
-            "",
-        ]
-    md += [
-        "![Phase noise](phase_noise.png)",
-        "",
-        f"Phase noise of the model's worst 5.85 GHz point at tt, its terms (Leeson and every FM term above "
-        f"{FM_PLOTTED:g} dBc/Hz at 1 MHz), and the totals at ss_cold and ff_hot; the triangles mark the "
-        f"specification's {limit:g} dBc/Hz and the stretch {stretch:g} dBc/Hz at 1 MHz. From {run_label}.",
-        "",
-        "## Figure of merit",
-        "",
-        "FoM = L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), with L the model's worst at "
-        f"{models['tt']['phase_noise']['f0_ghz']:g} GHz and P the supply power of the corner's code "
-        f"{cases['tt']['band']} transient, buffer included.",
-        "",
-        *_table(("Corner", "f0 (GHz)", "L(1 MHz) (dBc/Hz)", "P (mW)", "FoM (dBc/Hz)"),
-                [(corner, f"{model['phase_noise']['f0_ghz']:g}", f"{model['phase_noise']['pn_1mhz_dbc']:.1f}",
-                  f"{cases[corner]['power_mw']:.2f}",
-                  f"{fom(model['phase_noise']['pn_1mhz_dbc'], model['phase_noise']['f0_ghz'] * 1e9, cases[corner]['power_mw']):.1f}")
-                 for corner, model in models.items()]),
-        "",
-    ]
-    (out / "datasheet.md").write_text("\n".join(md))
+        worst = {pn[corner]["worst"]: "1 MHz", pn[corner]["worst_100k"]: "100 kHz"}
+        for index, at in sorted(worst.items()):
+            point = pn[corner]["points"][index]
+            noise += [f"{corner}, worst at {'1 MHz and 100 kHz' if len(worst) == 1 else at}: code {point['code']}, VTUNE "
+                      f"{point['vtune']:.3f} V, loaded Q {point['q']:.2f}, noise factor {point['noise_factor']:.2f}, tank power "
+                      f"{point['p_mw']:.2f} mW, flicker corner {point['fc_hz'] / 1e3:.0f} kHz, amplitude {point['amp_v']:.3f} V.", "",
+                      *_table(("Term (dBc/Hz)", "100 kHz", "1 MHz", "10 MHz"),
+                              [(name, *(f"{value:.1f}" for value in values)) for name, values in noise_terms(point)]), ""]
+        point = pn[corner]["points"][pn[corner]["worst"]]
+        bound = validity_offset(point["offsets_hz"], point["total_dbc"])
+        validity.append(f"{corner}: {'nowhere above 10 kHz' if bound is None else f'below {bound / 1e3:.0f} kHz'}")
+
+    tt = levels["tt"][1]
+    values = {
+        "described": f"the sign-off run in `{where}` of a tree at commit {commit}" + (f" ({source})" if source else ""),
+        "verdict": verdict,
+        "diagram": diagram,
+        "pins": "\n".join(pins),
+        "characteristics": "\n".join(_table(("Parameter", "Limit", "Typical", "Worst", "Range", "Unit", "Status", "Source"),
+                                            [tuple(row.values()) for row in rows])),
+        "model_source": MODEL_SOURCE,
+        "settling": "\n".join(_table(("Corner", "Code", "VTUNE (V)", "Settling (us)"),
+                                     [(corner, settle["code"], f"{settle['vtune']:.3f}", f"{settle['settle_us']:.0f}")
+                                      for corner, model in models.items() for settle in [model["settle"]]])),
+        "tran_vtune": f"{cases['tt']['vtune']:g}",
+        "tran_code": cases["tt"]["band"],
+        "supply": "\n".join(_table(("Case", "VDD (V)", "Temp (C)", "Code", "Power (mW)", "Current (mA)"), supply_rows(cases))),
+        "harmonics": "\n".join(_table(("Corner", "Frequency (GHz)", "Output", "Fundamental (dBm)", "H2 (dBc)", "H3 (dBc)"),
+                                      [(corner, f"{levels[corner][0]:.4f}", output, f"{level:.1f}", f"{second:.1f}", f"{third:.1f}")
+                                       for corner in CORNERS for output, (level, second, third) in levels[corner][1].items()])),
+        "h2_single": f"{-tt['OUTP, 50 ohm'][1]:.1f}",
+        "h2_differential": f"{tt['OUTP - OUTN, 100 ohm differential'][1]:.1f}",
+        "edge_ns": f"{post.EDGE * 1e9:g}",
+        "label": label,
+        "layout": "\n".join(_table(("Cell", "Width (um)", "Height (um)", "Area (mm2)"),
+                                   [("cabo_core", f"{width:.1f}", f"{height:.1f}", f"{width * height / 1e6:.3f}")])),
+        "layout_source": f"`{gds}`" if gds else f"the run's flat copy (`cells/cabo_core/flat.gds` of the {label})",
+        "tuning": "\n".join(tuning).rstrip(),
+        "agreement": "\n".join(_table(
+            ("Corner", "Code", "VTUNE (V)", "Transient f (GHz)", "Model f (GHz)", "f difference (%)", "Transient amp (V)",
+             "Model amp (V)", "Amp difference (%)"),
+            [(corner, tran["code"], f"{tran['vtune']:g}", f"{tran['freq_ghz']:.4f}", f"{tran['model_freq_ghz']:.4f}",
+              f"{tran['f_agree_pct']:.2f}", f"{tran['amp_v']:.3f}", f"{tran['model_amp_v']:.3f}", f"{tran['amp_agree_pct']:.1f}")
+             for corner, model in models.items() for tran in [model["tran"]]])),
+        "leeson_verdict": LEESON_VERDICT,
+        "f0_ghz": f"{pn['tt']['f0_ghz']:g}",
+        "terms_shown": TERMS_SHOWN,
+        "noise": "\n".join(noise).rstrip(),
+        "validity": ", ".join(validity),
+        "fom": "\n".join(_table(("Corner", "f0 (GHz)", "L(1 MHz) (dBc/Hz)", "P (mW)", "FoM (dBc/Hz)"),
+                                [(corner, f"{noise['f0_ghz']:g}", f"{noise['pn_1mhz_dbc']:.1f}", f"{cases[corner]['power_mw']:.2f}",
+                                  f"{fom(noise['pn_1mhz_dbc'], noise['f0_ghz'] * 1e9, cases[corner]['power_mw']):.1f}")
+                                 for corner, noise in pn.items()])),
+    }
+    (out / "datasheet.md").write_text(fill(TEMPLATE.read_text(), values))
     return out / "datasheet.md"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cabo.datasheet", description="CABO datasheet from a sign-off run")
     parser.add_argument("run", nargs="?", default=DEFAULT_RUN, help=f"sign-off run folder (default {DEFAULT_RUN})")
-    parser.add_argument("--source", help="where the run comes from, e.g. 'CI run of commit abc1234, 8 cores, 600 s'")
+    parser.add_argument("--source", help="how the run was made, e.g. 'CI run, 8 cores, 600 s, exit 0'")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder of the datasheet and its plots")
     parser.add_argument("--gds", help="layout to measure (default: the run's flat copy of the core)")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "cabo.toml"), help="sign-off configuration of the run")

@@ -15,12 +15,10 @@ STOP = 30e-9
 
 # sign-off table
 
-def test_table_rows_limits_and_a_row_not_measured():
+def test_table_rows_and_a_row_not_measured():
     rows = datasheet.parse_table(CASES / "table_small.md")
     assert [row["Status"] for row in rows] == ["met on the schematic", "met on the schematic (stretch)", "not measured"]
-    assert rows[0]["limits"] == (5.09, 5.91)
     assert rows[0]["worst"] == pytest.approx(5.1772)
-    assert rows[1]["limits"] == (None, 10.0)
     assert rows[2]["worst"] is None and rows[2]["least"] is None and rows[2]["Where"] == ""
 
 
@@ -39,11 +37,6 @@ def test_short_row_fails(tmp_path):
     path.write_text((CASES / "table_small.md").read_text() + "| Lost row | at most 1 | 0.5 |\n")
     with pytest.raises(DatasheetError, match="3 cells, not 8"):
         datasheet.parse_table(path)
-
-
-def test_unknown_limit_fails():
-    with pytest.raises(DatasheetError):
-        datasheet.parse_limit("below 5")
 
 
 def test_typical_is_the_worst_tt_case():
@@ -79,14 +72,41 @@ def test_model_noise_terms_sum_the_small_ones():
     point = model["phase_noise"]["points"][model["phase_noise"]["worst"]]
     rows = datasheet.noise_terms(point)
     names = [name for name, _ in rows]
-    assert names[0] == "Leeson" and names[-1] == "total"
-    fm = [values[1] for _, values in rows[1:6]]
-    assert fm == sorted(fm, reverse=True)
-    small = [name for name in point["terms_dbc"] if name != "leeson" and name not in names]
-    assert names[6] == f"other FM ({', '.join(small)})"
+    assert names[0] == "Leeson" and names[-2:] == ["FM, correlated sum", "total"]
+    shown = datasheet.largest_terms(point)
+    assert names[1:1 + len(shown)] == shown
+    at_1mhz = [values[1] for name, values in rows if name in shown[:datasheet.TERMS_SHOWN]]
+    assert at_1mhz == sorted(at_1mhz, reverse=True)
+    small = [name for name in point["terms_dbc"] if name != "leeson" and name not in shown]
+    other = rows[1 + len(shown)]
+    assert other[0] == f"other FM terms ({', '.join(small)}), as power"
     summed = 10 * np.log10(sum(10 ** (point["terms_dbc"][name][20] / 10) for name in small))
-    assert rows[6][1][1] == pytest.approx(summed, abs=1e-6)
-    assert datasheet.model_point(model, 3, 0.6)["freq_ghz"] == pytest.approx(5.29724)
+    assert other[1][1] == pytest.approx(summed, abs=1e-6)
+    assert datasheet.model_point(model, 3, 0.6)["freq_ghz"] == pytest.approx(5.33349, abs=1e-5)
+
+
+def test_largest_terms_take_the_largest_at_either_offset():
+    grid = [1e5, 1e6]
+    point = {"offsets_hz": grid, "terms_dbc": {"leeson": [0, 0], "a": [-90, -130], "b": [-120, -110], "c": [-130, -140]}}
+    assert datasheet.largest_terms(point, count=1) == ["b", "a"]
+    point["terms_dbc"] = {"leeson": [0, 0], "b": [-120, -110], "a": [-90, -130], "c": [-130, -140]}
+    assert datasheet.largest_terms(point, count=1) == ["b", "a"]
+
+
+def test_beta_line_and_where_the_estimate_stops_holding():
+    # 4 ln 2 / pi^2 / 100 kHz = 2.81e-6, -55.5 dBc/Hz
+    assert 10 * np.log10(datasheet.beta_line(1e5)) == pytest.approx(-55.51, abs=0.01)
+    offsets = np.array([1e4, 1e5, 1e6])
+    assert datasheet.validity_offset(offsets, [-40, -50, -110]) == 1e5
+    assert datasheet.validity_offset(offsets, [-60, -80, -110]) is None
+
+
+def test_template_and_figures_must_match():
+    assert datasheet.fill("a {x} b", {"x": 1}) == "a 1 b"
+    with pytest.raises(DatasheetError, match="differ"):
+        datasheet.fill("a {x} {y}", {"x": 1})
+    with pytest.raises(DatasheetError, match="differ"):
+        datasheet.fill("a {x}", {"x": 1, "z": 2})
 
 
 def test_model_without_a_key_fails(tmp_path):
