@@ -46,7 +46,10 @@ FIGSIZE = (6.4, 4.4)
 DPI = 100
 TEMPLATE = ROOT / "cabo" / "templates" / "datasheet.md"
 # what the recorded diffusion run found (doc/notes/phase-noise-estimate.md)
-LEESON_VERDICT = "(diffusion run pending)"
+LEESON_VERDICT = ("A transient of the whole VCO at tt, code 7, with 300 pA/rtHz of seeded white current across the tank "
+                  "(`make diffusion`, six seeds, recorded on the circuits of commit 3842cb6) gave -91.8 dBc/Hz at 1 MHz from "
+                  "its phase diffusion, 0.4 dB above the model's form for the same current and 6.5 dB above the original "
+                  "form, so the model keeps 2 F k T / P (`doc/notes/phase-noise-estimate.md`).")
 # the machine's Python carries the klayout module; the project's venv does not
 KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 KLAYOUT_SIZE = """

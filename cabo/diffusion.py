@@ -71,68 +71,66 @@ def rising_crossings(time, value):
     return np.array(found)
 
 
-def timing_error(crossings):
-    """Period and each crossing's departure from the straight line through the first and last.
-
-    Taken off that line, a phase that walks as a Wiener process becomes a Brownian bridge,
-    whose increments over a lag tau of a record T long have the variance s tau (1 - tau / T).
-    """
-    crossings = np.asarray(crossings, float)
+def checked_crossings(time, value):
+    """Rising crossings of one record, which must hold no missing or extra crossing."""
+    crossings = rising_crossings(time, value)
     if len(crossings) < 3:
         raise MeasureError("fewer than three crossings")
     periods = np.diff(crossings)
     median = np.median(periods)
     if np.any(np.abs(periods - median) > 0.2 * median):
         raise MeasureError("a period departs from the median by over 20%: a crossing is missing or extra")
-    count = np.arange(len(crossings))
-    period = (crossings[-1] - crossings[0]) / count[-1]
-    return period, crossings - (crossings[0] + period * count)
+    return crossings
 
 
-def increment_variance(errors, lags):
-    """Variance of e[k + m] - e[k] at each lag m (in cycles), one row a record, pooled."""
-    rows = []
-    for error in errors:
-        rows.append([np.mean((error[m:] - error[:-m]) ** 2) for m in lags])
-    return np.array(rows)
+def timing_errors(crossings):
+    """Each seed's crossing times less the seeds' mean, scaled by sqrt(N / (N - 1)).
+
+    The seeds share everything but the noise, so the mean holds what is deterministic (the
+    bias nodes still settling after start-up, which bends the timing by picoseconds over the
+    record) and 1/N of each seed's walk; the scale restores the walk's variance.
+    """
+    count = len(crossings)
+    return (crossings - crossings.mean(axis=0)) * np.sqrt(count / (count - 1))
+
+
+def growth(crossings, lags):
+    """Variance of e[k + m] - e[k] at each lag m (in cycles), over every seed and start."""
+    errors = timing_errors(crossings)
+    return np.array([np.mean((errors[:, m:] - errors[:, :-m]) ** 2) for m in lags])
 
 
 def diffusion(records, lag_low=LAG_LOW, lag_high=LAG_HIGH):
-    """Phase diffusion constant c (rad^2/s) from records [(time, value)], with its spread.
+    """Phase diffusion constant c (rad^2/s) from seeded records [(time, value)], with its spread.
 
-    Each record's timing error against the line through its end crossings; the variance of
-    its increments at lags from lag_low to lag_high, averaged over the records, fitted as
-    a + s tau (1 - tau / T), where s gives c = w0^2 s and a takes up the crossings' own error. The standard error is
-    the jackknife's over records. Returns f0, c, the standard error of c and the slope.
+    The records are runs of one circuit from one start, each with its own seed. The variance
+    of the timing error's increments at lags from lag_low to lag_high is fitted as a + s tau,
+    where s gives c = w0^2 s and a takes up the crossings' own error. The standard error is
+    the jackknife's over the seeds. Returns f0, c, the standard error of c and the slope.
     """
-    if len(records) < 2:
-        raise MeasureError("the spread needs two records or more")
-    periods, errors = [], []
-    for time, value in records:
-        period, error = timing_error(rising_crossings(time, value))
-        periods.append(period)
-        errors.append(error)
-    period = float(np.mean(periods))
+    found = [checked_crossings(time, value) for time, value in records]
+    if len(found) < 3:
+        raise MeasureError("the mean and the spread need three records or more")
+    length = min(len(crossings) for crossings in found)
+    crossings = np.array([crossings[:length] for crossings in found])
+    period = float(np.mean((crossings[:, -1] - crossings[:, 0]) / (length - 1)))
     lags = np.arange(max(1, int(round(lag_low / period))), int(round(lag_high / period)) + 1)
     if len(lags) < 4:
         raise MeasureError("fewer than four lags to fit")
-    shortest = min(len(error) for error in errors)
-    if shortest < LEAST_CYCLES_PER_LAG * lags[-1]:
-        raise MeasureError(f"a record holds {shortest} cycles, fewer than {LEAST_CYCLES_PER_LAG} times the longest lag ({lags[-1]})")
-    table = increment_variance(errors, lags)
+    if length < LEAST_CYCLES_PER_LAG * lags[-1]:
+        raise MeasureError(f"a record holds {length} cycles, fewer than {LEAST_CYCLES_PER_LAG} times the longest lag ({lags[-1]})")
     omega = 2 * np.pi / period
     tau = lags * period
-    bridge = tau * (1 - tau / (np.mean([len(error) - 1 for error in errors]) * period))
 
     def constant(rows):
-        (slope, _), *_ = np.linalg.lstsq(np.column_stack([bridge, np.ones_like(bridge)]), rows.mean(axis=0), rcond=None)
+        slope, _ = np.polyfit(tau, growth(rows, lags), 1)
         return omega**2 * slope, slope
 
-    whole, slope = constant(table)
+    whole, slope = constant(crossings)
     if whole <= 0:
         raise MeasureError("the timing error does not grow with the lag")
-    count = len(table)
-    leave_one = np.array([constant(np.delete(table, k, axis=0))[0] for k in range(count)])
+    count = len(crossings)
+    leave_one = np.array([constant(np.delete(crossings, k, axis=0))[0] for k in range(count)])
     spread = np.sqrt((count - 1) / count * np.sum((leave_one - leave_one.mean()) ** 2))
     return 1 / period, whole, spread, slope
 
@@ -166,6 +164,7 @@ def spiceinit():
 
 
 def run_seed(source, folder, point, seed):
+    """One seed's run; returns its record after the settling time."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     for name in ("cells.spice", "levels.sp", "pins.inc", "openloop.inc"):
@@ -185,6 +184,10 @@ def run_seed(source, folder, point, seed):
     bad = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I) or "timestep too small" in line.lower()]
     if code or bad:
         raise MeasureError(f"seed {seed}: ngspice {'exit ' + str(code) if code else 'error'} {bad[0].strip() if bad else ''}")
+    return read_seed(folder, seed)
+
+
+def read_seed(folder, seed):
     table = read(folder / "diffusion.txt", {"time": float, "tank": float})
     keep = table["time"] >= SETTLE
     if table["time"][-1] < RECORD_END * (1 - 1e-6):
@@ -198,6 +201,7 @@ def main(argv=None):
     parser.add_argument("out", type=Path)
     parser.add_argument("--seeds", type=int, default=6)
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--fit-only", action="store_true", help="fit the records of an earlier run in OUT again")
     args = parser.parse_args(argv)
     try:
         record = json.loads((args.model_run / "model.json").read_text())
@@ -205,8 +209,12 @@ def main(argv=None):
         point = noise["points"][noise["worst"]]
         temp = record["temp"]
         source = args.model_run / "tran"
-        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            records = list(pool.map(lambda seed: run_seed(source, args.out / f"seed_{seed}", point, seed), range(1, args.seeds + 1)))
+        seeds = range(1, args.seeds + 1)
+        if args.fit_only:
+            records = [read_seed(args.out / f"seed_{seed}", seed) for seed in seeds]
+        else:
+            with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+                records = list(pool.map(lambda seed: run_seed(source, args.out / f"seed_{seed}", point, seed), seeds))
         f0, constant, spread, slope = diffusion(records)
     except (OSError, KeyError, ValueError, MeasureError) as error:
         print(f"diffusion: {error}", file=sys.stderr)
@@ -222,7 +230,7 @@ def main(argv=None):
         "| Figure | Value |",
         "|---|---|",
         f"| Oscillation frequency in the run | {f0 / 1e9:.4f} GHz |",
-        f"| Timing-error growth, lags {LAG_LOW * 1e9:g} to {LAG_HIGH * 1e9:g} ns | {slope * 1e15:.4g} fs^2/ns |",
+        f"| Timing-error growth, lags {LAG_LOW * 1e9:g} to {LAG_HIGH * 1e9:g} ns, the seeds' mean taken off | {slope * 1e15:.4g} fs^2/ns |",
         f"| Diffusion constant c | {constant:.4g} rad^2/s (standard error {spread:.2g}) |",
         f"| Run: L(1 MHz) = c / (4 pi^2 df^2) | {run_1mhz:.2f} dBc/Hz ({low:.2f} to {high:.2f}) |",
         f"| Model, 2 F k T / P form, same current | {form:.2f} dBc/Hz |",

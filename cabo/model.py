@@ -270,6 +270,10 @@ def leeson(offset, f0, quality, noise_factor, power, flicker_corner, temp):
     """Leeson's single-sideband phase noise, as a power ratio per Hz.
 
     L = (2 F k T / P) (1 + (f0 / (2 Q df))^2) (1 + fc / df)
+
+    The constant is four times that of Leeson's original form (0.5 F k T / P). The phase
+    diffusion of the whole VCO under a known white current (make diffusion) lies 0.4 dB
+    from this form and 6.5 dB from the original, so this one stands.
     """
     offset = np.asarray(offset, float)
     if quality <= 0 or power <= 0 or noise_factor <= 0:

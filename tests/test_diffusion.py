@@ -11,16 +11,17 @@ STEP = 5e-12
 LENGTH = 400e-9
 
 
-def walk(seed, constant=CONSTANT, length=LENGTH):
-    """A unit sine at F0 whose phase takes Gaussian steps of variance c dt, sampled every 5 ps."""
+def walk(seed, constant=CONSTANT, length=LENGTH, drift=0.0):
+    """A unit sine at F0 from a random phase, whose phase takes Gaussian steps of variance c dt,
+    sampled every 5 ps; `drift` adds a phase common to every seed, drift (t / length)^2 rad."""
     rng = np.random.default_rng(seed)
     time = np.arange(0, length, STEP)
-    phase = np.cumsum(rng.normal(0, np.sqrt(constant * STEP), len(time)))
-    return time, np.sin(2 * np.pi * F0 * time + phase)
+    phase = rng.uniform(0, 2 * np.pi) + np.cumsum(rng.normal(0, np.sqrt(constant * STEP), len(time)))
+    return time, np.sin(2 * np.pi * F0 * time + phase + drift * (time / length) ** 2)
 
 
-def records(constant=CONSTANT, seeds=(11, 12, 13, 14, 15, 16), length=LENGTH):
-    return [walk(seed, constant, length) for seed in seeds]
+def records(constant=CONSTANT, seeds=tuple(range(11, 23)), length=LENGTH, drift=0.0):
+    return [walk(seed, constant, length, drift) for seed in seeds]
 
 
 def test_returns_the_constant_within_ten_percent():
@@ -34,6 +35,13 @@ def test_tells_a_factor_of_two():
     _, once, _, _ = diffusion.diffusion(records())
     _, twice, _, _ = diffusion.diffusion(records(2 * CONSTANT))
     assert twice / once == pytest.approx(2.0, rel=0.15)
+
+
+def test_a_drift_common_to_every_seed_is_taken_off():
+    # 3 rad over the record, about 80 ps of timing: far over the walk's own 2 ps
+    _, plain, _, _ = diffusion.diffusion(records())
+    _, drifting, _, _ = diffusion.diffusion(records(drift=3.0))
+    assert drifting == pytest.approx(plain, rel=0.02)
 
 
 def test_phase_noise_of_the_constant():
@@ -71,6 +79,6 @@ def test_missing_cycles_fail():
         diffusion.diffusion([(time, value), walk(26)])
 
 
-def test_one_record_fails():
-    with pytest.raises(MeasureError, match="two records"):
-        diffusion.diffusion(records(seeds=(31,)))
+def test_two_records_fail():
+    with pytest.raises(MeasureError, match="three records"):
+        diffusion.diffusion(records(seeds=(31, 32)))
