@@ -995,7 +995,7 @@ proc draw_cabo_bias {} {
     }
     set y [expr {$y - 8.0}]
     # long resistors, bent
-    foreach {nm kind w l b h x a c} {RV rppd 1 80 4 17.0 -10.0 VREF VSS RFT rhigh 0.5 309 12 26.0 -12.0 GB VBT RBR rppd 0.5 304 12 25.0 -12.0 VBB BR} {
+    foreach {nm kind w l b h x a c} {RV rppd 1 80 4 17.0 -10.0 VREF VSS RFT rhigh 0.5 618 24 26.0 -12.0 GB VBT RBR rppd 0.5 304 12 25.0 -12.0 VBB BR} {
         set y [expr {$y - $h}]
         lassign [bent $nm $kind $w $l $b $x $y] t bt
         tie $t 1 $sx($a)
@@ -1007,13 +1007,13 @@ proc draw_cabo_bias {} {
     tie $c 3 $sx(VBB)
     tie $b 3 $sx(BR)
     tie $e 3 $sx(ER)
-    # filters: 190 um squares as 3 x 3 units of 63.33 um, 81 um as 2 x 2
+    # filters: 190 um squares as 3 x 3 units of 63.33 um (CT 3 x 2), 81 um as 2 x 2
     # of 40.5 um; the right-hand ones sit 4 um lower so that no two cap
     # ties share a height
-    foreach {nm w n x yc net} {CV1 63.33 3 -230.0 -100.0 VREF CV2 63.33 3 -230.0 -300.0 VREF
-                                CT 63.33 3 118.0 -104.0 VBT CBB 40.5 2 63.5 -254.0 VBB} {
+    foreach {nm w n m x yc net} {CV1 63.33 3 3 -230.0 -100.0 VREF CV2 63.33 3 3 -230.0 -300.0 VREF
+                                  CT 63.33 3 2 118.0 -104.0 VBT CBB 40.5 2 2 63.5 -254.0 VBB} {
         set dx [expr {$x < 0 ? 80.0 : 5.0 - $n * ($w + 2.0) / 2.0}]
-        lassign [mim $nm $w $x $yc $dx $dx $n $n] t bt
+        lassign [mim $nm $w $x $yc $dx $dx $n $m] t bt
         vias {*}$t 5 6
         tie5 $t $sx($net)
         tie5 $bt $sx(VSS)

@@ -76,15 +76,16 @@ C {sg13g2_pr/cap_cmim.sym} 2000 400 0 0 {name=CV2 model=cap_cmim w=190u l=190u m
 C {devices/lab_pin.sym} 2000 370 0 0 {name=l38 lab=VREF}
 C {devices/lab_pin.sym} 2000 430 0 0 {name=l39 lab=VSS}
 T {as CV1} 1920 460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 800 0 0 {name=RFT w=0.5e-6 l=309e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 800 0 0 {name=RFT w=0.5e-6 l=618e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 770 0 0 {name=l44 lab=GB}
 C {devices/lab_pin.sym} 800 830 0 0 {name=l45 lab=VBT}
-T {1 Mohm rhigh, the varactor's divider unit: 2.6 kHz with CT and 8 pF of tail gates. Its own noise
-on VBT, 4.9 nV/rtHz at 100 kHz at ff_hot (19.5 at 40 kohm), falls as 1/sqrt(R); gate leakage drops 2 mV on it} 720 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=CT model=cap_cmim w=190u l=190u m=1 spiceprefix=X}
+T {2 Mohm rhigh: 1.8 kHz with CT and 8 pF of tail gates. Its own noise on VBT falls as 1/(sqrt(R) C):
+4.9 nV/rtHz at 100 kHz at ff_hot (19.5 at 40 kohm and 54 pF); gate leakage drops about 4 mV on it} 720 860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 800 0 0 {name=CT model=cap_cmim w=190u l=126.66u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 770 0 0 {name=l46 lab=VBT}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l47 lab=VSS}
-T {54 pF VBT filter: charge that reaches VBT at enable or from the oscillation stays for microseconds} 1120 860 0 0 0.2 0.2 {}
+T {36 pF VBT filter, 3 x 2 units: the core's MIM is near the kit's 174800 um2 a chip (MIM.gR), so RFT
+gives the filter its R C^2; charge that reaches VBT at enable stays for microseconds} 1120 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1600 800 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1620 770 0 1 {name=l48 lab=VBB}
 C {devices/lab_pin.sym} 1580 800 0 0 {name=l49 lab=BR}
