@@ -774,17 +774,17 @@ proc draw_cabo_tap {} {
     set xe -2.5
     # MOS column
     set y [mos_rows {
-        {MPP sg13_lv_pmos 120 0.3 24 CTR G VDD VDD}
-        {MPD sg13_lv_pmos 1 4 1 PD PD VDD VDD}
-        {MPE sg13_lv_pmos 1 4 1 X PD VDD VDD}
+        {MPP sg13_lv_pmos 240 0.6 16 CTR G VDD VDD}
+        {MPD sg13_lv_pmos 1 20 1 PD PD VDD VDD}
+        {MPE sg13_lv_pmos 1 20 1 X PD VDD VDD}
         {MP0 sg13_lv_pmos 2 2 1 PB PB VDD VDD}
-        {MPT sg13_lv_pmos 4 2 2 TL PB VDD VDD}
-        {MPA sg13_lv_pmos 10 1 2 NA VR TL VDD}
-        {MPB sg13_lv_pmos 10 1 2 NB E TL VDD}
-        {MNA sg13_lv_nmos 8 2 1 NA NA VSS VSS}
-        {MNB sg13_lv_nmos 8 2 1 NB NB VSS VSS}
-        {MNC sg13_lv_nmos 4 2 1 PD NA VSS VSS}
-        {MNF sg13_lv_nmos 4 2 1 X NB VSS VSS}
+        {MPT sg13_lv_pmos 16 2 4 TL PB VDD VDD}
+        {MPA sg13_lv_pmos 40 1 8 NA VR TL VDD}
+        {MPB sg13_lv_pmos 40 1 8 NB E TL VDD}
+        {MNA sg13_lv_nmos 32 2 4 NA NA VSS VSS}
+        {MNB sg13_lv_nmos 32 2 4 NB NB VSS VSS}
+        {MNC sg13_lv_nmos 1 2 1 PD NA VSS VSS}
+        {MNF sg13_lv_nmos 1 2 1 X NB VSS VSS}
         {M0 sg13_lv_nmos 20 2 4 ITAP ITAP VR VSS}
         {M1 sg13_lv_nmos 2 2 1 PB ITAP N1 VSS}
     } $xe 0.0 sx]
@@ -805,7 +805,7 @@ proc draw_cabo_tap {} {
     rail [lindex $tops 0 0] [lindex $tops 4 0] $yre $sx(E)
     # RREF's ends both lie at its bottom: the VR end drops 1.5 um on
     # Metal2 so that its rail passes under the VSS end
-    lassign [bent RREF rsil 0.5 $rref_l [expr {$rref_n - 1}] [expr {$xe - 22.5}] [expr {$ybot + 0.2}]] a bt
+    lassign [bent RREF rsil 0.5 $rref_l [expr {$rref_n - 1}] [expr {$xe - 32.5}] [expr {$ybot + 0.2}]] a bt
     vias {*}$bt 1 3
     rail [expr {[lindex $bt 0] - 0.2}] [expr {$xe - 0.8}] $ybot $sx(VSS)
     vias {*}$a 1 2
@@ -818,7 +818,7 @@ proc draw_cabo_tap {} {
     tie $bt 1 $sx(VSS)
     # RS and RCM
     set y [expr {$y - 5.5}]
-    lassign [res RS rppd 1 3 [expr {$xe - 2.0}] $y] t bt
+    lassign [res RS rppd 10 1 [expr {$xe - 6.0}] $y] t bt
     tie $t 2 $sx(X)
     tie $bt 2 $sx(G)
     set y [expr {$y - 5.5}]
@@ -831,21 +831,20 @@ proc draw_cabo_tap {} {
     tie $c 3 $sx(CTR)
     tie $b 3 $sx(CTR)
     tie $e 3 $sx(E)
-    # filters
-    set xc [expr {$sx(CT) + 23.5}]
-    lassign [mim CX 40 $xc -26.0 -10.0 10.0] t bt
-    vias {*}$t 5 6
-    tie5 $t $sx(X)
-    tie5 $bt $sx(VDD)
-    for {set k 0} {$k < 4} {incr k} {
-        lassign [mim CD$k 41 $xc [expr {-74.0 - $k * 48.0}] -10.0 10.0] t bt
+    # filters, top down: CX, CM (8 units) and CD (4) in two columns
+    set xc [expr {$sx(CT) + 44.5}]
+    set yc -6.0
+    foreach {nm w nx ny top bot} {CX 40 1 1 X VDD CM 41 2 4 X CTR CD 41 2 2 CTR VSS} {
+        set h [expr {(($ny - 1) * ($w + 2.0) + $w) / 2.0}]
+        lassign [mim $nm $w $xc [expr {$yc - $h}] -10.0 10.0 $nx $ny] t bt
         vias {*}$t 5 6
-        tie5 $t $sx(CTR)
-        tie5 $bt $sx(VSS)
+        tie5 $t $sx($top)
+        tie5 $bt $sx($bot)
+        set yc [expr {$yc - 2.0 * $h - 8.0}]
     }
     # spines, rails and pins
-    set ymin [expr {min($y - 7.0, -74.0 - 3 * 48.0 - 23.0)}]
-    set xmax [expr {$xc + 22.0}]
+    set ymin [expr {min($y - 7.0, $yc - 15.0)}]
+    set xmax [expr {$xc + 43.0}]
     foreach n [array names sx] {
         vwire metal4 $sx($n) [expr {$ymin - 2.0}] 2.0
     }
