@@ -85,6 +85,12 @@ The cell draws 24 uA more (stability bench, tt). The tran bench's power at tt re
 settling, and of the difference about 90 uA is the buffer's and 20 uA the core's
 (a rerun of the settled transient with the buffer's supply on its own ammeter).
 
+Tran bench on the extracted core: every row holds at tt (`--corner tt`, 10 mismatch
+samples) and at ss_cold (`--samples 0`). Start-up at ss_cold, code 3 is 14.1 ns against
+12.9 ns before: the amplitude jumps to about 0.18 V right after the enable edge and then
+grows slowly, and 90% of the final amplitude lies just above that step, 4 mV lower than
+before, so a small change of the step moves the figure by a nanosecond.
+
 ## Drawing
 
 The mirror devices' rails in `proc mos` collide for fingers narrower than 1 um, so MPD and
