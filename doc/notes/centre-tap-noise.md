@@ -88,7 +88,7 @@ settling, and of the difference about 90 uA is the buffer's and 20 uA the core's
 Tran bench on the extracted core: every row holds at tt (`--corner tt`, 10 mismatch
 samples) and at ss_cold (`--samples 0`). Start-up at ss_cold, code 3 is 14.1 ns against
 12.9 ns before: the amplitude jumps to about 0.18 V right after the enable edge and then
-grows slowly, and 90% of the final amplitude lies just above that step, 7 mV lower than
+grows slowly, and 90% of the final amplitude lies just above that step, which is 7 mV lower than
 before, so a small change of the step moves the figure by a nanosecond.
 
 ## Drawing
