@@ -864,15 +864,18 @@ proc draw_cabo_tap {} {
 # cabo_varactor: five segments top down, each a row whose halves mirror about the axis:
 # cap under the tank bus, MOS, channel resistor, with VG on the axis
 # and the bias levels on spine pairs beside it. Below them the divider
-# in two columns beside the spines and the tap filters in two columns
-# outside it; VTUNE and VREF at the top, VSS rail at the bottom.
+# and the tap filters' resistors in two columns beside the spines, and
+# the filter caps in two columns outside them; VTUNE and VREF at the
+# top, the gates' damper right of the segments, VSS rail at the bottom.
 proc draw_cabo_varactor {} {
     global var_rch_kind var_rch_w var_rch_l
     cellname create cabo_varactor
     load cabo_varactor
     units microns
-    set lv {VSS VB1 VB2 VB3 VB4}
-    array set sx {VSS 1.0 VB1 2.0 VB2 3.0 VB3 4.0 VREF 5.0 VB4 6.0}
+    # segment 5's channel resistors are 6.5 um: it is the steepest
+    # segment where code 7 reaches the band's top
+    set lv {VSS VB1 VB2 VB3 VB4 VD1 VD2 VD3}
+    array set sx {VSS 1.0 VB1 2.0 VB2 3.0 VB3 4.0 VREF 5.0 VB4 6.0 VD1 7.0 VD2 8.0 VD3 9.0}
     set xt 21.7
     set y1 -16.0
     set y5 [expr {$y1 - 72.0}]
@@ -885,8 +888,9 @@ proc draw_cabo_varactor {} {
             mos M$nm sg13_lv_nmos 12 0.7 3 [expr {$sg * 11.5}] $y $o $xo 0 $xo [expr {$sg * $sx(VSS)}]
             # channel resistor: foot fixed below the MOS, head riser on
             # Metal2 to clear the gate rail whatever its length
-            set yr [expr {$y - 3.8 + $var_rch_l / 2.0}]
-            lassign [res R$nm $var_rch_kind $var_rch_w $var_rch_l [expr {$sg * 7.5}] $yr] t b
+            set l [expr {$k == 5 ? 6.5 : $var_rch_l}]
+            set yr [expr {$y - 3.8 + $l / 2.0}]
+            lassign [res R$nm $var_rch_kind $var_rch_w $l [expr {$sg * 7.5}] $yr] t b
             set yl [expr {max([lindex $t 1], $y + 3.0)}]
             vwire metal2 [lindex $t 0] [lindex $t 1] $yl 0.3
             tie [list [lindex $t 0] $yl] 2 [expr {$sg * $lvl}]
@@ -905,12 +909,19 @@ proc draw_cabo_varactor {} {
         pin $tank metal7 [expr {$sg * $xt - 1.5}] -3.0 [expr {$sg * $xt + 1.5}] 0.0
     }
     # tune input
-    lassign [res R15 rppd 1 3 0 -4.0] t b
+    lassign [res R15 rppd 4 0.5 0 -4.0] t b
     vias {*}$t 2 4
     vwire metal4 0 [lindex $t 1] 0.0
     pin VTUNE metal4 -0.2 -0.4 0.2 0.0
     vias {*}$b 2 4
     vwire metal4 0 [lindex $b 1] [expr {$y5 + 1.9}]
+    # gate damper right of the segments: R20 from VG on a Metal3 rail
+    # above segment 1, C15's bottom plate on Metal5 down to C11's
+    lassign [res R20 rppd 1 3 38.0 -7.42] t b
+    tie $t 2 0
+    vias {*}$b 2 6
+    lassign [mim C15 24 48.0 -24.0 -10.0 0] t b
+    set yc15 [lindex $b 1]
     # spine pairs joined below the segments
     set yj [expr {$y5 - 8.0}]
     foreach n $lv {
@@ -919,36 +930,47 @@ proc draw_cabo_varactor {} {
             rect via3 [expr {$sg * $sx($n) - 0.1}] [expr {$yj - 0.1}] [expr {$sg * $sx($n) + 0.1}] [expr {$yj + 0.1}]
         }
         set ylo($n) $yj
+        if {![info exists yhi($n)]} { set yhi($n) [expr {$yj + 0.5}] }
         set yj [expr {$yj - 1.0}]
     }
-    # divider and R16, bent, in a column each side of the spines
+    # divider, bent, in a column each side of the spines
     set yd [expr {$y5 - 44.0}]
     set ylo(VREF) 0.0
-    foreach nm {R11 R12 R16 R13 R14} x0 {-17.2 -17.2 -17.2 8.5 8.5} dy {0 -28.0 -56.0 0 -28.0} \
-        nets {{VREF VB3} {VB3 VB2} {VREF VB4} {VB2 VB1} {VB1 VSS}} sg {-1 -1 -1 1 1} {
+    foreach nm {R11 R12 R13 R14} x0 {-17.2 -17.2 8.5 8.5} dy {0 -28.0 0 -28.0} \
+        nets {{VREF VD3} {VD3 VD2} {VD2 VD1} {VD1 VSS}} sg {-1 -1 1 1} {
         foreach t [bent $nm rhigh 0.5 309 12 $x0 [expr {$yd + $dy}]] n $nets {
             tie $t 1 [expr {$sg * $sx($n)}]
             set ylo($n) [expr {min($ylo($n), [lindex $t 1])}]
         }
     }
-    # tap filters, 82 um as 2 x 2 units of 41 um (MIM.g), two rows a
-    # side; the upper row's bottom plates go to VSS on Metal5 above the
-    # lower row's top plate ties
-    set yc [expr {$y5 - 58.3}]
-    foreach nm {C14 C11 C13 C12} n {VB4 VB1 VB3 VB2} sg {-1 1 -1 1} dy {0 0 -92.0 -92.0} \
+    # tap filter caps, 15 pF as 2 x 3 units of 41 um (MIM.g), two rows
+    # a side; the upper row's bottom plates go to VSS on Metal5 above
+    # the lower row's top plate ties
+    set yc [expr {$y5 - 16.3 - 63.5}]
+    foreach nm {C14 C11 C13 C12} n {VB4 VB1 VB3 VB2} sg {-1 1 -1 1} dy {0 0 -135.0 -135.0} \
         dt {30.0 30.0 20.0 20.0} db {30.0 30.0 0 0} {
-        set x [expr {$sg * 61.5}]
-        lassign [mim $nm 41 $x [expr {$yc + $dy}] [expr {-$sg * $dt}] [expr {-$sg * $db}] 2 2] t b
+        set x [expr {$sg * 72.5}]
+        lassign [mim $nm 41 $x [expr {$yc + $dy}] [expr {-$sg * $dt}] [expr {-$sg * $db}] 2 3] t b
         vias {*}$t 5 6
         tie5 $t [expr {$sg * $sx($n)}]
         set ylo($n) [expr {min($ylo($n), [lindex $t 1])}]
-        if {$dy == 0} {
-            tie5 $b [expr {$sg * $sx(VSS)}]
-        } else {
-            vias {*}$b 3 5
-            set ybot [lindex $b 1]
+        tie5 $b [expr {$sg * $sx(VSS)}]
+        set yr [lindex $b 1]
+    }
+    set yc11 [expr {$yc + 63.5}]
+    # tap filters' resistors in a row under the caps, 73 legs of 54 um;
+    # the inner two sit 1.5 um lower so that no two rails share a height
+    set yf [expr {$yr - 3.0 - 55.8}]
+    foreach nm {R16 R19 R17 R18} x0 {-114.0 -62.0 11.0 63.0} dy {0 -1.5 -1.5 0} \
+        nets {{VREF VB4} {VD3 VB3} {VD1 VB1} {VD2 VB2}} sg {-1 -1 1 1} {
+        foreach t [bent $nm rhigh 0.5 4017 72 $x0 [expr {$yf + $dy}]] n $nets {
+            tie $t 1 [expr {$sg * $sx($n)}]
+            set ylo($n) [expr {min($ylo($n), [lindex $t 1])}]
         }
     }
+    set ybot [expr {$yf - 5.0}]
+    # C15's VSS plate onto C11's
+    rect metal5 47.5 $yc11 48.5 $yc15
     # spines, rail and pins
     set ymin [expr {$ybot - 1.5}]
     set ylo(VSS) [expr {$ymin + 0.5}]
@@ -957,7 +979,7 @@ proc draw_cabo_varactor {} {
     }
     vwire metal4 -$sx(VREF) [expr {$ylo(VREF) - 0.5}] 0.0
     pin VREF metal4 [expr {-$sx(VREF) - 0.2}] -0.4 [expr {-$sx(VREF) + 0.2}] 0.0
-    pin VSS metal3 -104.0 $ymin 104.0 [expr {$ybot + 1.5}]
+    pin VSS metal3 -115.0 $ymin 115.0 [expr {$ybot + 1.5}]
     foreach sg {-1 1} { vias [expr {$sg * $sx(VSS)}] $ybot 3 4 }
 }
 

@@ -148,53 +148,78 @@ C {devices/lab_pin.sym} 6880 100 0 0 {name=l79 lab=VG}
 C {devices/lab_pin.sym} 6920 130 0 0 {name=l80 lab=ON5}
 C {devices/lab_pin.sym} 6920 100 0 0 {name=l81 lab=VSS}
 T {as M9, separate instance for matching} 6880 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7400 -200 0 0 {name=R9 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7400 -200 0 0 {name=R9 w=0.5e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 7400 -230 0 0 {name=l82 lab=VB4}
 C {devices/lab_pin.sym} 7400 -170 0 0 {name=l83 lab=OP5}
-T {as R1} 7380 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7400 100 0 0 {name=R10 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.5 kohm, half of R1: segment 5 is steepest where code 7 reaches 5.85 GHz, and there its channel
+nodes set -116 dBc/Hz at 6.5 kohm. At code 0 it costs little loop gain} 7380 -155 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7400 100 0 0 {name=R10 w=0.5e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 7400 70 0 0 {name=l84 lab=VB4}
 C {devices/lab_pin.sym} 7400 130 0 0 {name=l85 lab=ON5}
-T {as R1} 7380 145 0 0 0.2 0.2 {}
-T {Tap divider from VREF, four equal resistors for ratio matching} -20 540 0 0 0.2 0.2 {}
+T {as R9} 7380 145 0 0 0.2 0.2 {}
+T {Tap divider from VREF, four equal resistors for ratio matching; each tap filtered into VBk} -20 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 700 0 0 {name=R11 w=0.5e-6 l=309e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l86 lab=VREF}
-C {devices/lab_pin.sym} 0 730 0 0 {name=l87 lab=VB3}
-T {1 Mohm: 0.14 uA, 3 mV drop on VREF from its 20 kohm source} -20 745 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 730 0 0 {name=l87 lab=VD3}
+T {1 Mohm: 0.14 uA, 3 mV drop on VREF from its 20 kohm source. No caps on the taps: the filters below do it} -20 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 400 700 0 0 {name=R12 w=0.5e-6 l=309e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 670 0 0 {name=l88 lab=VB3}
-C {devices/lab_pin.sym} 400 730 0 0 {name=l89 lab=VB2}
+C {devices/lab_pin.sym} 400 670 0 0 {name=l88 lab=VD3}
+C {devices/lab_pin.sym} 400 730 0 0 {name=l89 lab=VD2}
 T {as R11} 380 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 700 0 0 {name=R13 w=0.5e-6 l=309e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 800 670 0 0 {name=l90 lab=VB2}
-C {devices/lab_pin.sym} 800 730 0 0 {name=l91 lab=VB1}
+C {devices/lab_pin.sym} 800 670 0 0 {name=l90 lab=VD2}
+C {devices/lab_pin.sym} 800 730 0 0 {name=l91 lab=VD1}
 T {as R11} 780 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1200 700 0 0 {name=R14 w=0.5e-6 l=309e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1200 670 0 0 {name=l92 lab=VB1}
+C {devices/lab_pin.sym} 1200 670 0 0 {name=l92 lab=VD1}
 C {devices/lab_pin.sym} 1200 730 0 0 {name=l93 lab=VSS}
 T {as R11} 1180 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=C11 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1800 700 0 0 {name=C11 model=cap_cmim w=82e-6 l=123e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 670 0 0 {name=l94 lab=VB1}
 C {devices/lab_pin.sym} 1800 730 0 0 {name=l95 lab=VSS}
-T {10 pF: tap noise moves both sides of a segment at once. Also the return of the tank's common-mode
-noise that the MIM caps put on the channel nodes; at 3 pF the taps were the second FM term} 1780 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 700 0 0 {name=C12 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+T {15 pF with R17: tap noise moves both sides of a segment at once, so its own R C^2 is 28 times the
+1 Mohm into 10 pF that gave -83 dBc/Hz at 100 kHz. 15 pF is what the chip's MIM area (MIM.gR) leaves.
+Also the return of the tank's common-mode noise that the MIM caps put on the channel nodes} 1780 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 700 0 0 {name=C12 model=cap_cmim w=82e-6 l=123e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 670 0 0 {name=l96 lab=VB2}
 C {devices/lab_pin.sym} 2600 730 0 0 {name=l97 lab=VSS}
 T {as C11} 2580 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3400 700 0 0 {name=C13 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3400 700 0 0 {name=C13 model=cap_cmim w=82e-6 l=123e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3400 670 0 0 {name=l98 lab=VB3}
 C {devices/lab_pin.sym} 3400 730 0 0 {name=l99 lab=VSS}
 T {as C11} 3380 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4200 700 0 0 {name=R15 w=1e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4200 700 0 0 {name=R15 w=4e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4200 670 0 0 {name=l100 lab=VTUNE}
 C {devices/lab_pin.sym} 4200 730 0 0 {name=l101 lab=VG}
-T {840 ohm, under the 1 kohm limit; VG is a virtual ground for the differential mode} 4180 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 5000 700 0 0 {name=R16 w=0.5e-6 l=309e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {50 ohm: its noise with the pin's 100 ohm drive is the gates' FM term (840 ohm gave -115.6 dBc/Hz).
+VG is a virtual ground for the differential mode; R20 and C15 damp the common mode} 4180 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 5000 700 0 0 {name=R16 w=0.5e-6 l=4017e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5000 670 0 0 {name=l102 lab=VREF}
 C {devices/lab_pin.sym} 5000 730 0 0 {name=l103 lab=VB4}
-T {1 Mohm with C14: VREF carries 7 nV/rtHz of bias noise at 1 MHz. No DC current, so VB4 = VREF} 4980 745 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5600 700 0 0 {name=C14 model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
+T {12 Mohm with C14, 0.9 kHz: VREF's flicker noise led at 100 kHz. No DC current, so VB4 = VREF} 4980 745 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5600 700 0 0 {name=C14 model=cap_cmim w=82e-6 l=123e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5600 670 0 0 {name=l104 lab=VB4}
 C {devices/lab_pin.sym} 5600 730 0 0 {name=l105 lab=VSS}
 T {as C11} 5580 745 0 0 0.2 0.2 {}
+T {Tap filters, VDk to VBk} -20 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=R17 w=0.5e-6 l=4017e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 1170 0 0 {name=l106 lab=VD1}
+C {devices/lab_pin.sym} 0 1230 0 0 {name=l107 lab=VB1}
+T {12 Mohm into C11: corner 0.85 kHz with the divider; no DC current, so VB1 = VD1} -20 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 400 1200 0 0 {name=R18 w=0.5e-6 l=4017e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 1170 0 0 {name=l108 lab=VD2}
+C {devices/lab_pin.sym} 400 1230 0 0 {name=l109 lab=VB2}
+T {as R17, into C12} 380 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 800 1200 0 0 {name=R19 w=0.5e-6 l=4017e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l110 lab=VD3}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l111 lab=VB3}
+T {as R17, into C13} 780 1245 0 0 0.2 0.2 {}
+T {Common-mode damper on the gates} 1580 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1200 0 0 {name=R20 w=1e-6 l=3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1600 1170 0 0 {name=l112 lab=VG}
+C {devices/lab_pin.sym} 1600 1230 0 0 {name=l113 lab=VGD}
+T {840 ohm, the old gate resistor's value, now to VSS through C15 so that it makes no noise at 1 MHz} 1580 1245 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 1200 0 0 {name=C15 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2200 1170 0 0 {name=l114 lab=VGD}
+C {devices/lab_pin.sym} 2200 1230 0 0 {name=l115 lab=VSS}
+T {0.86 pF: 13 ohm at 14 GHz, the common-mode resonance, against R20; 185 kohm at 1 MHz} 2180 1245 0 0 0.2 0.2 {}
