@@ -872,8 +872,6 @@ proc draw_cabo_varactor {} {
     cellname create cabo_varactor
     load cabo_varactor
     units microns
-    # segment 5's channel resistors are 6.5 um: it is the steepest
-    # segment where code 7 reaches the band's top
     set lv {VSS VB1 VB2 VB3 VB4 VD1 VD2 VD3}
     array set sx {VSS 1.0 VB1 2.0 VB2 3.0 VB3 4.0 VREF 5.0 VB4 6.0 VD1 7.0 VD2 8.0 VD3 9.0}
     set xt 21.7
@@ -888,9 +886,8 @@ proc draw_cabo_varactor {} {
             mos M$nm sg13_lv_nmos 12 0.7 3 [expr {$sg * 11.5}] $y $o $xo 0 $xo [expr {$sg * $sx(VSS)}]
             # channel resistor: foot fixed below the MOS, head riser on
             # Metal2 to clear the gate rail whatever its length
-            set l [expr {$k == 5 ? 6.5 : $var_rch_l}]
-            set yr [expr {$y - 3.8 + $l / 2.0}]
-            lassign [res R$nm $var_rch_kind $var_rch_w $l [expr {$sg * 7.5}] $yr] t b
+            set yr [expr {$y - 3.8 + $var_rch_l / 2.0}]
+            lassign [res R$nm $var_rch_kind $var_rch_w $var_rch_l [expr {$sg * 7.5}] $yr] t b
             set yl [expr {max([lindex $t 1], $y + 3.0)}]
             vwire metal2 [lindex $t 0] [lindex $t 1] $yl 0.3
             tie [list [lindex $t 0] $yl] 2 [expr {$sg * $lvl}]

@@ -148,15 +148,14 @@ C {devices/lab_pin.sym} 6880 100 0 0 {name=l79 lab=VG}
 C {devices/lab_pin.sym} 6920 130 0 0 {name=l80 lab=ON5}
 C {devices/lab_pin.sym} 6920 100 0 0 {name=l81 lab=VSS}
 T {as M9, separate instance for matching} 6880 145 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7400 -200 0 0 {name=R9 w=0.5e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7400 -200 0 0 {name=R9 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 7400 -230 0 0 {name=l82 lab=VB4}
 C {devices/lab_pin.sym} 7400 -170 0 0 {name=l83 lab=OP5}
-T {3.5 kohm, half of R1: segment 5 is steepest where code 7 reaches 5.85 GHz, and there its channel
-nodes set -116 dBc/Hz at 6.5 kohm. At code 0 it costs little loop gain} 7380 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 7400 100 0 0 {name=R10 w=0.5e-6 l=6.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {as R1} 7380 -155 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 7400 100 0 0 {name=R10 w=0.5e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 7400 70 0 0 {name=l84 lab=VB4}
 C {devices/lab_pin.sym} 7400 130 0 0 {name=l85 lab=ON5}
-T {as R9} 7380 145 0 0 0.2 0.2 {}
+T {as R1} 7380 145 0 0 0.2 0.2 {}
 T {Tap divider from VREF, four equal resistors for ratio matching; each tap filtered into VBk} -20 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 700 0 0 {name=R11 w=0.5e-6 l=309e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 670 0 0 {name=l86 lab=VREF}

@@ -13,7 +13,7 @@ CABO model: low-frequency nodes that move the frequency, at one code and tune
 .include pins.inc
 iprobe x1.tn x1.tp dc 0 ac {probe_ac}
 
-* tune: the varactor gates, behind the 780 ohm gate resistor and the pin's 100 ohm
+* tune: the varactor gates, behind the gate resistor and the pin's 100 ohm
 vn_tune n_tune x1.xvco.xcore.xvaractor_vg 0
 vn_op1 n_op1 x1.xvco.xcore.xvaractor_op1 0
 vn_on1 n_on1 x1.xvco.xcore.xvaractor_on1 0
@@ -46,10 +46,10 @@ ipert_op4 0 n_op4 dc {ip_op4 * 1u} ac {ac_op4}
 ipert_on4 0 n_on4 dc {ip_on4 * 1u} ac {ac_on4}
 ipert_op5 0 n_op5 dc {ip_op5 * 1u} ac {ac_op5}
 ipert_on5 0 n_on5 dc {ip_on5 * 1u} ac {ac_on5}
-ipert_vb1 0 n_vb1 dc {ip_vb1 * 10n} ac {ac_vb1}
-ipert_vb2 0 n_vb2 dc {ip_vb2 * 10n} ac {ac_vb2}
-ipert_vb3 0 n_vb3 dc {ip_vb3 * 10n} ac {ac_vb3}
-ipert_vb4 0 n_vb4 dc {ip_vb4 * 10n} ac {ac_vb4}
+ipert_vb1 0 n_vb1 dc {ip_vb1 * 1n} ac {ac_vb1}
+ipert_vb2 0 n_vb2 dc {ip_vb2 * 1n} ac {ac_vb2}
+ipert_vb3 0 n_vb3 dc {ip_vb3 * 1n} ac {ac_vb3}
+ipert_vb4 0 n_vb4 dc {ip_vb4 * 1n} ac {ac_vb4}
 ipert_vref 0 n_vref dc {ip_vref * 0.5u} ac {ac_vref}
 iback_op2 n_vb1 0 dc {ip_op2 * 1u}
 iback_on2 n_vb1 0 dc {ip_on2 * 1u}

@@ -12,5 +12,6 @@ own netlist before the core's top cell existed (`drawn-core.md` has the top cell
 | 0.666 um rppd width | off the 5 nm grid | drawn 0.665 um (0.15% off) |
 | The kit's rsil PCell has no bends | the tap's 236 um RREF can't be folded as one device | two straight 118 um segments joined on Metal1; LVS adds them into one length, and the extracted netlist carries the second pair of heads, 0.55% more resistance |
 
-The 10 pF divider taps and VB4 filter of the varactor (82 x 82 um) are over the MIM.g area too
-and are drawn as 2 x 2 units of 41 um.
+The varactor's 15 pF tap filters (82 x 123 um) are over the MIM.g area too and are drawn as
+2 x 3 units of 41 um. The whole chip's MIM area has a limit of its own (MIM.gR, 174800 um2),
+which the core now uses to within 3000 um2 (`varactor-bias-filters.md`).

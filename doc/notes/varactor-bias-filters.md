@@ -1,0 +1,100 @@
+# Varactor bias: quiet taps and gates, slow to settle
+
+## Design
+
+The divider of VREF (four 1 Mohm rhigh) now has no capacitors on its taps VD1 to VD3. Each
+level reaches its segment's channel resistors through a filter of its own: 12 Mohm of rhigh
+(0.5 x 4017 um, no DC current) into 15 pF of cap_cmim, VD1 to VD3 into VB1 to VB3 and VREF into
+VB4, a corner of 0.85 to 0.9 kHz. The gate resistor is 50 ohm of rppd (4 x 0.5 um) instead of
+840 ohm; a damper of 840 ohm rppd and 0.86 pF cap_cmim from VG to VSS keeps the common mode's
+loss at RF and makes no noise at 1 MHz, where the capacitor is 185 kohm. The channel resistors stay
+6.5 kohm (below).
+
+| Node | Before | After |
+|---|---|---|
+| VG | 840 ohm from VTUNE | 50 ohm from VTUNE, 840 ohm + 0.86 pF to VSS |
+| VB1 to VB3 | divider taps, 10 pF each | VD1 to VD3 through 12 Mohm into 15 pF |
+| VB4 | VREF through 1 Mohm into 10 pF | VREF through 12 Mohm into 15 pF |
+
+The cell grew from 208.2 x 283.6 um to 230.2 x 433.4 um: the caps are 2 x 3 units of 41 um
+(MIM.g) in two rows a side, and the four filter resistors lie in a row under them. The core grew
+from 558 x 1116.6 um to 558 x 1266.4 um.
+
+## Results
+
+Phase noise terms from the model bench at tt on the extracted core (`build/runs/model0` before,
+`build/runs/model2` after, `signoff sim signoff/cabo.toml model --corner tt -j 2`), in dBc/Hz at
+the worst point (code 7, VTUNE 0.79 V) unless a code is named:
+
+| Term | Before, 1 MHz | Before, 100 kHz | After, 1 MHz | After, 100 kHz | Target of step 5 |
+|---|---|---|---|---|---|
+| tune | -115.6 | -95.6 | -123.5 | -103.5 | -126 at 1 MHz |
+| op5, on5 | -116.1, -116.0 | -88.0, -87.9 | -118.9, -118.8 | -97.8, -97.7 | -118 at 1 MHz |
+| op3, on3 (code 6) | -118.4, -118.3 | -90.4, -90.3 | -118.8, -118.7 | -98.3, -98.1 | -118 at 1 MHz |
+| vb4 | -121.4 | -82.6 | -127.2 | -98.0 | -124 at 1 MHz, -95 at 100 kHz |
+| vb2 (code 6) | -122.2 | -84.7 | -129.7 | -100.7 | as vb4 |
+| vref | -133.6 | -81.9 | -133.8 | -90.0 | -95 at 100 kHz |
+| total, worst point | -107.4 | -76.7 | -109.1 (code 6) | -83.0 | |
+
+The gates stay 2.5 dB short: K is 598 MHz/V there, and the pin's own 100 ohm alone gives
+-125.3 dBc/Hz; the rest needs a lower peak Kvco at code 7. VREF stays 5 dB short: of its
+39 MHz/V at 100 kHz, 38 MHz/V is the bank's own dependence on VREF (the model's unfiltered
+part), which the varactor's filters cannot reach; they leave 4.5 MHz/V.
+
+The model bench's DC test current into the taps was 10 nA, sized for the old 1 Mohm taps. Into
+12 Mohm it stepped each tap by 130 mV, and the C-V's curvature over that step gave the taps'
+unfiltered part errors of up to 170 MHz/V. It is 1 nA now (13 mV); `build/runs/model1` has the
+run with 10 nA.
+
+Open-loop rows on the extracted core (`signoff sim signoff/cabo.toml openloop --corner C
+--samples 0 -j 1`, runs `build/runs/ol_ss2`, `ol_tt`, `ol_ff`):
+
+| Row | Limit | Before (CI of 70b9aa2) | After |
+|---|---|---|---|
+| coverage_low | at most 5.09 GHz | 5.049 (ff_hot) | 5.052 (ff_hot) |
+| coverage_high | at least 5.91 GHz | 5.981 (ss_cold) | 5.983 (ss_cold) |
+| overlap | at least 50 MHz | 113.4 (ss_cold) | 114.3 (ss_cold) |
+| loop_gain, ss, 1.08 V, 85 C | at least 6 dB | 6.59 | 6.54 |
+| upper_half_tuning | at least 100 MHz/V | 116.8 (ff_hot) | 115.4 (ff_hot) |
+| common_mode | at most 0 dB | -7.33 (ss_cold) | -7.25 (ss_cold) |
+
+The gates' common mode, in-phase open loop at every code and both tune ends, ss_cold
+(`python3 -m cabo.cmtune build/runs/ol_ss2/spec/openloop/ss_cold`), with VTUNE driven three
+ways: the bench's 100 ohm, a short (a loop filter's capacitor at RF), and 100 ohm behind 5 nH
+(a long wire to it):
+
+| VTUNE drive | Before (840 ohm) | After (50 ohm, damper) |
+|---|---|---|
+| 100 ohm | CM_OLD_BENCH | -7.25 dB |
+| short | CM_OLD_SHORT | -7.24 dB |
+| 100 ohm + 5 nH | CM_OLD_WIRE | -7.04 dB |
+
+Settling from IREF's step (schematic cells of the bias, varactor and bank, code 7, VTUNE 0.79 V;
+`python3 -m cabo.settle`), the frequency error taken as the sum of each tap's and VREF's DC
+sensitivity at tt times its distance from its final value:
+
+| Corner | VREF within 16 mV | VB4 within 16 mV | Frequency within 10 MHz |
+|---|---|---|---|
+| tt | 9.5 us | 0.72 ms | 0.77 ms |
+| ss_cold | 11.8 us | 1.17 ms | 1.25 ms |
+| ff_hot | 7.5 us | 0.41 ms | 0.43 ms |
+
+Before, the taps settled in 10 to 20 us. The calibration's settle count must cover 1.25 ms.
+
+## Failures met
+
+The chip's MIM area. 20 pF taps (2 x 4 units) put the core at 185829 um2 of MIM against the
+kit's 174800 um2 for a whole chip (MIM.gR), which the DRC deck counts as an error. The taps are
+15 pF and the resistors 12 Mohm instead of 9 Mohm, for the same R C^2; the core now uses
+171805 um2, 3000 um2 under the limit, and the filters settle 1.3 times slower.
+
+TopMetal1 width at the damper. C15's top-plate exit hung 1 um past the plate, and the step left
+a 1.6 um wide piece (TM1.a, 1.64 um). The exit now starts inside the plate.
+
+Fast charge. Switches across the four filter resistors, on until a 20 us RC copy of VREF turns an
+NMOS on, were simulated on the schematic cells: VB4 came within 16 mV in 22 us, but VB1 to VB3
+still took 0.5 ms at tt, since with the switches on the divider's 1 Mohm sections charge all
+three 15 pF at once, a slowest mode of about 23 us. The switches would have to stay on for about
+100 us, and a timer of that length from VREF needs about 7 pF of MIM, which MIM.gR does not
+leave; a low-resistance divider switched on for the start would load VREF's 20.9 kohm source by
+several per cent and leave VB4 off by as much when it turns off. Not built.
