@@ -22,52 +22,58 @@ from 558 x 1116.6 um to 558 x 1266.4 um.
 
 ## Results
 
-Phase noise terms from the model bench at tt on the extracted core (`build/runs/model0` before,
-`build/runs/model2` after, `signoff sim signoff/cabo.toml model --corner tt -j 2`), in dBc/Hz at
-the worst point (code 7, VTUNE 0.79 V) unless a code is named:
+Phase noise terms from the model bench at tt on the extracted core (`signoff sim
+signoff/cabo.toml model --corner tt -j 2`; `build/runs/model0` before, `build/runs/model3`
+after), in dBc/Hz at the worst point (code 7, VTUNE 0.79 V) unless a code is named:
 
 | Term | Before, 1 MHz | Before, 100 kHz | After, 1 MHz | After, 100 kHz | Target of step 5 |
 |---|---|---|---|---|---|
-| tune | -115.6 | -95.6 | -123.5 | -103.5 | -126 at 1 MHz |
-| op5, on5 | -116.1, -116.0 | -88.0, -87.9 | -118.9, -118.8 | -97.8, -97.7 | -118 at 1 MHz |
-| op3, on3 (code 6) | -118.4, -118.3 | -90.4, -90.3 | -118.8, -118.7 | -98.3, -98.1 | -118 at 1 MHz |
-| vb4 | -121.4 | -82.6 | -127.2 | -98.0 | -124 at 1 MHz, -95 at 100 kHz |
-| vb2 (code 6) | -122.2 | -84.7 | -129.7 | -100.7 | as vb4 |
-| vref | -133.6 | -81.9 | -133.8 | -90.0 | -95 at 100 kHz |
-| total, worst point | -107.4 | -76.7 | -109.1 (code 6) | -83.0 | |
+| tune | -115.6 | -95.6 | -123.7 | -103.7 | -126 at 1 MHz |
+| op5, on5 | -116.1, -116.0 | -88.0, -87.9 | -116.7, -116.6 | -96.1, -96.0 | -118 at 1 MHz |
+| vb4 | -121.4 | -82.6 | -127.7 | -98.5 | -124 at 1 MHz, -95 at 100 kHz |
+| vb2 (code 6) | -122.2 | -84.7 | -130.3 | -101.4 | as vb4 |
+| vref | -133.6 | -81.9 | -133.6 | -89.8 | -95 at 100 kHz |
+| total, worst point | -107.4 | -76.7 | -108.8 | -82.6 | |
 
-The gates stay 2.5 dB short: K is 598 MHz/V there, and the pin's own 100 ohm alone gives
--125.3 dBc/Hz; the rest needs a lower peak Kvco at code 7. VREF stays 5 dB short: of its
-39 MHz/V at 100 kHz, 38 MHz/V is the bank's own dependence on VREF (the model's unfiltered
-part), which the varactor's filters cannot reach; they leave 4.5 MHz/V.
+The gates stay 2.3 dB short: K is 584 MHz/V there, and the pin's own 100 ohm alone gives
+-125.5 dBc/Hz; the rest needs a lower peak Kvco at code 7. VREF stays short: of its 39 MHz/V at
+100 kHz, 38 MHz/V is the bank's own dependence on VREF (the model's unfiltered part), which the
+varactor's filters cannot reach; they leave 4.5 MHz/V. The channel nodes stay 1.3 dB short
+(below, segment 5). The whole, -108.8 dBc/Hz at 1 MHz, now meets the -108 stretch at tt.
 
 The model bench's DC test current into the taps was 10 nA, sized for the old 1 Mohm taps. Into
 12 Mohm it stepped each tap by 130 mV, and the C-V's curvature over that step gave the taps'
-unfiltered part errors of up to 170 MHz/V. It is 1 nA now (13 mV); `build/runs/model1` has the
-run with 10 nA.
+unfiltered part errors of up to 170 MHz/V (`build/runs/model1`). It is 1 nA now (13 mV).
+
+At ff_hot the model bench stops in one driven transient (1.32 V, -40 C, 5.2 GHz, 1.6 V):
+"timestep too small" in the buffer's xqp1 at 1.05 ns, just after the drive's ramp
+(`build/runs/model3_ff`). The same run converged with the earlier netlist of this note's
+segment 5 failure; nothing in the varactor moves within that nanosecond, so the deck needs a
+convergence aid. The taps' terms at ff_hot are therefore not measured.
 
 Open-loop rows on the extracted core (`signoff sim signoff/cabo.toml openloop --corner C
---samples 0 -j 1`, runs `build/runs/ol_ss2`, `ol_tt`, `ol_ff`):
+--samples 0 -j 1`; `build/runs/ol_ss3`, `ol_tt`, `ol_ff`; tt and ff_hot ran with segment 5 at
+3.5 kohm):
 
 | Row | Limit | Before (CI of 70b9aa2) | After |
 |---|---|---|---|
 | coverage_low | at most 5.09 GHz | 5.049 (ff_hot) | 5.052 (ff_hot) |
-| coverage_high | at least 5.91 GHz | 5.981 (ss_cold) | 5.983 (ss_cold) |
-| overlap | at least 50 MHz | 113.4 (ss_cold) | 114.3 (ss_cold) |
-| loop_gain, ss, 1.08 V, 85 C | at least 6 dB | 6.59 | 6.54 |
+| coverage_high | at least 5.91 GHz | 5.981 (ss_cold) | 5.981 (ss_cold) |
+| overlap | at least 50 MHz | 113.4 (ss_cold) | 113.3 (ss_cold) |
+| loop_gain, ss, 1.08 V, 85 C | at least 6 dB | 6.59 | 6.59 |
 | upper_half_tuning | at least 100 MHz/V | 116.8 (ff_hot) | 115.4 (ff_hot) |
-| common_mode | at most 0 dB | -7.33 (ss_cold) | -7.25 (ss_cold) |
+| common_mode | at most 0 dB | -7.33 (ss_cold) | -7.27 (ss_cold) |
 
-The gates' common mode, in-phase open loop at every code and both tune ends, ss_cold
-(`python3 -m cabo.cmtune build/runs/ol_ss2/spec/openloop/ss_cold`), with VTUNE driven three
-ways: the bench's 100 ohm, a short (a loop filter's capacitor at RF), and 100 ohm behind 5 nH
-(a long wire to it):
+The gates' common mode: the in-phase open loop at every code and both tune ends, ss_cold
+(`python3 -m cabo.cmtune RUN/spec/openloop/ss_cold`), with VTUNE driven three ways: the bench's
+100 ohm, a short (a loop filter's capacitor at RF), and 100 ohm behind 5 nH (a long wire to it).
+Largest in-phase gain at zero phase:
 
 | VTUNE drive | Before (840 ohm) | After (50 ohm, damper) |
 |---|---|---|
-| 100 ohm | CM_OLD_BENCH | -7.25 dB |
-| short | CM_OLD_SHORT | -7.24 dB |
-| 100 ohm + 5 nH | CM_OLD_WIRE | -7.04 dB |
+| 100 ohm | -7.20 dB | -7.25 dB |
+| short | -7.18 dB | -7.24 dB |
+| 100 ohm + 5 nH | -7.21 dB | -7.04 dB |
 
 Settling from IREF's step (schematic cells of the bias, varactor and bank, code 7, VTUNE 0.79 V;
 `python3 -m cabo.settle`), the frequency error taken as the sum of each tap's and VREF's DC
@@ -75,9 +81,9 @@ sensitivity at tt times its distance from its final value:
 
 | Corner | VREF within 16 mV | VB4 within 16 mV | Frequency within 10 MHz |
 |---|---|---|---|
-| tt | 9.5 us | 0.72 ms | 0.77 ms |
-| ss_cold | 11.8 us | 1.17 ms | 1.25 ms |
-| ff_hot | 7.5 us | 0.41 ms | 0.43 ms |
+| tt | 11 us | 0.72 ms | 0.77 ms |
+| ss_cold | 13 us | 1.17 ms | 1.25 ms |
+| ff_hot | 8 us | 0.41 ms | 0.43 ms |
 
 Before, the taps settled in 10 to 20 us. The calibration's settle count must cover 1.25 ms.
 
@@ -85,8 +91,8 @@ Before, the taps settled in 10 to 20 us. The calibration's settle count must cov
 
 The chip's MIM area. 20 pF taps (2 x 4 units) put the core at 185829 um2 of MIM against the
 kit's 174800 um2 for a whole chip (MIM.gR), which the DRC deck counts as an error. The taps are
-15 pF and the resistors 12 Mohm instead of 9 Mohm, for the same R C^2; the core now uses
-171805 um2, 3000 um2 under the limit, and the filters settle 1.3 times slower.
+15 pF and the resistors 12 Mohm instead of 9 Mohm, whose R C^2 is 1.4 dB less; the core now
+uses 171805 um2, 3000 um2 under the limit, and the filters settle 1.3 times slower.
 
 TopMetal1 width at the damper. C15's top-plate exit hung 1 um past the plate, and the step left
 a 1.6 um wide piece (TM1.a, 1.64 um). The exit now starts inside the plate.
@@ -98,3 +104,10 @@ three 15 pF at once, a slowest mode of about 23 us. The switches would have to s
 100 us, and a timer of that length from VREF needs about 7 pF of MIM, which MIM.gR does not
 leave; a low-resistance divider switched on for the start would load VREF's 20.9 kohm source by
 several per cent and leave VB4 off by as much when it turns off. Not built.
+
+Segment 5's channel resistors at 3.5 kohm. Halving them brought op5 and on5 to -118.9 and
+-118.8 dBc/Hz at tt (`build/runs/model2`) for 0.05 dB of loop gain at ss, 85 C, but the tank's
+conductance then bent sharply at VTUNE 0.84 V at ff, -40 C, 1.32 V, and the model's C-V fit
+missed it by 5.3 uS against the 3 uS it allows, at every code (`build/runs/model2_ff`): the model
+bench stopped at ff_hot. They are back at 6.5 kohm. The channel nodes need either a fit whose
+knees follow a sharper loss step or a flatter C-V at code 7.
