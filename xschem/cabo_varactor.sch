@@ -195,7 +195,7 @@ VG is a virtual ground for the differential mode; R20 and C15 damp the common mo
 C {sg13g2_pr/rhigh.sym} 5000 700 0 0 {name=R16 w=0.5e-6 l=4017e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 5000 670 0 0 {name=l102 lab=VREF}
 C {devices/lab_pin.sym} 5000 730 0 0 {name=l103 lab=VB4}
-T {12 Mohm with C14, 0.9 kHz: VREF's flicker noise led at 100 kHz. No DC current, so VB4 = VREF} 4980 745 0 0 0.2 0.2 {}
+T {12 Mohm into C14, 0.9 kHz, as R17 but from VREF itself. No DC current, so VB4 = VREF} 4980 745 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 5600 700 0 0 {name=C14 model=cap_cmim w=82e-6 l=123e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 5600 670 0 0 {name=l104 lab=VB4}
 C {devices/lab_pin.sym} 5600 730 0 0 {name=l105 lab=VSS}

@@ -65,15 +65,16 @@ Open-loop rows on the extracted core (`signoff sim signoff/cabo.toml openloop --
 | common_mode | at most 0 dB | -7.33 (ss_cold) | -7.27 (ss_cold) |
 
 The gates' common mode: the in-phase open loop at every code and both tune ends, ss_cold
-(`python3 -m cabo.cmtune RUN/spec/openloop/ss_cold`), with VTUNE driven three ways: the bench's
+(`python3 -m cabo.cmtune build/runs/ol_ss3/spec/openloop/ss_cold`; before, the same on the base's
+extracted core), with VTUNE driven three ways: the bench's
 100 ohm, a short (a loop filter's capacitor at RF), and 100 ohm behind 5 nH (a long wire to it).
 Largest in-phase gain at zero phase:
 
 | VTUNE drive | Before (840 ohm) | After (50 ohm, damper) |
 |---|---|---|
-| 100 ohm | -7.20 dB | -7.25 dB |
-| short | -7.18 dB | -7.24 dB |
-| 100 ohm + 5 nH | -7.21 dB | -7.04 dB |
+| 100 ohm | -7.20 dB | -7.27 dB |
+| short | -7.18 dB | -7.26 dB |
+| 100 ohm + 5 nH | -7.21 dB | -7.06 dB |
 
 Settling from IREF's step (schematic cells of the bias, varactor and bank, code 7, VTUNE 0.79 V;
 `python3 -m cabo.settle`), the frequency error taken as the sum of each tap's and VREF's DC
