@@ -864,9 +864,10 @@ proc draw_cabo_tap {} {
 # cabo_varactor: five segments top down, each a row whose halves mirror about the axis:
 # cap under the tank bus, MOS, channel resistor, with VG on the axis
 # and the bias levels on spine pairs beside it. Below them the divider
-# and the tap filters' resistors in two columns beside the spines, and
-# the filter caps in two columns outside them; VTUNE and VREF at the
-# top, the gates' damper right of the segments, VSS rail at the bottom.
+# in two columns beside the spines, the tap filters' caps in two columns
+# outside it and their resistors in a row under the caps; VTUNE and VREF
+# at the top, the gates' damper right of the segments, VSS rail at the
+# bottom.
 proc draw_cabo_varactor {} {
     global var_rch_kind var_rch_w var_rch_l
     cellname create cabo_varactor
