@@ -7,7 +7,7 @@ CABO model: the closed VCO's tank driven by a differential sine, for the pair's 
 .include cells.spice
 .include levels.sp
 .include params.inc
-.option method=gear
+.option method=gear reltol=1e-4
 .include pins.inc
 bdrive x1.tp x1.tn v = {amp} * sin(2 * pi * {fdrive} * time) * min(1, time / 1n)
 ipert_vbt 0 x1.xvco.xcore.vbt dc {ip_vbt}
