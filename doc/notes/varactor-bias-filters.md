@@ -48,8 +48,9 @@ unfiltered part errors of up to 170 MHz/V (`build/runs/model1`). It is 1 nA now 
 At ff_hot the model bench stops in one driven transient (1.32 V, -40 C, 5.2 GHz, 1.6 V):
 "timestep too small" in the buffer's xqp1 at 1.05 ns, just after the drive's ramp
 (`build/runs/model3_ff`). The same run converged with the earlier netlist of this note's
-segment 5 failure; nothing in the varactor moves within that nanosecond, so the deck needs a
-convergence aid. The taps' terms at ff_hot are therefore not measured.
+segment 5 failure; nothing in the varactor moves within that nanosecond. With `reltol=1e-4` beside
+`method=gear` in `benches/model/drive.sp` that run converges (`build/runs/drive_try`), and the
+deck now has it; the figures at tt above came from the deck before it.
 
 Open-loop rows on the extracted core (`signoff sim signoff/cabo.toml openloop --corner C
 --samples 0 -j 1`; `build/runs/ol_ss3`, `ol_tt`, `ol_ff`; tt and ff_hot ran with segment 5 at
