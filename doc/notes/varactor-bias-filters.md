@@ -53,16 +53,15 @@ segment 5 failure; nothing in the varactor moves within that nanosecond. With `r
 deck now has it; the figures at tt above came from the deck before it.
 
 Open-loop rows on the extracted core (`signoff sim signoff/cabo.toml openloop --corner C
---samples 0 -j 1`; `build/runs/ol_ss3`, `ol_tt`, `ol_ff`; tt and ff_hot ran with segment 5 at
-3.5 kohm):
+--samples 0 -j 1`; `build/runs/ol_ss3` and `ol_ff3`):
 
 | Row | Limit | Before (CI of 70b9aa2) | After |
 |---|---|---|---|
-| coverage_low | at most 5.09 GHz | 5.049 (ff_hot) | 5.052 (ff_hot) |
+| coverage_low | at most 5.09 GHz | 5.049 (ff_hot) | 5.051 (ff_hot) |
 | coverage_high | at least 5.91 GHz | 5.981 (ss_cold) | 5.981 (ss_cold) |
 | overlap | at least 50 MHz | 113.4 (ss_cold) | 113.3 (ss_cold) |
 | loop_gain, ss, 1.08 V, 85 C | at least 6 dB | 6.59 | 6.59 |
-| upper_half_tuning | at least 100 MHz/V | 116.8 (ff_hot) | 115.4 (ff_hot) |
+| upper_half_tuning | at least 100 MHz/V | 116.8 (ff_hot) | 113.7 (ff_hot) |
 | common_mode | at most 0 dB | -7.33 (ss_cold) | -7.27 (ss_cold) |
 
 The gates' common mode: the in-phase open loop at every code and both tune ends, ss_cold
