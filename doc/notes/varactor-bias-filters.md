@@ -50,7 +50,10 @@ At ff_hot the model bench stops in one driven transient (1.32 V, -40 C, 5.2 GHz,
 (`build/runs/model3_ff`). The same run converged with the earlier netlist of this note's
 segment 5 failure; nothing in the varactor moves within that nanosecond. With `reltol=1e-4` beside
 `method=gear` in `benches/model/drive.sp` that run converges (`build/runs/drive_try`), and the
-deck now has it; the figures at tt above came from the deck before it.
+deck now has it; the figures at tt above came from the deck before it. At ff_hot with it
+(`build/runs/model5_ff`) the worst whole is -109.3 dBc/Hz at 1 MHz (-108.0 in the CI of 70b9aa2),
+the taps' worst 100 kHz term -99.4 (vb3, code 5), VREF's -91.4 (code 6) and the gates' worst
+1 MHz term -123.7 (code 5).
 
 Open-loop rows on the extracted core (`signoff sim signoff/cabo.toml openloop --corner C
 --samples 0 -j 1`; `build/runs/ol_ss3` and `ol_ff3`):
