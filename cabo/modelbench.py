@@ -48,7 +48,7 @@ DRIVE_NODES = {"vbt": ("ip_vbt", 0.25e-6, "v(x1.xvco.xcore.vbt)"), "ct": ("ip_ct
 # the entries of fmsum.sp's sum and of settle.sp's record
 SUM_NODES = DIRECT_NODES + ("vref", "vbt", "ct")
 # settle.sp's run, and the frequency error that counts as settled
-SETTLE_END = 1e-3
+SETTLE_END = 8e-3
 SETTLE_TOLERANCE = 10e6
 AMPLITUDES = np.linspace(0.05, 1.85, 181)
 

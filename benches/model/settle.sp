@@ -1,9 +1,9 @@
 CABO model: the bias nodes that move the frequency, settling after IREF starts
 * The whole VCO at one code and tune with IREF rising from 0 to 50 uA over 100 ns at t = 0,
-* through the pin's 10 Mohm, for long enough that the divider taps and VREF settle. ENABLE is
-* high from the start and there is no noise kick, so the pair stays at its operating point
-* (only the bias nodes matter here) and the run takes 0.5 us steps, a few seconds: at tt,
-* steps of 0.25 us moved the settling time by under 0.1 us. The nodes that touch the varactor
+* through the pin's 10 Mohm, for long enough that the varactor's tap filters (12 Mohm into
+* 15 pF, behind the divider) settle: 8 ms. ENABLE is high from the start and there is no noise
+* kick, so the pair stays at its operating point (only the bias nodes matter here) and the run
+* takes 2 us steps, a few seconds; the settling is a fraction of a millisecond to over one. The nodes that touch the varactor
 * or the pair directly are written, and VREF for the band bank.
 .include header.spice
 .include cells.spice
@@ -48,7 +48,7 @@ vn_ct n_ct x1.xvco.ct 0
 set wr_singlescale
 set wr_vecnames
 save v(n_tune) v(n_op1) v(n_on1) v(n_op2) v(n_on2) v(n_op3) v(n_on3) v(n_op4) v(n_on4) v(n_op5) v(n_on5) v(n_vref) v(n_vbt) v(n_ct)
-tran 0.5u 1m 0 0.5u
+tran 2u 8m 0 2u
 wrdata settle.txt v(n_tune) v(n_op1) v(n_on1) v(n_op2) v(n_on2) v(n_op3) v(n_on3) v(n_op4) v(n_on4) v(n_op5) v(n_on5) v(n_vref) v(n_vbt) v(n_ct)
 .endc
 .end
