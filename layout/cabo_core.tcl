@@ -38,8 +38,12 @@ set var_rch_l 12.5
 # Grid of 5 nm
 proc g {v} { return [expr {round($v * 200.0) / 200.0}] }
 
-# Paint one rectangle; s = -1 mirrors it to side P
+# The caller's coordinate expressions, evaluated in its own scope
+proc coords {args} { lmap v $args { uplevel 2 [list expr $v] } }
+
+# Paint one rectangle; s = -1 mirrors it to side P. Coordinates may be expressions.
 proc rect {layer x1 y1 x2 y2 {s 1}} {
+    lassign [coords $x1 $y1 $x2 $y2 $s] x1 y1 x2 y2 s
     if {$s < 0} { lassign [list [expr {-$x2}] [expr {-$x1}]] x1 x2 }
     box values [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
     paint $layer
@@ -48,16 +52,18 @@ proc rect {layer x1 y1 x2 y2 {s 1}} {
 # Via stack from metal lo up to metal hi over a rectangle (metal 6 and 7 are TopMetal1 and 2).
 # Each metal overhangs its cuts by the kit's end-cap, and TopMetal1 by 0.42 around TopVia1.
 proc via {lo hi x1 y1 x2 y2 {s 1}} {
+    lassign [coords $x1 $y1 $x2 $y2 $s] x1 y1 x2 y2 s
     for {set k $lo} {$k < $hi} {incr k} {
         set c [expr {$k == 5 ? 0.45 : $k == 6 ? 0.05 : 0.06}]
-        rect m$k [expr {$x1 - $c}] [expr {$y1 - $c}] [expr {$x2 + $c}] [expr {$y2 + $c}] $s
-        rect m[expr {$k + 1}] [expr {$x1 - $c}] [expr {$y1 - $c}] [expr {$x2 + $c}] [expr {$y2 + $c}] $s
+        rect m$k {$x1 - $c} {$y1 - $c} {$x2 + $c} {$y2 + $c} $s
+        rect m[expr {$k + 1}] {$x1 - $c} {$y1 - $c} {$x2 + $c} {$y2 + $c} $s
         rect via$k $x1 $y1 $x2 $y2 $s
     }
 }
 
 # Labelled port on metal
 proc pin {name layer x1 y1 x2 y2 {s 1}} {
+    lassign [coords $x1 $y1 $x2 $y2 $s] x1 y1 x2 y2 s
     rect $layer $x1 $y1 $x2 $y2 $s
     label $name c $layer
     select area label
@@ -115,10 +121,10 @@ proc place {cell name x y {s 1}} {
 # via2 onto the stripes of one kind (0 = drains, 1 = sources) under a Metal3 bar from y1 to y2.
 proc mos_bar {x y nf l kind y1 y2 {s 1}} {
     set p [expr {$l + 0.38}]
-    rect m3 [expr {$x - $nf / 2.0 * $p - 0.1}] $y1 [expr {$x + $nf / 2.0 * $p + 0.1}] $y2 $s
+    rect m3 {$x - $nf / 2.0 * $p - 0.1} $y1 {$x + $nf / 2.0 * $p + 0.1} $y2 $s
     for {set k $kind} {$k <= $nf} {incr k 2} {
         set xs [expr {$x + ($k - $nf / 2.0) * $p}]
-        rect via2 [expr {$xs - 0.1}] [expr {$y1 + 0.1}] [expr {$xs + 0.1}] [expr {$y2 - 0.1}] $s
+        rect via2 {$xs - 0.1} {$y1 + 0.1} {$xs + 0.1} {$y2 - 0.1} $s
     }
 }
 
@@ -129,37 +135,37 @@ proc mos_gate {x y nf l w xg {s 1} {sw 1.2}} {
     set d [expr {$x > $xg ? 1 : -1}]
     set e [expr {$x - $d * (($nf - 1) / 2.0 * $p - 0.1)}]
     foreach v {1 -1} {
-        rect m2 $xg [expr {$y + $v * ($w / 2.0 + 0.075)}] $e [expr {$y + $v * ($w / 2.0 + 0.365)}] $s
+        rect m2 $xg {$y + $v * ($w / 2.0 + 0.075)} $e {$y + $v * ($w / 2.0 + 0.365)} $s
     }
-    rect m2 $xg [expr {$y - $w / 2.0 - 0.365}] [expr {$xg + $d * $sw}] [expr {$y + $w / 2.0 + 0.365}] $s
+    rect m2 $xg {$y - $w / 2.0 - 0.365} {$xg + $d * $sw} {$y + $w / 2.0 + 0.365} $s
 }
 
 proc um {v} { format %.3f [expr {round($v / 0.005) * 0.005}] }
 
 proc hwire {layer x0 x1 y {w 0.3}} {
-    rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}]
+    rect $layer $x0 {$y - $w / 2.0} $x1 {$y + $w / 2.0}
 }
 
 proc vwire {layer x y0 y1 {w 0.4}} {
-    rect $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1
+    rect $layer {$x - $w / 2.0} $y0 {$x + $w / 2.0} $y1
 }
 
 # Via stack centred at x y from metal a up to metal b
 proc vias {x y a b} {
     for {set k $a} {$k < $b} {incr k} {
         if {$k <= 4} {
-            rect via$k [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            rect via$k {$x - 0.1} {$y - 0.1} {$x + 0.1} {$y + 0.1}
             foreach m [list $k [expr {$k + 1}]] {
-                rect metal$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect metal$m {$x - 0.2} {$y - 0.2} {$x + 0.2} {$y + 0.2}
             }
         } elseif {$k == 5} {
-            rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-            rect metal5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
-            rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+            rect via5 {$x - 0.31} {$y - 0.31} {$x + 0.31} {$y + 0.31}
+            rect metal5 {$x - 0.41} {$y - 0.41} {$x + 0.41} {$y + 0.41}
+            rect metal6 {$x - 1.0} {$y - 1.0} {$x + 1.0} {$y + 1.0}
         } else {
-            rect via6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 0.95}] [expr {$y + 0.95}]
-            rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-            rect metal7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+            rect via6 {$x - 0.95} {$y - 0.95} {$x + 0.95} {$y + 0.95}
+            rect metal6 {$x - 1.0} {$y - 1.0} {$x + 1.0} {$y + 1.0}
+            rect metal7 {$x - 1.0} {$y - 1.0} {$x + 1.0} {$y + 1.0}
         }
     }
 }
@@ -169,7 +175,7 @@ proc vias {x y a b} {
 # away.
 proc rail {x0 x1 y xs {h 0.3}} {
     hwire metal3 [expr {min($x0, $xs - 0.15)}] [expr {max($x1, $xs + 0.15)}] $y $h
-    rect via3 [expr {$xs - 0.1}] [expr {$y - 0.1}] [expr {$xs + 0.1}] [expr {$y + 0.1}]
+    rect via3 {$xs - 0.1} {$y - 0.1} {$xs + 0.1} {$y + 0.1}
 }
 
 # Terminal t = {x y} on metal a, up to Metal3 and on to the spine at xs
@@ -191,6 +197,29 @@ proc spines {names} {
     upvar sx sx
     set i 1
     foreach n $names { set sx($n) [expr {$i * 1.0}]; incr i }
+}
+
+# A leaf's spines from its bottom rail up to y = 2, its VDD rail on top and VSS rail below,
+# spanning x1 to x2, and a stub with the port on each spine of `down` (bottom) and `up` (top)
+proc leaf_rails {x1 x2 ymin down up} {
+    upvar sx sx
+    foreach n [array names sx] {
+        vwire metal4 $sx($n) [expr {$ymin - 2.0}] 2.0
+    }
+    pin VDD metal3 $x1 2.0 $x2 5.0
+    vwire metal4 $sx(VDD) 2.0 3.7
+    vias $sx(VDD) 3.5 3 4
+    pin VSS metal3 $x1 {$ymin - 5.0} $x2 {$ymin - 2.0}
+    vwire metal4 $sx(VSS) [expr {$ymin - 3.7}] [expr {$ymin - 2.0}]
+    vias $sx(VSS) [expr {$ymin - 3.5}] 3 4
+    foreach n $down {
+        vwire metal4 $sx($n) [expr {$ymin - 6.0}] [expr {$ymin - 2.0}]
+        pin $n metal4 {$sx($n) - 0.2} {$ymin - 6.0} {$sx($n) + 0.2} {$ymin - 5.6}
+    }
+    foreach n $up {
+        vwire metal4 $sx($n) 2.0 6.0
+        pin $n metal4 {$sx($n) - 0.2} 5.6 {$sx($n) + 0.2} 6.0
+    }
 }
 
 # Place one kit gencell with its origin at x y. The generators draw
@@ -225,7 +254,7 @@ proc mos {name type w l nf x y o d g s b} {
     for {set k 0} {$k <= $nf} {incr k} {
         set xk [expr {$x + $sg * ($k - $nf / 2.0) * $p}]
         if {$k % 2} { lappend xs $xk; set yk $ys } else { lappend xd $xk; set yk $yd }
-        rect via2 [expr {$xk - 0.1}] [expr {$yk - 0.1}] [expr {$xk + 0.1}] [expr {$yk + 0.1}]
+        rect via2 {$xk - 0.1} {$yk - 0.1} {$xk + 0.1} {$yk + 0.1}
     }
     rail [expr {[tcl::mathfunc::min {*}$xd] - 0.15}] [expr {[tcl::mathfunc::max {*}$xd] + 0.15}] $yd $d $hr
     rail [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $ys $s $hr
@@ -234,16 +263,16 @@ proc mos {name type w l nf x y o d g s b} {
     set xe [expr {($nf - 1) / 2.0 * $p}]
     for {set k 0} {$k < $nf} {incr k} {
         set xk [expr {$x - $xe + $k * $p}]
-        rect via2 [expr {$xk - 0.1}] [expr {$yg - 0.1}] [expr {$xk + 0.1}] [expr {$yg + 0.1}]
-        rect metal2 [expr {$xk - 0.1}] [expr {$yg - 0.1}] [expr {$xk + 0.1}] [expr {$yg + 0.65}]
-        rect metal2 [expr {$xk - 0.1}] [expr {2 * $y - $yg + 0.1}] [expr {$xk + 0.1}] [expr {2 * $y - $yg - 0.65}]
+        rect via2 {$xk - 0.1} {$yg - 0.1} {$xk + 0.1} {$yg + 0.1}
+        rect metal2 {$xk - 0.1} {$yg - 0.1} {$xk + 0.1} {$yg + 0.65}
+        rect metal2 {$xk - 0.1} {2 * $y - $yg + 0.1} {$xk + 0.1} {2 * $y - $yg - 0.65}
     }
     rail [expr {$x - $xe - 0.15}] [expr {$x + $xe + 0.15}] $yg $g
     # body tie
     set sb [expr {$b < $x ? -1 : 1}]
     set xr [expr {$x + $sb * ($nf / 2.0 * $p + 0.59)}]
     set yr [expr {$y - $wf / 2.0 - 0.67}]
-    rect metal1 [expr {$xr - $sb * 0.16}] $yr [expr {$xr + $sb * 0.6}] [expr {$yr + 0.5}]
+    rect metal1 {$xr - $sb * 0.16} $yr {$xr + $sb * 0.6} {$yr + 0.5}
     tie [list [expr {$xr + $sb * 0.3}] [expr {$yr + 0.25}]] 1 $b
 }
 
@@ -338,20 +367,20 @@ proc mim {name w x y dt db {nx 1} {ny 1}} {
         }
     }
     if {$nx * $ny > 1} {
-        rect metal5 [expr {$x - $hx - 0.6}] [expr {$y - $hy - 0.6}] [expr {$x + $hx + 0.6}] [expr {$y + $hy + 0.6}]
+        rect metal5 {$x - $hx - 0.6} {$y - $hy - 0.6} {$x + $hx + 0.6} {$y + $hy + 0.6}
         for {set i 0} {$i < $nx} {incr i} {
             set xi [expr {$x - $hx + $w / 2.0 + $i * $pu}]
-            rect metal6 [expr {$xi - 2.0}] [expr {$y - $hy + 1.0}] [expr {$xi + 2.0}] [expr {$y + $hy - 1.0}]
+            rect metal6 {$xi - 2.0} {$y - $hy + 1.0} {$xi + 2.0} {$y + $hy - 1.0}
         }
         for {set j 0} {$j < $ny} {incr j} {
             set yj [expr {$y - $hy + $w / 2.0 + $j * $pu}]
-            rect metal6 [expr {$x - $hx + 1.0}] [expr {$yj - 2.0}] [expr {$x + $hx - 1.0}] [expr {$yj + 2.0}]
+            rect metal6 {$x - $hx + 1.0} {$yj - 2.0} {$x + $hx - 1.0} {$yj + 2.0}
         }
     }
     set yt [expr {$y + $hy + 2.8}]
-    rect metal6 [expr {$x + $dt - 1.0}] [expr {$y + $hy - 1.0}] [expr {$x + $dt + 1.0}] [expr {$yt + 1.0}]
+    rect metal6 {$x + $dt - 1.0} {$y + $hy - 1.0} {$x + $dt + 1.0} {$yt + 1.0}
     set yb [expr {$y - $hy - 1.8}]
-    rect metal5 [expr {$x + $db - 0.5}] [expr {$y - $hy}] [expr {$x + $db + 0.5}] [expr {$yb - 0.5}]
+    rect metal5 {$x + $db - 0.5} {$y - $hy} {$x + $db + 0.5} {$yb - 0.5}
     return [list [list [expr {$x + $dt}] $yt] [list [expr {$x + $db}] $yb]]
 }
 
@@ -367,9 +396,9 @@ proc npn1 {name x y} {
     box values 0 0 0 0
     getcell npn13G2 0 child 0 0 parent [um $x] [um $y]
     identify $name
-    rect metal1 [expr {$x - 0.4}] [expr {$y + 1.0}] [expr {$x + 0.4}] [expr {$y + 4.5}]
+    rect metal1 {$x - 0.4} {$y + 1.0} {$x + 0.4} {$y + 4.5}
     vias $x [expr {$y + 4.2}] 1 3
-    rect metal1 [expr {$x - 0.4}] [expr {$y - 1.0}] [expr {$x + 0.4}] [expr {$y - 4.5}]
+    rect metal1 {$x - 0.4} {$y - 1.0} {$x + 0.4} {$y - 4.5}
     vias $x [expr {$y - 4.2}] 1 3
     vias $x $y 2 3
     return [list [list $x [expr {$y + 4.2}]] [list $x [expr {$y - 4.2}]] [list $x $y]]
@@ -440,31 +469,31 @@ proc draw_cabo_pair {} {
         for {set k 0} {$k < $pair_nq} {incr k} {
             set y [expr {$yr + ($k - ($pair_nq - 1) / 2.0) * 6.71}]
             place $q Q[expr {$s < 0 ? 1 : 2}][string index abcdefgh $k] $xq $y $s
-            rect m1 [expr {$xq - 4.75}] [expr {$y - 1.26}] [expr {$xq - 0.9}] [expr {$y - 1.02}] $s
-            rect m1 [expr {$xq + 17.5}] [expr {$y + 1.02}] [expr {$xq + 21.4}] [expr {$y + 1.46}] $s
+            rect m1 {$xq - 4.75} {$y - 1.26} {$xq - 0.9} {$y - 1.02} $s
+            rect m1 {$xq + 17.5} {$y + 1.02} {$xq + 21.4} {$y + 1.46} $s
         }
         set yq0 [expr {$yr - ($pair_nq - 1) / 2.0 * 6.71}]
-        rect m1 [expr {$xq - 4.75}] [expr {$yq0 - 1.6}] [expr {$xq - 3.75}] -3.0 $s
-        via 1 2 [expr {$xq - 4.69}] -4.0 [expr {$xq - 3.81}] -3.06 $s
-        pin B$SD m2 [expr {$xq - 4.75}] -4.06 [expr {$xq - 3.75}] 0 $s
+        rect m1 {$xq - 4.75} {$yq0 - 1.6} {$xq - 3.75} -3.0 $s
+        via 1 2 {$xq - 4.69} -4.0 {$xq - 3.81} -3.06 $s
+        pin B$SD m2 {$xq - 4.75} -4.06 {$xq - 3.75} 0 $s
 
         # Collector bus on Metal1 and Metal2 from the npns' ends to resistor column B, the EQ
         # plane's Metal2 0.6 um away (M2.f); a VDD stack from Metal1 to TopMetal2 along the top
         # edge out to TopMetal2 down the outer edge.
         set xb0 [expr {$xq + 17.85}]
         set xb1 [expr {$xrb - $wr / 2.0 - 0.48}]
-        rect m1 $xb0 [expr {$yq0 - 1.6}] [expr {$xb1 + 0.25}] 0 $s
-        via 1 2 [expr {$xb0 + 0.41}] [expr {$yq0 - 1.54}] [expr {$xb1 - 0.06}] -0.06 $s
+        rect m1 $xb0 {$yq0 - 1.6} {$xb1 + 0.25} 0 $s
+        via 1 2 {$xb0 + 0.41} {$yq0 - 1.54} {$xb1 - 0.06} -0.06 $s
         rect m1 $xb0 -5.25 $edge 0 $s
-        via 1 5 [expr {$xb0 + 0.41}] -4.69 [expr {$edge - 0.06}] -0.06 $s
-        via 5 7 [expr {$xb0 + 0.9}] -3.9 [expr {$edge - 0.5}] -0.5 $s
+        via 1 5 {$xb0 + 0.41} -4.69 {$edge - 0.06} -0.06 $s
+        via 5 7 {$xb0 + 0.9} -3.9 {$edge - 0.5} -0.5 $s
         # TopVia2 over all of the TopMetal1 strip: the stack's own area leaves room for one row
-        rect via6 [expr {$xb0 + 0.45}] -4.35 [expr {$edge - 0.05}] 0 $s
+        rect via6 {$xb0 + 0.45} -4.35 {$edge - 0.05} 0 $s
         rect m7 $xb0 -6.0 $edge 0 $s
-        via 2 7 [expr {$edge - 5.5}] -12.5 [expr {$edge - 0.5}] -0.6 $s
+        via 2 7 {$edge - 5.5} -12.5 {$edge - 0.5} -0.6 $s
         # VDD riser, band and stub onto the crossing, each 29 um at most (Slt.c). The stub's
         # 3 x 6 TopVia2 fill all the room that C2's and the bank's TopMetal1 leave the crossing.
-        rect m7 [expr {$edge - 6.0}] -131.4 [expr {$edge + 23.0}] 0 $s
+        rect m7 {$edge - 6.0} -131.4 {$edge + 23.0} 0 $s
         rect m7 17.4 -131.4 $edge -102.5 $s
         rect m7 17.4 -102.5 24.5 -89.5 $s
         rect via6 17.4 -102.5 23.6 -89.5 $s
@@ -488,38 +517,38 @@ proc draw_cabo_pair {} {
                 foreach m {m2 m3 m4} {
                     # column B's upper heads join EQ on Metal3 and Metal4, over the collector bus
                     set xi [expr {$nm eq "b" && $m eq "m2" ? $xa : min($xa, $xo)}]
-                    rect $m $xi [expr {$yk + 0.17}] [expr {max($xb, $xo)}] [expr {$yk + 0.81}] $s
-                    rect $m $xa [expr {$yk - 0.81}] $xb [expr {$yk - 0.17}] $s
+                    rect $m $xi {$yk + 0.17} {max($xb, $xo)} {$yk + 0.81} $s
+                    rect $m $xa {$yk - 0.81} $xb {$yk - 0.17} $s
                 }
                 foreach v {via2 via3} {
-                    rect $v [expr {$xa + 0.06}] [expr {$yk + 0.175}] [expr {$xb - 0.06}] [expr {$yk + 0.805}] $s
+                    rect $v {$xa + 0.06} {$yk + 0.175} {$xb - 0.06} {$yk + 0.805} $s
                 }
                 foreach v {via2 via3 via4} {
-                    rect $v [expr {$xa + 0.06}] [expr {$yk - 0.805}] [expr {$xb - 0.06}] [expr {$yk - 0.175}] $s
+                    rect $v {$xa + 0.06} {$yk - 0.805} {$xb - 0.06} {$yk - 0.175} $s
                 }
             }
         }
         # EQ: Metal2 to Metal4 over the npn column, joined by cuts all over
-        rect m2 $xe1 $ylo [expr {$xq + 17.55}] $yhi $s
-        rect via2 [expr {$xe1 + 0.06}] [expr {$ylo + 0.06}] [expr {$xq + 17.49}] [expr {$yhi - 0.06}] $s
+        rect m2 $xe1 $ylo {$xq + 17.55} $yhi $s
+        rect via2 {$xe1 + 0.06} {$ylo + 0.06} {$xq + 17.49} {$yhi - 0.06} $s
         foreach m {m3 m4} { rect $m $xe1 $ylo $xe2 $yhi $s }
         foreach v {via3} {
-            rect $v [expr {$xe1 + 0.06}] [expr {$ylo + 0.06}] [expr {$xe2 - 0.06}] [expr {$yhi - 0.06}] $s
+            rect $v {$xe1 + 0.06} {$ylo + 0.06} {$xe2 - 0.06} {$yhi - 0.06} $s
         }
 
         # Tank capacitors: C1's top plate up to TopMetal2 over all of it
         place $c1 C1$sd $xc1 $yc1 $s
         place $c2 C2$sd $xc2 $yc2 $s
-        rect m7 [expr {$xc1 - 14.8}] [expr {$yc1 - 14.8}] [expr {$xc1 + 14.8}] 0 $s
-        rect via6 [expr {$xc1 - 14.3}] [expr {$yc1 - 14.3}] [expr {$xc1 + 14.3}] [expr {$yc1 + 14.3}] $s
-        pin T$SD m7 [expr {$xc1 - 14.8}] -2.0 [expr {$xc1 + 14.8}] 0 $s
+        rect m7 {$xc1 - 14.8} {$yc1 - 14.8} {$xc1 + 14.8} 0 $s
+        rect via6 {$xc1 - 14.3} {$yc1 - 14.3} {$xc1 + 14.3} {$yc1 + 14.3} $s
+        pin T$SD m7 {$xc1 - 14.8} -2.0 {$xc1 + 14.8} 0 $s
 
         # EM: Metal5 from C1's bottom plate over the emitter group and the tails, TopMetal1
         # above it down onto C2's top plate, TopVia1 wherever both are. The kit wants a slit in
         # any plate over 30 um square (Slt.c): the plates stop under 30 um tall above the
         # tails, and holes between the tails and the emitter group leave bridges of 26 um.
-        rect m5 [expr {$xc1 + 15.2}] -63.6 124.0 -6.0 $s
-        rect m5 24.5 -63.6 [expr {$xc1 + 15.6}] [expr {$yc1 - 15.2}] $s
+        rect m5 {$xc1 + 15.2} -63.6 124.0 -6.0 $s
+        rect m5 24.5 -63.6 {$xc1 + 15.6} {$yc1 - 15.2} $s
         rect m6 56.55 -65.3 124.0 -6.0 $s
         rect m6 24.5 -65.3 124.0 -33.45 $s
         rect via5 57.1 -35.0 123.4 -6.5 $s
@@ -538,30 +567,30 @@ proc draw_cabo_pair {} {
             mos_bar $xt $yt $nt 0.5 0 [expr {$yt + 0.6}] [expr {$yt + 4.3}] $s
             mos_bar $xt $yt $nt 0.5 1 [expr {$yt - 4.3}] [expr {$yt - 0.6}] $s
             mos_gate $xt $yt $nt 0.5 10 $xg $s
-            via 3 5 [expr {$xt - $xh + 0.06}] [expr {$yt + 0.7}] [expr {$xt + $xh - 0.06}] [expr {$yt + 4.2}] $s
-            rect m3 35.0 [expr {$yt - 4.3}] [expr {$xt - $xh}] [expr {$yt - 0.6}] $s
+            via 3 5 {$xt - $xh + 0.06} {$yt + 0.7} {$xt + $xh - 0.06} {$yt + 4.2} $s
+            rect m3 35.0 {$yt - 4.3} {$xt - $xh} {$yt - 0.6} $s
             # Metal4 doubles the source bar from the ET plate to the device's far end
-            rect m4 35.0 [expr {$yt - 4.3}] [expr {$xt + $xh}] [expr {$yt - 0.6}] $s
-            rect via3 35.2 [expr {$yt - 4.1}] [expr {$xt + $xh - 0.2}] [expr {$yt - 0.8}] $s
-            rect m1 [expr {$xt + $xh + 0.45}] [expr {$yt - 1.0}] 124.0 [expr {$yt + 1.0}] $s
+            rect m4 35.0 {$yt - 4.3} {$xt + $xh} {$yt - 0.6} $s
+            rect via3 35.2 {$yt - 4.1} {$xt + $xh - 0.2} {$yt - 0.8} $s
+            rect m1 {$xt + $xh + 0.45} {$yt - 1.0} 124.0 {$yt + 1.0} $s
         }
         # tail guard rings down to the VSS rail
-        rect m1 123.0 -118.5 124.0 [expr {$yt1 + 1.0}] $s
+        rect m1 123.0 -118.5 124.0 {$yt1 + 1.0} $s
         # VBT: the gate straps joined, Metal4 down to the VBT line
         set xv [expr {$xg - 1.2}]
-        rect m2 $xv [expr {$yt2 - 5.365}] $xg [expr {$yt1 + 5.365}] $s
-        via 2 4 [expr {$xv + 0.06}] [expr {$yt2 - 5.3}] [expr {$xg - 0.06}] [expr {$yt2 - 1.0}] $s
-        rect m4 $xv -139.0 $xg [expr {$yt2 - 1.0}] $s
-        via 2 4 [expr {$xv + 0.06}] -138.94 [expr {$xg - 0.06}] -138.06 $s
+        rect m2 $xv {$yt2 - 5.365} $xg {$yt1 + 5.365} $s
+        via 2 4 {$xv + 0.06} {$yt2 - 5.3} {$xg - 0.06} {$yt2 - 1.0} $s
+        rect m4 $xv -139.0 $xg {$yt2 - 1.0} $s
+        via 2 4 {$xv + 0.06} -138.94 {$xg - 0.06} -138.06 $s
 
         # CK's half: bottom plate (VBT) out to the VBT track, top plate (ENABLE) down a Metal4 track
         place $ck CK$sd $xck $yck $s
-        rect m5 [expr {$xck + 9.7}] [expr {$yck - 1.0}] $xg [expr {$yck + 1.0}] $s
-        rect via4 [expr {$xv + 0.1}] [expr {$yck - 0.9}] [expr {$xg - 0.1}] [expr {$yck + 0.9}] $s
-        rect m6 [expr {$xck - 2.0}] [expr {$yck - 15.0}] [expr {$xck + 2.0}] [expr {$yck - 8.0}] $s
-        via 4 6 [expr {$xck - 1.5}] [expr {$yck - 14.5}] [expr {$xck + 1.5}] [expr {$yck - 12.5}] $s
-        rect m4 [expr {$xck - 0.6}] -136.0 [expr {$xck + 0.6}] [expr {$yck - 12.5}] $s
-        via 2 4 [expr {$xck - 0.5}] -135.9 [expr {$xck + 0.5}] -135.1 $s
+        rect m5 {$xck + 9.7} {$yck - 1.0} $xg {$yck + 1.0} $s
+        rect via4 {$xv + 0.1} {$yck - 0.9} {$xg - 0.1} {$yck + 0.9} $s
+        rect m6 {$xck - 2.0} {$yck - 15.0} {$xck + 2.0} {$yck - 8.0} $s
+        via 4 6 {$xck - 1.5} {$yck - 14.5} {$xck + 1.5} {$yck - 12.5} $s
+        rect m4 {$xck - 0.6} -136.0 {$xck + 0.6} {$yck - 12.5} $s
+        via 2 4 {$xck - 0.5} -135.9 {$xck + 0.5} -135.1 $s
 
         # Enable switch beside the axis: sources (upper half) straight up to the VSS rail,
         # drains (ET) out to the ET track, gate strap down to the ENABLE line
@@ -569,20 +598,20 @@ proc draw_cabo_pair {} {
         mos_bar $xs $ysw $sw_nf 0.13 1 [expr {$ysw + 0.6}] [expr {$ysw + 4.7}] $s
         mos_bar $xs $ysw $sw_nf 0.13 0 [expr {$ysw - 4.7}] [expr {$ysw - 0.6}] $s
         mos_gate $xs $ysw $sw_nf 0.13 10 [expr {$xs + $hs + 1.7}] $s
-        rect m3 [expr {$xs - $hs}] [expr {$ysw + 0.6}] [expr {$xs + $hs}] -118.0 $s
-        rect m2 [expr {$xs + $hs + 0.5}] -136.0 [expr {$xs + $hs + 1.7}] [expr {$ysw - 5.0}] $s
-        rect m1 [expr {$xs + $hs + 0.35}] $ysw [expr {$xs + $hs + 1.05}] -118.5 $s
+        rect m3 {$xs - $hs} {$ysw + 0.6} {$xs + $hs} -118.0 $s
+        rect m2 {$xs + $hs + 0.5} -136.0 {$xs + $hs + 1.7} {$ysw - 5.0} $s
+        rect m1 {$xs + $hs + 0.35} $ysw {$xs + $hs + 1.05} -118.5 $s
         # ET: the switch's drain bar out to a Metal4 plate under C2, 28 um wide (Slt.c),
         # up to the tails' source bars
-        rect m3 [expr {$xs + $hs}] [expr {$ysw - 4.7}] 63.0 [expr {$ysw - 0.6}] $s
-        rect m4 35.0 [expr {$ysw - 4.7}] 63.0 [expr {$yt1 - 0.6}] $s
+        rect m3 {$xs + $hs} {$ysw - 4.7} 63.0 {$ysw - 0.6} $s
+        rect m4 35.0 {$ysw - 4.7} 63.0 {$yt1 - 0.6} $s
         # Metal4 over the switch's drain bar (clear of the band code and VREF tracks within
         # 13 um of the axis), and Metal3 under the plate down to the VDD rail, halve the
         # resistance under the tails: each mV there comes off their headroom
-        rect m4 13.5 [expr {$ysw - 4.7}] 35.0 [expr {$ysw - 0.6}] $s
-        rect via3 13.7 [expr {$ysw - 4.5}] 62.8 [expr {$ysw - 0.8}] $s
-        rect m3 35.0 -104.3 63.0 [expr {$yt2 - 4.3}] $s
-        rect via3 35.2 -104.1 62.8 [expr {$yt2 - 4.5}] $s
+        rect m4 13.5 {$ysw - 4.7} 35.0 {$ysw - 0.6} $s
+        rect via3 13.7 {$ysw - 4.5} 62.8 {$ysw - 0.8} $s
+        rect m3 35.0 -104.3 63.0 {$yt2 - 4.3} $s
+        rect via3 35.2 -104.1 62.8 {$yt2 - 4.5} $s
 
         # C2's bottom plate into the return bar
         rect m5 24.5 -102.5 62.7 -102.0 $s
@@ -607,17 +636,17 @@ proc draw_cabo_pair {} {
     pin VDD m3 -$edge -113.0 $edge -105.0
     rect m1 -$edge -121.0 $edge -118.0
     rect m2 -$edge -121.0 $edge -118.0
-    via 1 3 [expr {-$edge + 0.06}] -120.94 [expr {$edge - 0.06}] -118.06
+    via 1 3 {-$edge + 0.06} -120.94 {$edge - 0.06} -118.06
     pin VSS m3 -$edge -121.0 $edge -118.0
     via 3 5 -0.9 -120.5 0.9 -117.6
     rect m5 -1.0 -121.0 1.0 -116.5
 
     # ENABLE and VBT lines
-    rect m2 [expr {-$xck - 0.6}] -136.0 $edge -135.0
-    pin ENABLE m2 [expr {$edge - 2.0}] -136.0 $edge -135.0
+    rect m2 {-$xck - 0.6} -136.0 $edge -135.0
+    pin ENABLE m2 {$edge - 2.0} -136.0 $edge -135.0
     rect m2 -$edge -139.0 $xg -138.0
-    via 2 3 [expr {-$edge + 0.06}] -138.94 [expr {-$edge + 1.4}] -138.06
-    pin VBT m3 -$edge -139.0 [expr {-$edge + 1.46}] -138.0
+    via 2 3 {-$edge + 0.06} -138.94 {-$edge + 1.4} -138.06
+    pin VBT m3 -$edge -139.0 {-$edge + 1.46} -138.0
 }
 
 # cabo_bank: three bits of 1, 2 and 4 units; a unit is CA (side P), the switch across the axis and CB (side N)
@@ -670,31 +699,31 @@ proc draw_cabo_bank {} {
             place $cap C[expr {$s < 0 ? "A" : "B"}]$i 10.2 $y $s
             # drain (NA) or source (NB) bar to the bottom plate
             rect m3 2.0 $ya 4.4 $yb $s
-            via 3 5 3.66 [expr {$ya + 0.2}] 4.34 [expr {$yb - 0.2}] $s
+            via 3 5 3.66 {$ya + 0.2} 4.34 {$yb - 0.2} $s
             rect m5 3.55 $ya 4.6 $yb $s
             # top plate up to the strap: TopVia2 over all of the plate under it, the area drawn
             # as the plate itself, since the kit's cuts keep 0.5 um inside it (TV2.c, TV2.d)
-            rect via6 [expr {$y > $ystep ? 8.2 : 11.2}] [expr {$y - 4.9}] 15.1 [expr {$y + 4.9}] $s
+            rect via6 {$y > $ystep ? 8.2 : 11.2} {$y - 4.9} 15.1 {$y + 4.9} $s
             if {$i < 6 && [lindex $bits [expr {$i + 1}]] == $b} {
-                rect m5 4.5 [expr {$y + 5.6}] 15.9 [expr {$y + $pitch - 5.6}] $s
+                rect m5 4.5 {$y + 5.6} 15.9 {$y + $pitch - 5.6} $s
             }
             if {$i == [lindex $first $b]} {
                 # the bit's rhigh, from the lower (BIAS) end up to its NA or NB strap
                 set x [lindex $xr $b]
                 set yt [expr {3.4 + 0.9 * $b + 30.48}]
                 set ym [expr {$s < 0 ? $y + 1.1 : $y - 1.1}]
-                rect m3 2.0 [expr {$ym - 0.5}] [expr {$x + 0.3}] [expr {$ym + 0.5}] $s
-                rect m3 [expr {$x - 0.3}] [expr {min($yt, $ym) - 0.3}] [expr {$x + 0.3}] [expr {max($yt, $ym) + 0.3}] $s
-                via 2 3 [expr {$x - 0.15}] [expr {$yt - 0.15}] [expr {$x + 0.15}] [expr {$yt + 0.15}] $s
+                rect m3 2.0 {$ym - 0.5} {$x + 0.3} {$ym + 0.5} $s
+                rect m3 {$x - 0.3} {min($yt, $ym) - 0.3} {$x + 0.3} {max($yt, $ym) + 0.3} $s
+                via 2 3 {$x - 0.15} {$yt - 0.15} {$x + 0.15} {$yt + 0.15} $s
             }
         }
     }
     # Switch guard rings: VSS spine on their side P
-    rect m1 -3.3 13.0 -2.5 [expr {$y0 + 6 * $pitch + $wf / 2.0 + 0.75}]
+    rect m1 -3.3 13.0 -2.5 {$y0 + 6 * $pitch + $wf / 2.0 + 0.75}
     foreach s {-1 1} {
-        rect m7 11.2 [expr {$y0 - 4.9}] 21.0 $ytop $s
+        rect m7 11.2 {$y0 - 4.9} 21.0 $ytop $s
         rect m7 8.2 $ystep 11.2 $ytop $s
-        pin T[expr {$s < 0 ? "P" : "N"}] m7 8.2 [expr {$ytop - 2.0}] 21.0 $ytop $s
+        pin T[expr {$s < 0 ? "P" : "N"}] m7 8.2 {$ytop - 2.0} 21.0 $ytop $s
     }
 
     # Drivers: inverter B to NG on side N, off-node bias pair NG to BIAS (VREF) mirrored on side P
@@ -709,52 +738,52 @@ proc draw_cabo_bank {} {
         place $nbias MN[expr {2 * $b + 1}] $xc $yn -1
         foreach s {-1 1} {
             # pmos: source to its well ring, ring to VDD (N) or VREF (P), gate line to the nmos
-            rect m1 [expr {$xc + 0.3}] [expr {$yp - 0.15}] [expr {$xc + 0.75}] [expr {$yp + 0.15}] $s
-            rect m1 [expr {$xc + 0.7}] [expr {$s < 0 ? 1.9 : 1.5}] [expr {$xc + 1.1}] $yp $s
-            rect m2 [expr {$xc - 0.1}] [expr {$yp + 1.075}] [expr {$xc + 0.1}] [expr {$yn - 0.6}] $s
-            rect m2 [expr {$xc - 0.1}] [expr {$yp - 1.9}] [expr {$xc + 0.1}] [expr {$yp - 1.075}] $s
+            rect m1 {$xc + 0.3} {$yp - 0.15} {$xc + 0.75} {$yp + 0.15} $s
+            rect m1 {$xc + 0.7} {$s < 0 ? 1.9 : 1.5} {$xc + 1.1} $yp $s
+            rect m2 {$xc - 0.1} {$yp + 1.075} {$xc + 0.1} {$yn - 0.6} $s
+            rect m2 {$xc - 0.1} {$yp - 1.9} {$xc + 0.1} {$yp - 1.075} $s
             place $rh R[expr {$s < 0 ? "A" : "B"}]$b $x [expr {$tb + 15.24}] $s
-            via 2 4 [expr {$x - 0.15}] [expr {$tb - 0.15}] [expr {$x + 0.15}] [expr {$tb + 0.15}] $s
+            via 2 4 {$x - 0.15} {$tb - 0.15} {$x + 0.15} {$tb + 0.15} $s
         }
         # inverter nmos: source and ring to VSS, idle gate pad to the minimum area
-        rect m1 [expr {$xc + 0.3}] [expr {$yn - 0.15}] [expr {$xc + 0.75}] [expr {$yn + 0.15}]
-        rect m1 [expr {$xc + 0.7}] $yn [expr {$xc + 1.1}] 11.6
-        rect m2 [expr {$xc - 0.1}] [expr {$yn + 0.575}] [expr {$xc + 0.5}] [expr {$yn + 0.865}]
+        rect m1 {$xc + 0.3} {$yn - 0.15} {$xc + 0.75} {$yn + 0.15}
+        rect m1 {$xc + 0.7} $yn {$xc + 1.1} 11.6
+        rect m2 {$xc - 0.1} {$yn + 0.575} {$xc + 0.5} {$yn + 0.865}
         # B in on Metal3 from the bottom edge
-        rect m2 [expr {$xc + 0.1}] 7.05 [expr {$xc + 1.36}] 7.35
-        via 2 3 [expr {$xc + 1.0}] 7.05 [expr {$xc + 1.3}] 7.35
-        rect m3 [expr {$xc + 0.85}] 1.6 [expr {$xc + 1.45}] 7.41
-        pin B$b m3 [expr {$xc + 0.85}] 0 [expr {$xc + 1.45}] 1.6
+        rect m2 {$xc + 0.1} 7.05 {$xc + 1.36} 7.35
+        via 2 3 {$xc + 1.0} 7.05 {$xc + 1.3} 7.35
+        rect m3 {$xc + 0.85} 1.6 {$xc + 1.45} 7.41
+        pin B$b m3 {$xc + 0.85} 0 {$xc + 1.45} 1.6
         # NG: drains on Metal3, the switches' gate lane down onto it, a Metal4 track to the bias pair
-        rect m3 [expr {$xc - 0.405}] [expr {$yp - 0.7}] [expr {$xc - 0.105}] [expr {$yn + 1.55}]
-        rect via2 [expr {$xc - 0.355}] [expr {$yp - 0.6}] [expr {$xc - 0.155}] [expr {$yp + 0.6}]
-        rect via2 [expr {$xc - 0.355}] [expr {$yn - 0.2}] [expr {$xc - 0.155}] [expr {$yn + 0.2}]
+        rect m3 {$xc - 0.405} {$yp - 0.7} {$xc - 0.105} {$yn + 1.55}
+        rect via2 {$xc - 0.355} {$yp - 0.6} {$xc - 0.155} {$yp + 0.6}
+        rect via2 {$xc - 0.355} {$yn - 0.2} {$xc - 0.155} {$yn + 0.2}
         set ylane [expr {$y0 + [lindex $last $b] * $pitch + $wf / 2.0 + 0.365}]
-        rect m2 [expr {$xc - 0.455}] 10.45 [expr {$xc - 0.055}] $ylane
-        rect via2 [expr {$xc - 0.355}] 10.5 [expr {$xc - 0.155}] 10.8
-        rect via3 [expr {$xc - 0.355}] [expr {$tg - 0.1}] [expr {$xc - 0.155}] [expr {$tg + 0.1}]
-        rect m4 [expr {-$xc - 1.66}] [expr {$tg - 0.2}] [expr {$xc - 0.1}] [expr {$tg + 0.2}]
+        rect m2 {$xc - 0.455} 10.45 {$xc - 0.055} $ylane
+        rect via2 {$xc - 0.355} 10.5 {$xc - 0.155} 10.8
+        rect via3 {$xc - 0.355} {$tg - 0.1} {$xc - 0.155} {$tg + 0.1}
+        rect m4 {-$xc - 1.66} {$tg - 0.2} {$xc - 0.1} {$tg + 0.2}
         # bias nmos: source and ring to VSS, drain and source pads to the minimum area
-        rect m1 [expr {$xc + 0.8}] [expr {$yn - 0.15}] [expr {$xc + 1.18}] [expr {$yn + 0.15}] -1
-        rect m1 [expr {$xc + 1.15}] $yn [expr {$xc + 1.55}] 11.6 -1
-        rect m2 [expr {$xc + 0.59}] [expr {$yn - 0.22}] [expr {$xc + 1.09}] [expr {$yn + 0.22}] -1
-        rect m2 [expr {$xc - 1.09}] [expr {$yn - 0.22}] [expr {$xc - 0.59}] [expr {$yn + 0.22}] -1
+        rect m1 {$xc + 0.8} {$yn - 0.15} {$xc + 1.18} {$yn + 0.15} -1
+        rect m1 {$xc + 1.15} $yn {$xc + 1.55} 11.6 -1
+        rect m2 {$xc + 0.59} {$yn - 0.22} {$xc + 1.09} {$yn + 0.22} -1
+        rect m2 {$xc - 1.09} {$yn - 0.22} {$xc - 0.59} {$yn + 0.22} -1
         # NG in to the bias pair's gates
-        rect m2 [expr {$xc + 0.1}] [expr {$tg - 0.15}] [expr {$xc + 1.6}] [expr {$tg + 0.15}] -1
-        via 2 4 [expr {$xc + 1.3}] [expr {$tg - 0.15}] [expr {$xc + 1.6}] [expr {$tg + 0.15}] -1
+        rect m2 {$xc + 0.1} {$tg - 0.15} {$xc + 1.6} {$tg + 0.15} -1
+        via 2 4 {$xc + 1.3} {$tg - 0.15} {$xc + 1.6} {$tg + 0.15} -1
         # BIAS: drains on Metal3, a Metal4 track to both rhigh
-        rect m3 [expr {$xc - 0.84}] [expr {$tb - 0.25}] [expr {$xc - 0.105}] [expr {$yn + 0.3}] -1
-        rect via2 [expr {$xc - 0.355}] [expr {$yp - 0.6}] [expr {$xc - 0.155}] [expr {$yp + 0.6}] -1
-        rect via2 [expr {$xc - 0.79}] [expr {$yn - 0.1}] [expr {$xc - 0.59}] [expr {$yn + 0.1}] -1
-        rect via3 [expr {$xc - 0.355}] [expr {$tb - 0.1}] [expr {$xc - 0.155}] [expr {$tb + 0.1}] -1
-        rect m4 [expr {-$x - 0.21}] [expr {$tb - 0.2}] [expr {$x + 0.21}] [expr {$tb + 0.2}]
+        rect m3 {$xc - 0.84} {$tb - 0.25} {$xc - 0.105} {$yn + 0.3} -1
+        rect via2 {$xc - 0.355} {$yp - 0.6} {$xc - 0.155} {$yp + 0.6} -1
+        rect via2 {$xc - 0.79} {$yn - 0.1} {$xc - 0.59} {$yn + 0.1} -1
+        rect via3 {$xc - 0.355} {$tb - 0.1} {$xc - 0.155} {$tb + 0.1} -1
+        rect m4 {-$x - 0.21} {$tb - 0.2} {$x + 0.21} {$tb + 0.2}
     }
     # Wells of the two pmos groups (VDD on side N, VREF on side P)
     foreach s {-1 1} { rect nwell 2.375 [expr {$yp - 2.05}] 11.225 [expr {$yp + 2.05}] $s }
 
     # Rails and VREF
     rect m1 -$edge 0 $edge 1.6
-    via 1 2 [expr {-$edge + 0.06}] 0.06 [expr {$edge - 0.06}] 1.54
+    via 1 2 {-$edge + 0.06} 0.06 {$edge - 0.06} 1.54
     pin VDD m2 -$edge 0 $edge 1.6
     pin VSS m1 -$edge 11.5 $edge 13.0
     rect m1 -12.6 1.9 -3.5 2.5
@@ -844,20 +873,7 @@ proc draw_cabo_tap {} {
     }
     # spines, rails and pins
     set ymin [expr {min($y - 7.0, $yc - 15.0)}]
-    set xmax [expr {$xc + 43.0}]
-    foreach n [array names sx] {
-        vwire metal4 $sx($n) [expr {$ymin - 2.0}] 2.0
-    }
-    pin VDD metal3 -45.0 2.0 $xmax 5.0
-    vwire metal4 $sx(VDD) 2.0 3.7
-    vias $sx(VDD) 3.5 3 4
-    pin VSS metal3 -45.0 [expr {$ymin - 5.0}] $xmax [expr {$ymin - 2.0}]
-    vwire metal4 $sx(VSS) [expr {$ymin - 3.7}] [expr {$ymin - 2.0}]
-    vias $sx(VSS) [expr {$ymin - 3.5}] 3 4
-    vwire metal4 $sx(ITAP) [expr {$ymin - 6.0}] [expr {$ymin - 2.0}]
-    pin ITAP metal4 [expr {$sx(ITAP) - 0.2}] [expr {$ymin - 6.0}] [expr {$sx(ITAP) + 0.2}] [expr {$ymin - 5.6}]
-    vwire metal4 $sx(CT) 2.0 6.0
-    pin CT metal4 [expr {$sx(CT) - 0.2}] 5.6 [expr {$sx(CT) + 0.2}] 6.0
+    leaf_rails -45.0 [expr {$xc + 43.0}] $ymin ITAP CT
 }
 
 # cabo_varactor: five segments top down, each a row whose halves mirror about the axis:
@@ -895,7 +911,7 @@ proc draw_cabo_varactor {} {
             tie $b 2 $xo
             lassign [mim C$nm 10.2 [expr {$sg * $xt}] $y 0 0] t b
             vias {*}$t 6 7
-            rect metal5 [expr {$sg * 16.2}] [expr {$y - 0.5}] $xo [expr {$y + 0.5}]
+            rect metal5 {$sg * 16.2} {$y - 0.5} $xo {$y + 0.5}
             vias $xo $y 4 5
             vwire metal4 $xo [expr {$y - 4.4}] [expr {$y + 1.4}]
         }
@@ -903,7 +919,7 @@ proc draw_cabo_varactor {} {
     # tank buses on TopMetal2
     foreach sg {-1 1} tank {TP TN} {
         vwire metal7 [expr {$sg * $xt}] [expr {$y5 + 5.1}] -3.0 3.0
-        pin $tank metal7 [expr {$sg * $xt - 1.5}] -3.0 [expr {$sg * $xt + 1.5}] 0.0
+        pin $tank metal7 {$sg * $xt - 1.5} -3.0 {$sg * $xt + 1.5} 0.0
     }
     # tune input
     lassign [res R15 rppd 4 0.5 0 -4.0] t b
@@ -924,7 +940,7 @@ proc draw_cabo_varactor {} {
     foreach n $lv {
         hwire metal3 [expr {-$sx($n) - 0.15}] [expr {$sx($n) + 0.15}] $yj
         foreach sg {-1 1} {
-            rect via3 [expr {$sg * $sx($n) - 0.1}] [expr {$yj - 0.1}] [expr {$sg * $sx($n) + 0.1}] [expr {$yj + 0.1}]
+            rect via3 {$sg * $sx($n) - 0.1} {$yj - 0.1} {$sg * $sx($n) + 0.1} {$yj + 0.1}
         }
         set ylo($n) $yj
         if {![info exists yhi($n)]} { set yhi($n) [expr {$yj + 0.5}] }
@@ -975,8 +991,8 @@ proc draw_cabo_varactor {} {
         foreach sg {-1 1} { vwire metal4 [expr {$sg * $sx($n)}] [expr {$ylo($n) - 0.5}] $yhi($n) }
     }
     vwire metal4 -$sx(VREF) [expr {$ylo(VREF) - 0.5}] 0.0
-    pin VREF metal4 [expr {-$sx(VREF) - 0.2}] -0.4 [expr {-$sx(VREF) + 0.2}] 0.0
-    pin VSS metal3 -115.0 $ymin 115.0 [expr {$ybot + 1.5}]
+    pin VREF metal4 {-$sx(VREF) - 0.2} -0.4 {-$sx(VREF) + 0.2} 0.0
+    pin VSS metal3 -115.0 $ymin 115.0 {$ybot + 1.5}
     foreach sg {-1 1} { vias [expr {$sg * $sx(VSS)}] $ybot 3 4 }
 }
 
@@ -1038,20 +1054,7 @@ proc draw_cabo_bias {} {
         tie5 $bt $sx(VSS)
     }
     # spines, rails and pins
-    set ymin -400.0
-    foreach n [array names sx] {
-        vwire metal4 $sx($n) [expr {$ymin - 2.0}] 2.0
-    }
-    pin VDD metal3 -330.0 2.0 217.0 5.0
-    vwire metal4 $sx(VDD) 2.0 3.7
-    vias $sx(VDD) 3.5 3 4
-    pin VSS metal3 -330.0 [expr {$ymin - 5.0}] 217.0 [expr {$ymin - 2.0}]
-    vwire metal4 $sx(VSS) [expr {$ymin - 3.7}] [expr {$ymin - 2.0}]
-    vias $sx(VSS) [expr {$ymin - 3.5}] 3 4
-    foreach n {IREF VBT VREF VBB ITAP} {
-        vwire metal4 $sx($n) [expr {$ymin - 6.0}] [expr {$ymin - 2.0}]
-        pin $n metal4 [expr {$sx($n) - 0.2}] [expr {$ymin - 6.0}] [expr {$sx($n) + 0.2}] [expr {$ymin - 5.6}]
-    }
+    leaf_rails -330.0 217.0 -400.0 {IREF VBT VREF VBB ITAP} {}
 }
 
 # Top cell
@@ -1111,12 +1114,40 @@ proc cy {b} { return [expr {([lindex $b 1] + [lindex $b 3]) / 2.0}] }
 # A bias pin up to its track in channel D, left along it to column x, up that column to y
 proc bias_up {port yd x y} {
     set b [at XI $port]
-    v4 [cx $b] [lindex $b 1] [expr {$yd + 0.3}] 0.4
-    jog [cx $b] $yd
+    rise $b $yd
     h3 [expr {$x - 0.3}] [expr {[cx $b] + 0.2}] $yd
     jog $x $yd
     v4 $x [expr {$yd - 0.3}] [expr {$y + 0.3}]
     jog $x $y
+}
+
+# A port's Metal4 riser from its lower edge up to the Metal3 track at y, or down from its
+# upper edge (fall), with the cut onto the track
+proc rise {b y} {
+    v4 [cx $b] [lindex $b 1] [expr {$y + 0.3}] 0.4
+    jog [cx $b] $y
+}
+proc fall {b y} {
+    jog [cx $b] $y
+    v4 [cx $b] [expr {$y - 0.3}] [lindex $b 3] 0.4
+}
+
+# A bank pin's Metal3 foot down on Metal4 to the track at y
+proc drop {b y} {
+    via 3 4 {[cx $b] - 0.2} {[lindex $b 1] + 0.3} {[cx $b] + 0.2} {[lindex $b 1] + 1.3}
+    v4 [cx $b] [expr {$y - 0.3}] [expr {[lindex $b 1] + 1.3}] 0.52
+    jog [cx $b] $y
+}
+
+# The Metal3 track at y from a port out to the edge at xe, labelled there
+proc edge_pin {name b xe y} {
+    if {$xe < [cx $b]} {
+        h3 $xe [expr {[cx $b] + 0.2}] $y
+        pin $name m3 $xe {$y - 0.3} {$xe + 2.0} {$y + 0.3}
+    } else {
+        h3 [cx $b] $xe $y
+        pin $name m3 {$xe - 2.0} {$y - 0.3} $xe {$y + 0.3}
+    }
 }
 
 # Rail of a cell (a port's box) carried on its metal out to a spine at xs, with a pad 3 um
@@ -1126,8 +1157,8 @@ proc to_spine {b xs {lo 3}} {
     set y [expr {($y1 + $y2) / 2.0}]
     set h [expr {min(1.5, ($y2 - $y1) / 2.0)}]
     if {$xs < $x1} { rect m$lo $xs [expr {$y - $h}] $x2 [expr {$y + $h}] } else { rect m$lo $x1 [expr {$y - $h}] $xs [expr {$y + $h}] }
-    rect m$lo [expr {$xs - 3.0}] [expr {$y - 1.5}] [expr {$xs + 3.0}] [expr {$y + 1.5}]
-    via $lo 6 [expr {$xs - 2.4}] [expr {$y - 1.0}] [expr {$xs + 2.4}] [expr {$y + 1.0}]
+    rect m$lo {$xs - 3.0} {$y - 1.5} {$xs + 3.0} {$y + 1.5}
+    via $lo 6 {$xs - 2.4} {$y - 1.0} {$xs + 2.4} {$y + 1.0}
 }
 
 # Magic leaves EXTBlock (111/0) off rppd and rhigh and nSD (7/0) off rhigh: add them to the
@@ -1184,8 +1215,8 @@ foreach side {P N} {
     set bs [list [at XB T$side] [at XP T$side]]
     set x1 [tcl::mathfunc::min {*}[lmap b $bs {lindex $b 0}]]
     set x2 [tcl::mathfunc::max {*}[lmap b $bs {lindex $b 2}]]
-    rect m7 $x1 [expr {$ytop - 12.0}] $x2 $ytop
-    pin T$side m7 $x1 [expr {$ytop - 2.0}] $x2 $ytop
+    rect m7 $x1 {$ytop - 12.0} $x2 $ytop
+    pin T$side m7 $x1 {$ytop - 2.0} $x2 $ytop
 }
 
 # Varactor feed: TopMetal2 between CT and the bank's straps from the top edge down to
@@ -1194,10 +1225,10 @@ foreach side {P N} {
 set yc [expr {$yv + $vy2}]
 set xv [lindex [at XV TN] 2]
 foreach side {P N} s {-1 1} {
-    rect m7 3.0 [expr {$yb + 10.0}] 6.2 $ytop $s
-    rect m7 6.0 [expr {$yc - 1.0}] 14.0 [expr {$yb + 13.0}] $s
-    rect m7 3.0 [expr {$yc - 1.0}] $xv [expr {$yc + 8.0}] $s
-    pin TV$side m7 3.0 [expr {$ytop - 2.0}] 6.2 $ytop $s
+    rect m7 3.0 {$yb + 10.0} 6.2 $ytop $s
+    rect m7 6.0 {$yc - 1.0} 14.0 {$yb + 13.0} $s
+    rect m7 3.0 {$yc - 1.0} $xv {$yc + 8.0} $s
+    pin TV$side m7 3.0 {$ytop - 2.0} 6.2 $ytop $s
 }
 
 # Channel C height, above the tap
@@ -1218,13 +1249,11 @@ foreach k {0 1 2} { lappend yb_b [expr {$yc + 8.0 + 2.0 * $k}] }
 
 # CT: tap pin up to channel C, over to the axis, TopMetal2 up the axis to the top edge
 set b [at XT CT]
-set x [cx $b]
-v4 $x [lindex $b 1] [expr {$y_ct + 0.3}] 0.4
-jog $x $y_ct
-h3 -1.0 $x $y_ct
-via 3 7 -0.95 [expr {$y_ct - 0.95}] 0.95 [expr {$y_ct + 0.95}]
-rect m7 -1.0 [expr {$y_ct - 1.0}] 1.0 $ytop
-pin CT m7 -1.0 [expr {$ytop - 2.0}] 1.0 $ytop
+rise $b $y_ct
+h3 -1.0 [cx $b] $y_ct
+via 3 7 -0.95 {$y_ct - 0.95} 0.95 {$y_ct + 0.95}
+rect m7 -1.0 {$y_ct - 1.0} 1.0 $ytop
+pin CT m7 -1.0 {$ytop - 2.0} 1.0 $ytop
 
 # VBT: bias pin, channel D, up the left side to the pair's line under the bank
 set b [at XP VBT]
@@ -1235,74 +1264,60 @@ h3 [lindex $b 0] [expr {$x + 0.3}] [cy $b]
 # ENABLE: the pair's line out to the right edge
 set b [at XP ENABLE]
 rect m2 [lindex $b 0] [lindex $b 1] $xr [lindex $b 3]
-pin ENABLE m2 [expr {$xr - 2.0}] [lindex $b 1] $xr [lindex $b 3]
+pin ENABLE m2 {$xr - 2.0} [lindex $b 1] $xr [lindex $b 3]
 
 # VREF: bias pin, channel D, up the left side to channel B, to the varactor and the bank
 set xs [expr {$xvss + 6.0}]
 bias_up VREF $yd_vref $xs $yb_vref
 set bv [at XV VREF]
-set bb [at XB VREF]
 h3 [expr {$xs - 0.3}] [expr {[cx $bv] + 0.2}] $yb_vref
-v4 [cx $bv] [lindex $bv 1] [expr {$yb_vref + 0.3}] 0.4
-jog [cx $bv] $yb_vref
-jog [cx $bb] $yb_vref
-v4 [cx $bb] [expr {$yb_vref - 0.3}] [expr {[lindex $bb 1] + 1.3}] 0.52
-via 3 4 [expr {[cx $bb] - 0.2}] [expr {[lindex $bb 1] + 0.3}] [expr {[cx $bb] + 0.2}] [expr {[lindex $bb 1] + 1.3}]
+rise $bv $yb_vref
+drop [at XB VREF] $yb_vref
 
 # VTUNE: the varactor's pin up into channel B, out to the left edge
 set b [at XV VTUNE]
-v4 [cx $b] [lindex $b 1] [expr {$yb_vt + 0.3}] 0.4
-jog [cx $b] $yb_vt
-h3 $xl [expr {[cx $b] + 0.2}] $yb_vt
-pin VTUNE m3 $xl [expr {$yb_vt - 0.3}] [expr {$xl + 2.0}] [expr {$yb_vt + 0.3}]
+rise $b $yb_vt
+edge_pin VTUNE $b $xl $yb_vt
 
 # B0 to B2: the bank's pins down past the pair into channel B, out to the right edge
 foreach k {0 1 2} {
     set b [at XB B$k]
-    set y [lindex $yb_b $k]
-    via 3 4 [expr {[cx $b] - 0.2}] [expr {[lindex $b 1] + 0.3}] [expr {[cx $b] + 0.2}] [expr {[lindex $b 1] + 1.3}]
-    v4 [cx $b] [expr {$y - 0.3}] [expr {[lindex $b 1] + 1.3}] 0.52
-    jog [cx $b] $y
-    h3 [cx $b] $xr $y
-    pin B$k m3 [expr {$xr - 2.0}] [expr {$y - 0.3}] $xr [expr {$y + 0.3}]
+    drop $b [lindex $yb_b $k]
+    edge_pin B$k $b $xr [lindex $yb_b $k]
 }
 
 # IREF and VBB: bias pins out to the left edge; ITAP up into the tap
 foreach {n y} [list IREF $yd_iref VBB $yd_vbb] {
     set b [at XI $n]
-    v4 [cx $b] [lindex $b 1] [expr {$y + 0.3}] 0.4
-    jog [cx $b] $y
-    h3 $xl [expr {[cx $b] + 0.2}] $y
-    pin $n m3 $xl [expr {$y - 0.3}] [expr {$xl + 2.0}] [expr {$y + 0.3}]
+    rise $b $y
+    edge_pin $n $b $xl $y
 }
 set b [at XI ITAP]
 set bt [at XT ITAP]
-v4 [cx $b] [lindex $b 1] [expr {$yd_itap + 0.3}] 0.4
-jog [cx $b] $yd_itap
+rise $b $yd_itap
 h3 [cx $bt] [cx $b] $yd_itap
-jog [cx $bt] $yd_itap
-v4 [cx $bt] [expr {$yd_itap - 0.3}] [lindex $bt 3] 0.4
+fall $bt $yd_itap
 
 # Spines, from the bias's rails to the top edge
 set ylo [expr {$yo - $iy2}]
-rect m6 [expr {$xvss - 3.0}] [lindex [at XI VSS] 1] [expr {$xvss + 3.0}] $ytop
-rect m6 [expr {$xvdd - 3.0}] $ylo [expr {$xvdd + 3.0}] $ytop
+rect m6 {$xvss - 3.0} [lindex [at XI VSS] 1] {$xvss + 3.0} $ytop
+rect m6 {$xvdd - 3.0} $ylo {$xvdd + 3.0} $ytop
 foreach n {XI XT XV XP} { to_spine [at $n VSS] $xvss }
 foreach n {XI XT XP} { to_spine [at $n VDD] $xvdd }
-pin VSS m6 [expr {$xvss - 3.0}] [expr {$ytop - 6.0}] [expr {$xvss + 3.0}] $ytop
-pin VDD m6 [expr {$xvdd - 3.0}] [expr {$ytop - 6.0}] [expr {$xvdd + 3.0}] $ytop
+pin VSS m6 {$xvss - 3.0} {$ytop - 6.0} {$xvss + 3.0} $ytop
+pin VDD m6 {$xvdd - 3.0} {$ytop - 6.0} {$xvdd + 3.0} $ytop
 
 # Left VDD spine, down to the pair's VDD rail. It feeds side P as the right one feeds side N;
 # the level above must join both VDD pins, since side P reaches the right spine only through
 # the crossing, about 0.4 ohm more.
-rect m6 [expr {-$xvdd - 3.0}] [expr {[lindex [at XP VDD] 1] - 1.0}] [expr {-$xvdd + 3.0}] $ytop
+rect m6 {-$xvdd - 3.0} [expr {[lindex [at XP VDD] 1] - 1.0}] {-$xvdd + 3.0} $ytop
 to_spine [at XP VDD] -$xvdd
-pin VDD m6 [expr {-$xvdd - 3.0}] [expr {$ytop - 6.0}] [expr {-$xvdd + 3.0}] $ytop
+pin VDD m6 {-$xvdd - 3.0} {$ytop - 6.0} {-$xvdd + 3.0} $ytop
 # Arms from the spines to the pair's risers (outer edge x = 157)
 foreach s {-1 1} {
-    rect m7 157.0 [expr {$ytop - 29.0}] [expr {$xvdd + 3.0}] $ytop $s
-    rect m6 146.0 [expr {$ytop - 29.0}] [expr {$xvdd + 3.0}] $ytop $s
-    rect via6 146.0 [expr {$ytop - 29.0}] [expr {$xvdd + 3.0}] $ytop $s
+    rect m7 157.0 {$ytop - 29.0} {$xvdd + 3.0} $ytop $s
+    rect m6 146.0 {$ytop - 29.0} {$xvdd + 3.0} $ytop $s
+    rect via6 146.0 {$ytop - 29.0} {$xvdd + 3.0} $ytop $s
 }
 
 # The bank's rails into the pair's: VSS (Metal1, inside the bank) out at its sides and down,
