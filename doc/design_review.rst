@@ -6,7 +6,9 @@ working concrete cases by hand from the kit's model parameters. A second reading
 plan added cases 10 to 12, and a reading of the first cut's netlists and waveforms, with AC
 runs of copies of its sign-off netlist, added cases 13 to 18. A reading of the first drawn
 core and of the plan for the model, by nodal algebra, a linear half-circuit model and hand
-runs of copies of its sign-off decks, added cases 19 to 26. Every case below held for the plan it was found in. The table
+runs of copies of its sign-off decks, added cases 19 to 26. A reading of the plan for the quiet bias,
+the prescaler and the calibration added cases 27 to 31, of which 29 to 31 concern the quiet bias
+and are below. Every case below held for the plan it was found in. The table
 keeps each failing case, its severity, what was changed, and the row, test or run that now
 covers it. Rows named here are sign-off rows of ``signoff/cabo.toml`` and its locked limits,
 and their figures are in the README.
@@ -235,3 +237,32 @@ and their figures are in the README.
      - The model bench finds every code and tune where the model puts 5.85 GHz, runs the
        noise at each, and prints the worst and each point's figure.
      - row ``phase_noise``; ``test_worst_point_in_either_order``
+   * - 29
+     - Slower bias filters settle slower: a calibration that counted soon after IREF starts
+       would read a frequency still far from its final value.
+     - high
+     - The model bench runs the whole VCO from IREF's step for 8 ms and gives the time until
+       the frequency, by the measured sensitivity of each bias node, stays within 10 MHz of its
+       final value; the datasheet prints it at each corner. No fast-charge path was built:
+       switches across the tap filters left the divider's slowest mode at about 0.5 ms, and a
+       timer long enough needs MIM that the kit's chip total does not leave
+       (``doc/notes/varactor-bias-filters.md``).
+     - figure ``model.settle_us``; ``test_settling_of_a_known_exponential`` and ``test_a_record_that_never_settles_fails``
+   * - 30
+     - Filtering VREF alone cannot bring the 100 kHz terms to their target, because each
+       tap's own 1 Mohm into 10 pF carries 20 nV/rtHz at 100 kHz.
+     - high
+     - Each tap now has its own 12 Mohm rhigh into 15 pF behind the divider, and VBT's filter is
+       2 Mohm into 36 pF instead of 40 kohm into 54 pF. VREF's remaining 100 kHz term is the band
+       bank's own dependence on VREF, which the varactor's filters do not reach.
+     - row ``phase_noise_100k`` (model bench, every corner), with each term at 100 kHz printed
+   * - 31
+     - The 1 MHz term targets first planned did not add up to the total they were meant to give.
+     - medium
+     - The targets were tightened (CT -128, gates -126, each channel node -118, taps -124
+       dBc/Hz); the model's total is now one noise run of the sum of every direct node's
+       K v, so that correlated nodes add in amplitude. The diffusion run kept Leeson's
+       constant at 2 F k T / P, so the lower total that a 6 dB lower constant would give is
+       not available.
+     - rows ``phase_noise`` and ``phase_noise_stretch`` on the correlated total at every corner;
+       ``test_summed_nodes_add_in_amplitude_when_correlated_and_in_power_when_not``; ``make diffusion``
