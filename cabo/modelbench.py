@@ -51,6 +51,8 @@ SUM_NODES = DIRECT_NODES + ("vref", "vbt", "ct")
 SETTLE_END = 8e-3
 SETTLE_TOLERANCE = 10e6
 AMPLITUDES = np.linspace(0.05, 1.85, 181)
+# the tolerance that a run stopped on a time step tries instead of its deck's own
+RETRY_TOLERANCE = "reltol=1e-4"
 
 
 # decks and runs
@@ -103,16 +105,26 @@ class Runner:
         (where / "levels.sp").write_text(self.levels)
         for include in ("pins.inc", "openloop.inc"):
             (where / include).write_text((ROOT / "benches" / include).read_text())
-        (where / deck).write_text((DECKS / deck).read_text())
         (where / "params.inc").write_text(".param " + " ".join(f"{key}={value:.10g}" if not isinstance(value, str) else f"{key}={value}" for key, value in params.items()) + "\n")
-        with open(where / "run.log", "w") as log:
-            code = subprocess.run(["ngspice", "-b", deck], cwd=where, stdout=log, stderr=subprocess.STDOUT).returncode
-        text = (where / "run.log").read_text(errors="replace")
-        bad = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)", line, re.I) or "simulation interrupted" in line.lower()
-               or "timestep too small" in line.lower()]
-        if code != 0 or bad:
-            raise MeasureError(f"{name}: ngspice {'exit ' + str(code) if code else 'error'}: {bad[0].strip() if bad else ''}")
-        return where
+        text = (DECKS / deck).read_text()
+        # The driven pair at the range's ends stalls at one tolerance or the other (ff, 1.32 V,
+        # -40 C needs reltol 1e-4; ss, 1.08 V, -40 C stalls with it), so a run that stops on
+        # a time step is run once more with the other; the log names the options used.
+        own = re.search(r"^\.option (.*)$", text, re.M)
+        own = own.group(1).strip() if own else ""
+        other = own.replace(RETRY_TOLERANCE, "").strip() if RETRY_TOLERANCE in own else f"{own} {RETRY_TOLERANCE}"
+        for options in (own, other):
+            (where / deck).write_text(re.sub(r"^\.option .*$", f".option {options}", text, count=1, flags=re.M))
+            with open(where / "run.log", "w") as log:
+                code = subprocess.run(["ngspice", "-b", deck], cwd=where, stdout=log, stderr=subprocess.STDOUT).returncode
+                log.write(f"\n.option {options}\n")
+            bad = [line for line in (where / "run.log").read_text(errors="replace").splitlines()
+                   if re.match(r"\s*(error|fatal)", line, re.I) or "simulation interrupted" in line.lower() or "timestep too small" in line.lower()]
+            if code == 0 and not bad:
+                return where
+            if not any("timestep too small" in line.lower() for line in bad) or not re.search(r"^\.option ", text, re.M):
+                break
+        raise MeasureError(f"{name}: ngspice {'exit ' + str(code) if code else 'error'}: {bad[0].strip() if bad else ''}")
 
     def run_all(self, jobs, workers):
         with ThreadPoolExecutor(max_workers=workers) as pool:

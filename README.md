@@ -140,14 +140,29 @@ cancel and the amplitude where the conductances do. The pair is needed because t
 pair shows far less capacitance than its small-signal model: at tt, code 3, the small-signal
 resonance is at 5.80 GHz and the oscillation at 5.33 GHz (`doc/notes/model.md`).
 
-Phase noise is an estimate, since ngspice has no periodic noise analysis: Leeson's equation with
-the open loop's loaded Q, the tank power from the solved amplitude and the loaded tank's
-conductance, the noise factor from `.noise` of the open loop and the flicker corner from the
-emitters' noise, plus the frequency modulation of every low-frequency node that moves the
-frequency (the varactor's gates, its ten channel nodes, the divider taps, VREF, VBT and CT),
-each as (K v_n)^2 / (2 df^2) with K measured and v_n from `.noise`. The terms are summed as if
-uncorrelated, which counts a tap's noise at its channel nodes too and errs high. The bench
-finds every code and tune where the model puts 5.85 GHz and prints the worst.
+Phase noise is an estimate, since ngspice has no periodic noise analysis:
+
+    L(df) = 10 log10[ (2 F k T / P) (1 + (f0 / (2 Q df))^2) (1 + fc / df) + FM(df) ]
+
+Leeson's term takes the open loop's loaded Q, the tank power from the solved amplitude and the
+loaded tank's conductance, the noise factor from `.noise` of the open loop and the flicker
+corner from the emitters' noise. Its constant, 2 F k T / P, is four times (6.0 dB above)
+Leeson's original form, 0.5 F k T / P, as Anderson's equation (10) writes it. `make diffusion`
+decides between them with the transistors: the whole VCO at tt, code 7, with a seeded white
+current of known density across the tank, whose phase diffusion over six seeds gave
+-91.8 dBc/Hz at 1 MHz for that current against -92.2 from the model's form and -98.2 from the
+original (`doc/notes/phase-noise-estimate.md`), so the model keeps its form.
+
+FM is the frequency modulation by every low-frequency node that moves the frequency. Each
+node's own term, (K v_n)^2 / (2 df^2) with K measured and v_n from `.noise`, is kept as the
+breakdown; the total comes from one `.noise` run of a source that sums K_i v_i over the nodes
+that act on the varactor and the pair directly (the gates, the ten channel nodes, CT, VBT, and
+VREF's path into the bank), so that a noise seen at two nodes adds in amplitude. The bench
+finds every code and tune where the model puts 5.85 GHz and prints the worst at 1 MHz and,
+on its own, at 100 kHz. Below the offset where the total crosses the beta line,
+4 ln 2 / (pi^2 df), the small-angle estimate does not hold, and the datasheet shades it.
+The bench also runs the whole VCO from IREF's step for 1 ms and gives the time until the
+frequency, by the same sensitivities, stays within 10 MHz of its final value.
 
 `make model` prints the model's table at a corner; `doc/model-curves.md` records the tuning
 curves of every code in twentieths of VDD at the three corners from one such run, and
@@ -188,6 +203,7 @@ Tests of the measurement code:
 | `make pushing VTUNE=0.6` | frequency at 1.08 and 1.32 V, at tt |
 | `make signoff` | `signoff run signoff/cabo.toml`, as CI does |
 | `make datasheet` | `doc/datasheet.md` and its plots from the last sign-off run (`RUN=` another run folder, `SOURCE=` the run's origin for the header); runs `make signoff` first where there is none |
+| `make diffusion` | the whole VCO at the model's worst 5.85 GHz point at tt with a seeded white current across the tank, six seeds of 430 ns, and its phase diffusion against the model's Leeson form for the same current (about 40 minutes on 6 cores; outside CI) |
 | `make model` | the model bench at tt (`CORNER=` another corner, or several with commas): the model's frequency and amplitude of every code at VTUNE 0, VDD/2 and VDD, Kvco, overlap, code 3 across supply and temperature, and the phase noise at 100 kHz, 1 MHz and 10 MHz with every term; the tuning curves in twentieths of VDD go to `build/runs/model/curves_CORNER.md` |
 
 ## Layout
