@@ -21,6 +21,16 @@ where the loop gain is least and leaves the pass device 48 mV at 1.08 V and -40 
 wide: every mV they drop comes off the loop gain there. A pseudo-differential
 common-emitter buffer drives two AC-coupled 50 ohm loads.
 
+The bias network is quiet, because its noise frequency-modulates the carrier. The tap's error
+amplifier runs a 40 uA input pair into 0.6 uA output branches, with a 20 pF Miller capacitor
+across the pass device, so that CT carries a few nV/rtHz at 1 MHz. The varactor's gates sit
+behind 50 ohm, and an 840 ohm and 0.86 pF damper to VSS keeps the common mode's loss at RF.
+Each of the varactor's bias levels reaches its segment through its own 12 Mohm rhigh into
+15 pF (a corner under 1 kHz), and the tails' gate bias VBT through 2 Mohm into 36 pF. The price
+is time: the frequency settles within 10 MHz of its final value only several hundred
+microseconds after IREF starts (the datasheet gives it at each corner), and the core holds
+173,000 um2 of cap_cmim, just under the kit's 174,800 um2 for a whole chip.
+
 ```
             VDD
              |
@@ -39,7 +49,7 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
                                    |        |
                  cabo_buffer (VBB, ENABLE) ---> OUTP, OUTN, 50 ohm each
 
-  IREF --> cabo_bias --> VBT (tail gates, 64 kHz filter), VREF 0.55 V, VBB, ITAP
+  IREF --> cabo_bias --> VBT (tail gates, 1.8 kHz filter), VREF 0.55 V, VBB, ITAP
 ```
 
 ## Pins
@@ -50,7 +60,7 @@ common-emitter buffer drives two AC-coupled 50 ohm loads.
 | ENABLE | input | CMOS | high turns on core and buffer current |
 | B2, B1, B0 | input | CMOS | band code; code 0 is the lowest frequency |
 | VTUNE | input | 0 V to VDD | fine tune; frequency falls as VTUNE rises |
-| IREF | input | 50 uA into the pin | reference current; the pin sits at 0.38 to 0.54 V |
+| IREF | input | 50 uA into the pin | reference current; the pin sits at 0.38 to 0.54 V. The frequency is final only several hundred microseconds after it starts (datasheet) |
 | OUTP, OUTN | output | AC-coupled | each into 50 ohm to ground |
 
 ## Results
@@ -209,7 +219,9 @@ Tests of the measurement code:
 ## Layout
 
 Magic draws the core from one script, `layout/cabo_core.tcl`: it draws the leaves with the
-kit's devices, places them on the differential axis and wires them by explicit coordinates.
+kit's devices, places them on the differential axis and wires them by explicit coordinates,
+which its drawing procedures take as expressions. The core is 558 by 1364.4 um, 0.761 mm2
+(0.623 mm2 before the quiet bias); the tap's and varactor's filters made it 248 um taller.
 The coil's port (TP, TN and CT) is on the top edge. The bank sits on the axis right under it,
 between the two halves of the pair, whose C1 and bases are at the top edge too; the pair's
 C2 plates face each other across the bank's lower half and are joined under it by one
@@ -250,7 +262,7 @@ first lines say that it is a deliberate test bug.
 |---|---|---|
 | Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.32 dB at ss, 85 C and 4.14 dB at -40 C in the CI run of 70b9aa2 |
 | Varactor's feed kept a TopMetal2 space from the varactor's tank buses, which are left off TVP and TVN | `tests/faults/tank_strap_misses_varactor.patch` (in `signoff/cabo_core.toml`) | `lvs`, caught in the same run |
-| Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench): -97.8 dBc/Hz at tt in the CI run of 70b9aa2 |
+| Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench): -97.8 dBc/Hz at tt in the CI run of 70b9aa2; with the quiet bias the row has 11 dB to spare and the fault no longer fails it, so it stands in `signoff/pending` |
 
 The first circuit fault used to lengthen the pair's emitter resistors in the schematic alone;
 with the drawn core that is caught by LVS before any row, and the pair's layout script can't

@@ -94,3 +94,30 @@ The same benches on the schematic with estimated wire loads and the 0.9 nH coil 
 and a smaller coil moved it back up. Since then the bias cell's mirror unit and the buffer's
 replica source changed (`rebalance-after-the-redraw.md`), so the bias bench now gives tails of
 5.3 to 5.9 mA against 4.8 to 5.2 mA; the tap and the tank's leaves are as they were.
+
+## The quiet bias, rerun
+
+The tap, the varactor and the bias changed for phase noise (`centre-tap-noise.md`,
+`varactor-bias-filters.md`, and VBT's filter at 2 Mohm into 36 pF), so their shortest benches
+were run again with `make crossings CORES=2` on the circuits of commit 685d793 (extracted core
+for openloop, the leaves' netlists for the rest), outside CI, in 6 minutes. The passives
+opposite to the transistors were not rerun.
+
+| Bench | ss, 85 C, 1.08 V | ff, -40 C, 1.08 V |
+|---|---|---|
+| openloop: f_low / f_high (GHz) | 4.677 / 5.968 | 5.055 / 6.393 |
+| openloop: least gain (dB) | 6.55 | 10.34 |
+| openloop: in-phase gain (dB) | -9.3 | -7.7 |
+| openloop: least band overlap (MHz) | 110 | 170 |
+| openloop: closure residual (%) | 0.25 | 0.07 |
+| openloop: code 3 upper-half tuning (MHz/V) | 279 | 290 |
+| stability: phase margin (deg) | 113 | 156 |
+| stability: CT against Vbe + 0.15 V (mV) / pass headroom (mV) | +88 / 65 | -37 / 98 |
+| bias: IREF pin (V) / tail (mA) / VBT corner (kHz) | 0.50 / 5.29 / 1.5 | 0.44 / 5.62 / 2.3 |
+| tank: step / span (fF) | 69.7 / 128 | 55.1 / 124 |
+| buffer at 80 mV drive (dBm) | -17.2 | -15.1 |
+
+Every row that these benches judge holds at both crossings. The tap's loop is now slow (its
+light-load unity gain is 7.7 kHz at ss, 85 C and 11 MHz at ff, -40 C, 1.08 V), which its phase
+margin shows but which also means CT answers a step in the pair's base current slowly; the
+tran bench's start-up row holds at every locked corner.
