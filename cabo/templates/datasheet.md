@@ -35,7 +35,7 @@ One row per sign-off row. Worst is sign-off's worst over the row's cases, with i
 
 ## Settling from IREF's start
 
-Time from IREF's step until the frequency stays within 10 MHz of its final value, from the model bench's transient of the whole VCO at each corner's worst 1 MHz point, with the model's sensitivity to each bias node ({model_source}). A loop or a calibration around CABO must wait this long after IREF starts.
+Time from IREF's step until the frequency stays within 10 MHz of its final value, from the model bench's transient of the whole VCO at each corner's worst 1 MHz point, with the model's sensitivity to each bias node; the figures come from the {model_source}. A loop or a calibration around CABO must wait this long after IREF starts.
 
 {settling}
 

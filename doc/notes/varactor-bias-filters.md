@@ -79,17 +79,13 @@ Largest in-phase gain at zero phase:
 | short | -7.18 dB | -7.26 dB |
 | 100 ohm + 5 nH | -7.21 dB | -7.06 dB |
 
-Settling from IREF's step (schematic cells of the bias, varactor and bank, code 7, VTUNE 0.79 V;
-`python3 -m cabo.settle`), the frequency error taken as the sum of each tap's and VREF's DC
-sensitivity at tt times its distance from its final value:
-
-| Corner | VREF within 16 mV | VB4 within 16 mV | Frequency within 10 MHz |
-|---|---|---|---|
-| tt | 11 us | 0.72 ms | 0.77 ms |
-| ss_cold | 13 us | 1.17 ms | 1.25 ms |
-| ff_hot | 8 us | 0.41 ms | 0.43 ms |
-
-Before, the taps settled in 10 to 20 us. The calibration's settle count must cover 1.25 ms.
+Settling from IREF's step: a first script of this work ran the schematic cells of the bias,
+varactor and bank and gave 0.77 ms at tt, 1.25 ms at ss_cold and 0.43 ms at ff_hot with fixed
+sensitivities; it gave way to the model bench's own settling run of the whole VCO on the
+extracted core, with each corner's measured sensitivities. In the CI run of 685d793 that gives
+709 us at tt, 725 us at ss_cold and 377 us at ff_hot until the frequency stays within 10 MHz
+of its final value. Before, the taps settled in 10 to 20 us. The calibration's settle count must
+cover the datasheet's figure.
 
 ## Failures met
 
