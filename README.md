@@ -237,8 +237,11 @@ in front of it in every run. `layout/picture.py` draws `doc/layout.png` (generat
 Every bench simulates the extracted core: Magic's capacitance-only extraction with each MOS's
 fingers merged again by `layout/merge_fingers.py`, since finger-by-finger devices made the
 benches ten times slower and added the model's edge effects to every finger
-(`doc/notes/drawn-core.md`). The coil feed and the output routing outside the core keep
-estimated wire loads. The extraction sees capacitance only: the inductance and resistance of
+(`doc/notes/drawn-core.md`). Simulate the core with its fingers merged (`make extracted`):
+the kit's MOS model divides its outer fringe capacitance by ng, so a finger-by-finger netlist,
+such as Magic's extraction or a chip's top-level extraction writes by default, counts it once
+per finger and reads the frequency low enough to miss the band's top edge at ss, 85 C. The coil
+feed and the output routing outside the core keep estimated wire loads. The extraction sees capacitance only: the inductance and resistance of
 the core's RF wiring are estimated by `layout/wiring.py` from the drawn geometry (Grover's
 formulas for bars, the kit's sheet and cut resistances), and `make wiring` shows what the part
 that no bench simulates does to each figure (`doc/notes/drawn-core.md`). `signoff/cabo_core.toml` holds the core alone: DRC, LVS, extraction and
