@@ -1003,7 +1003,7 @@ proc draw_cabo_bias {} {
     cellname create cabo_bias
     load cabo_bias
     units microns
-    spines {VSS VDD IREF VBT VREF VBB ITAP GB D0 PC D1 X0 XT XV PG BR ER SR}
+    spines {VSS VDD IREF VBT VREF VBB ITAP GB D0 PC D1 X0 XT XV PG}
     set xe -2.5
     # MOS column
     set y [mos_rows {
@@ -1018,30 +1018,24 @@ proc draw_cabo_bias {} {
         {M0 sg13_lv_nmos 9 0.5 1 D0 GB VSS VSS}
         {M1C sg13_lv_nmos 64 2 8 PC IREF D1 VSS}
         {M1 sg13_lv_nmos 9 0.5 1 D1 GB VSS VSS}
-        {MSR sg13_lv_nmos 10 0.13 1 SR VDD VSS VSS}
+        {MBR sg13_lv_nmos 10 0.5 1 VBB VBB VSS VSS}
     } $xe 0.0 sx]
-    # short resistors side by side, ends at distinct heights; RER's
-    # 0.666 um goes to the 5 nm grid as 0.665 um
+    # short resistors side by side, ends at distinct heights
     set y [expr {$y - 6.0}]
-    foreach {nm w l x a b} {RC 1 5.5 -12.0 IREF GB RPC 0.5 7.5 -8.0 PG PC RER 0.666 0.9 -4.0 ER SR} {
+    foreach {nm w l x a b} {RC 1 5.5 -12.0 IREF GB RPC 0.5 7.5 -8.0 PG PC} {
         lassign [res $nm rppd [um $w] $l $x $y] t bt
         tie $t 2 $sx($a)
         tie $bt 2 $sx($b)
     }
     set y [expr {$y - 8.0}]
     # long resistors, bent
-    foreach {nm kind w l b h x a c} {RV rppd 1 80 4 17.0 -10.0 VREF VSS RFT rhigh 0.5 618 24 26.0 -12.0 GB VBT RBR rppd 0.5 304 12 25.0 -12.0 VBB BR} {
+    foreach {nm kind w l b h x a c} {RV rppd 1 80 4 17.0 -10.0 VREF VSS RFT rhigh 0.5 618 24 26.0 -12.0 GB VBT} {
         set y [expr {$y - $h}]
         lassign [bent $nm $kind $w $l $b $x $y] t bt
         tie $t 1 $sx($a)
         tie $bt 1 $sx($c)
         set y [expr {$y - 3.0}]
     }
-    # buffer replica
-    lassign [npn1 QR -8.0 [expr {$y - 6.0}]] c b e
-    tie $c 3 $sx(VBB)
-    tie $b 3 $sx(BR)
-    tie $e 3 $sx(ER)
     # filters: 190 um squares as 3 x 3 units of 63.33 um (CT 3 x 2), 81 um as 2 x 2
     # of 40.5 um; the right-hand ones sit 4 um lower so that no two cap
     # ties share a height

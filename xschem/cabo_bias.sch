@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 420 370 0 1 {name=l26 lab=VDD}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l27 lab=PG}
 C {devices/lab_pin.sym} 420 430 0 1 {name=l28 lab=VBB}
 C {devices/lab_pin.sym} 420 400 0 1 {name=l29 lab=VDD}
-T {75 uA: replica plus buffer base current, 2.0 mA a side; 81 uA put the power at tt at 23.8 mW of 24} 320 460 0 0 0.2 0.2 {}
+T {75 uA into MBR, 2.0 mA a side in the buffer} 320 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MPV w=80u l=2u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l30 lab=VDD}
 C {devices/lab_pin.sym} 780 400 0 0 {name=l31 lab=PG}
@@ -86,30 +86,16 @@ C {devices/lab_pin.sym} 1200 770 0 0 {name=l46 lab=VBT}
 C {devices/lab_pin.sym} 1200 830 0 0 {name=l47 lab=VSS}
 T {36 pF VBT filter, 3 x 2 units: the core's MIM is near the kit's 174800 um2 a chip (MIM.gR), so RFT
 gives the filter its R C^2; charge that reaches VBT at enable stays for microseconds} 1120 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1600 800 0 0 {name=QR model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 800 0 0 {name=MBR w=10u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 770 0 1 {name=l48 lab=VBB}
-C {devices/lab_pin.sym} 1580 800 0 0 {name=l49 lab=BR}
-C {devices/lab_pin.sym} 1620 830 0 1 {name=l50 lab=ER}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l49 lab=VBB}
+C {devices/lab_pin.sym} 1620 830 0 1 {name=l50 lab=VSS}
 C {devices/lab_pin.sym} 1620 800 0 1 {name=l51 lab=VSS}
-T {buffer replica, 1:30 of 3 x Nx=10} 1520 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 800 0 0 {name=RBR w=0.5u l=304u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2000 770 0 0 {name=l52 lab=VBB}
-C {devices/lab_pin.sym} 2000 830 0 0 {name=l53 lab=BR}
-T {30 x buffer base resistor} 1920 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 1200 0 0 {name=RER w=0.666u l=0.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 1170 0 0 {name=l54 lab=ER}
-C {devices/lab_pin.sym} 0 1230 0 0 {name=l55 lab=SR}
-T {30 x buffer emitter resistor} -80 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=MSR w=10u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 1170 0 1 {name=l56 lab=SR}
-C {devices/lab_pin.sym} 380 1200 0 0 {name=l57 lab=VDD}
-C {devices/lab_pin.sym} 420 1230 0 1 {name=l58 lab=VSS}
-C {devices/lab_pin.sym} 420 1200 0 1 {name=l59 lab=VSS}
-T {one finger of the enable switch} 320 1260 0 0 0.2 0.2 {}
+T {reference of the buffer's current sources, 1:27} 1520 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=CBB model=cap_cmim w=81u l=81u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 1170 0 0 {name=l60 lab=VBB}
 C {devices/lab_pin.sym} 800 1230 0 0 {name=l61 lab=VSS}
-T {10 pF: RF ground at the bases} 720 1260 0 0 0.2 0.2 {}
+T {10 pF: holds the current sources' gates} 720 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MP0C w=160u l=0.5u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l80 lab=X0}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l81 lab=PC}
