@@ -39,14 +39,16 @@ TRAN_END, TRAN_WINDOW = 30e-9, 8e-9
 PN_FREQ = 5.85e9
 OFFSETS = np.logspace(4, 7, 31)
 # Nodes of benches/model/lf.sp: the gate and channel nodes move the varactor directly; the taps
-# and VREF reach it through them. VBT and CT move the pair (drive.sp, large-signal runs).
+# and VREF reach it through them. VBT and CT move the pair, and VBB the buffer's current and so
+# its load on the emitters (drive.sp, large-signal runs).
 DIRECT_NODES = ("tune", "op1", "on1", "op2", "on2", "op3", "on3", "op4", "on4", "op5", "on5")
 UPSTREAM_NODES = ("vb1", "vb2", "vb3", "vb4", "vref")
 AC_NODES = DIRECT_NODES + UPSTREAM_NODES
 # DC test currents of about 10 mV: VBT sits behind 40 kohm, CT behind the tap's 25 ohm and its loop
-DRIVE_NODES = {"vbt": ("ip_vbt", 0.25e-6, "v(x1.xvco.xcore.vbt)"), "ct": ("ip_ct", 300e-6, "v(x1.xvco.ct)")}
+DRIVE_NODES = {"vbt": ("ip_vbt", 0.25e-6, "v(x1.xvco.xcore.vbt)"), "ct": ("ip_ct", 300e-6, "v(x1.xvco.ct)"),
+               "vbb": ("ip_vbb", 20e-6, "v(x1.xvco.vbb)")}
 # the entries of fmsum.sp's sum and of settle.sp's record
-SUM_NODES = DIRECT_NODES + ("vref", "vbt", "ct")
+SUM_NODES = DIRECT_NODES + ("vref", "vbt", "ct", "vbb")
 # settle.sp's run, and the frequency error that counts as settled
 SETTLE_END = 8e-3
 SETTLE_TOLERANCE = 10e6
@@ -212,7 +214,7 @@ def build(folder, runner, vdd0, temp0, workers):
         jobs["tank_" + _key(vdd, temp)] = ("tank.sp", _pins(3, 0.6), vdd, temp)
         for freq in DRIVE_FREQ:
             for amplitude in DRIVE_AMPLITUDE:
-                params = _pins(DRIVE_CODE, DRIVE_TUNE, amp=amplitude, fdrive=freq, ip_vbt=0, ip_ct=0)
+                params = _pins(DRIVE_CODE, DRIVE_TUNE, amp=amplitude, fdrive=freq, **{param: 0 for param, _, _ in DRIVE_NODES.values()})
                 jobs[f"drive_{_key(vdd, temp)}_{freq / 1e9:g}g_{amplitude:g}"] = ("drive.sp", params, vdd, temp)
     jobs["tran"] = ("tran.sp", _pins(TRAN_CODE, TRAN_TUNE), vdd0, temp0)
     runner.run_all(jobs, workers)
@@ -281,7 +283,7 @@ def phase_noise(folder, runner, corner, code, vtune, workers):
     }
     for node, (param, current, _) in DRIVE_NODES.items():
         for sign in (1, -1):
-            params = _pins(code, vtune, amp=a0, fdrive=f0, ip_vbt=0, ip_ct=0)
+            params = _pins(code, vtune, amp=a0, fdrive=f0, **{other: 0 for other, _, _ in DRIVE_NODES.values()})
             params[param] = sign * current
             jobs[f"{name}_drive_{node}_{sign}"] = ("drive.sp", params, corner.vdd0, corner.temp0)
     runner.run_all(jobs, workers)
@@ -427,7 +429,7 @@ def _density(path):
 
 
 def _drive_densities(folder):
-    """VBT and CT noise: lf.sp writes them beside the varactor nodes."""
+    """VBT, CT and VBB noise: lf.sp writes them beside the varactor nodes."""
     return {node: _density(folder / f"noise_{node}.txt") for node in DRIVE_NODES}
 
 

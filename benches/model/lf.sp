@@ -2,8 +2,8 @@ CABO model: low-frequency nodes that move the frequency, at one code and tune
 * Each node's own noise density at the offsets; the tank's admittance with a small DC current
 * into a node either way, for its frequency sensitivity; and, for the divider taps and VREF,
 * which reach the varactor only through the channel nodes, the transfer to the gate and
-* channel nodes at the offsets. VBT and CT move the pair, whose sensitivity comes from
-* large-signal runs, so here they give only noise. The emitters' noise gives the flicker
+* channel nodes at the offsets. VBT and CT move the pair and VBB the buffer's load on it,
+* whose sensitivities come from large-signal runs, so here they give only noise. The emitters' noise gives the flicker
 * corner. Node names are those of the extracted core; each is brought out to a short name
 * through a 0 V source, which carries only the test current.
 .include header.spice
@@ -32,6 +32,7 @@ vn_vb4 n_vb4 x1.xvco.xcore.xvaractor_vb4 0
 vn_vref n_vref x1.xvco.xcore.vref 0
 vn_vbt n_vbt x1.xvco.xcore.vbt 0
 vn_ct n_ct x1.xvco.ct 0
+vn_vbb n_vbb x1.xvco.vbb 0
 
 * Test currents, sized for a few mV on each node's DC resistance. A channel node's current
 * returns from its tap, so that only the channel resistor carries it and the tap stays put.
@@ -65,7 +66,7 @@ set wr_singlescale
 set wr_vecnames
 
 * each node's noise
-foreach name tune op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 vb1 vb2 vb3 vb4 vref vbt ct
+foreach name tune op1 on1 op2 on2 op3 on3 op4 on4 op5 on5 vb1 vb2 vb3 vb4 vref vbt ct vbb
   noise v(n_{$name}) iprobe dec 10 10k 10meg
   setplot noise1
   wrdata noise_{$name}.txt onoise_spectrum

@@ -4,7 +4,7 @@ CABO model: the bias nodes that move the frequency, settling after IREF starts
 * 15 pF, behind the divider) settle: 8 ms. ENABLE is high from the start and there is no noise
 * kick, so the pair stays at its operating point (only the bias nodes matter here) and the run
 * takes 2 us steps, a few seconds; the settling is a fraction of a millisecond to over one. The nodes that touch the varactor
-* or the pair directly are written, and VREF for the band bank.
+* or the pair directly are written, VREF for the band bank and VBB for the buffer.
 .include header.spice
 .include cells.spice
 .include levels.sp
@@ -43,12 +43,13 @@ vn_on5 n_on5 x1.xvco.xcore.xvaractor_on5 0
 vn_vref n_vref x1.xvco.xcore.vref 0
 vn_vbt n_vbt x1.xvco.xcore.vbt 0
 vn_ct n_ct x1.xvco.ct 0
+vn_vbb n_vbb x1.xvco.vbb 0
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(n_tune) v(n_op1) v(n_on1) v(n_op2) v(n_on2) v(n_op3) v(n_on3) v(n_op4) v(n_on4) v(n_op5) v(n_on5) v(n_vref) v(n_vbt) v(n_ct)
+save v(n_tune) v(n_op1) v(n_on1) v(n_op2) v(n_on2) v(n_op3) v(n_on3) v(n_op4) v(n_on4) v(n_op5) v(n_on5) v(n_vref) v(n_vbt) v(n_ct) v(n_vbb)
 tran 2u 8m 0 2u
-wrdata settle.txt v(n_tune) v(n_op1) v(n_on1) v(n_op2) v(n_on2) v(n_op3) v(n_on3) v(n_op4) v(n_on4) v(n_op5) v(n_on5) v(n_vref) v(n_vbt) v(n_ct)
+wrdata settle.txt v(n_tune) v(n_op1) v(n_on1) v(n_op2) v(n_on2) v(n_op3) v(n_on3) v(n_op4) v(n_on4) v(n_op5) v(n_on5) v(n_vref) v(n_vbt) v(n_ct) v(n_vbb)
 .endc
 .end
