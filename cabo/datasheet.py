@@ -228,20 +228,20 @@ def tran_cases(run):
 
 
 def supply_rows(cases):
-    """(case, VDD, temp, code, power mW, current mA) text rows; mismatch samples as one row."""
+    """(case, VDD, temp, code, VTUNE, power mW, current mA) text rows; mismatch samples as one row."""
     rows, samples = [], {}
     for name, case in cases.items():
         match = re.fullmatch(r"(.+)_sample_\d+", name)
         if match:
             samples.setdefault(match.group(1), []).append(case)
             continue
-        rows.append((name, f"{case['vdd']:g}", f"{case['temp']:g}", str(case["band"]),
+        rows.append((name, f"{case['vdd']:g}", f"{case['temp']:g}", str(case["band"]), f"{case['vtune']:g}",
                      f"{case['power_mw']:.2f}", f"{case['power_mw'] / case['vdd']:.2f}"))
     for name, group in samples.items():
         powers = [case["power_mw"] for case in group]
         currents = [case["power_mw"] / case["vdd"] for case in group]
         first = group[0]
-        rows.append((f"{name}, {len(group)} mismatch samples", f"{first['vdd']:g}", f"{first['temp']:g}", str(first["band"]),
+        rows.append((f"{name}, {len(group)} mismatch samples", f"{first['vdd']:g}", f"{first['temp']:g}", str(first["band"]), f"{first['vtune']:g}",
                      f"{min(powers):.2f} to {max(powers):.2f}", f"{min(currents):.2f} to {max(currents):.2f}"))
     return rows
 
@@ -612,7 +612,7 @@ def build(run, out, source, gds, config):
                                       for corner, model in models.items() for settle in [model["settle"]]])),
         "tran_vtune": f"{cases['tt']['vtune']:g}",
         "tran_code": cases["tt"]["band"],
-        "supply": "\n".join(_table(("Case", "VDD (V)", "Temp (C)", "Code", "Power (mW)", "Current (mA)"), supply_rows(cases))),
+        "supply": "\n".join(_table(("Case", "VDD (V)", "Temp (C)", "Code", "VTUNE (V)", "Power (mW)", "Current (mA)"), supply_rows(cases))),
         "harmonics": "\n".join(_table(("Corner", "Frequency (GHz)", "Output", "Fundamental (dBm)", "H2 (dBc)", "H3 (dBc)"),
                                       [(corner, f"{levels[corner][0]:.4f}", output, f"{level:.1f}", f"{second:.1f}", f"{third:.1f}")
                                        for corner in CORNERS for output, (level, second, third) in levels[corner][1].items()])),

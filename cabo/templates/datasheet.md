@@ -41,7 +41,7 @@ Time from IREF's step until the frequency stays within 10 MHz of its final value
 
 ## Supply current
 
-Mean supply power over the last 8 ns of each transient case (core and buffer, extracted core), and the supply current as that power over VDD. Cases run at VTUNE {tran_vtune} V.
+Mean supply power over the last 8 ns of each transient case (core and buffer, extracted core), and the supply current as that power over VDD.
 
 {supply}
 
@@ -89,7 +89,7 @@ The model estimates phase noise as
 
     L(df) = 10 log10[ (2 F k T / P) (1 + (f0 / (2 Q df))^2) (1 + fc / df) + FM(df) ]
 
-with F the noise factor of the loaded tank, P the power in its loss, Q its loaded Q and fc the flicker corner, all from block runs. FM is the frequency modulation by the noise of every low-frequency node: (K v_n)^2 / (2 df^2) for each node alone in the breakdown, and for the total one noise run of the sum of K_i v_i over the nodes that act on the varactor and the pair, so that a noise seen at two nodes counts once. The constant 2 F k T / P is four times (6.0 dB above) Leeson's original form, 0.5 F k T / P, as Anderson writes it in equation (10) of "Design of a Low-Voltage 5 to 6 GHz Voltage-Controlled Oscillator for 802.11 Applications". {leeson_verdict}
+with F the noise factor of the loaded tank, P the power in its loss, Q its loaded Q and fc the flicker corner, all from block runs. FM is the frequency modulation by the noise of every low-frequency node: (K v_n)^2 / (2 df^2) for each node alone in the breakdown, and for the total one noise run of the sum of K_i v_i over the nodes that act on the varactor, the pair and the buffer, so that a noise seen at two nodes counts once. The constant 2 F k T / P is four times (6.0 dB above) Leeson's original form, 0.5 F k T / P, as Anderson writes it in equation (10) of "Design of a Low-Voltage 5 to 6 GHz Voltage-Controlled Oscillator for 802.11 Applications". {leeson_verdict}
 
 Each corner's worst point at {f0_ghz} GHz over every code and tune that reach it, at 1 MHz and, where another, at 100 kHz. The FM terms are named after the node whose noise moves the frequency; those among the {terms_shown} largest at 1 MHz or at 100 kHz are shown, the rest summed as power.
 
