@@ -8,7 +8,7 @@ runs of copies of its sign-off netlist, added cases 13 to 18. A reading of the f
 core and of the plan for the model, by nodal algebra, a linear half-circuit model and hand
 runs of copies of its sign-off decks, added cases 19 to 26. A reading of the plan for the quiet bias,
 the prescaler and the calibration added cases 27 to 31, of which 29 to 31 concern the quiet bias
-and are below. Every case below held for the plan it was found in. The table
+and are below. Case 32 came from running the power row at every band code. Every case below held for the plan it was found in. The table
 keeps each failing case, its severity, what was changed, and the row, test or run that now
 covers it. Rows named here are sign-off rows of ``signoff/cabo.toml`` and its locked limits,
 and their figures are in the README.
@@ -266,3 +266,10 @@ and their figures are in the README.
        not available.
      - rows ``phase_noise`` and ``phase_noise_stretch`` on the correlated total at every corner;
        ``test_summed_nodes_add_in_amplitude_when_correlated_and_in_power_when_not``; ``make diffusion``
+   * - 32
+     - Power was judged at code 3 alone; the upper codes swing more, and the tails and buffer
+       drew 26.0 mW at tt.
+     - medium
+     - The buffer's current is set by NMOS sources under RF-grounded emitters
+       (``doc/notes/supply-power-at-the-upper-codes.md``).
+     - rows ``power`` and ``power_tune_low``, every code

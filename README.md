@@ -19,7 +19,12 @@ with temperature (0.15 V at ss, -40 C and 0.21 V at ss, 85 C), which gives the t
 where the loop gain is least and leaves the pass device 48 mV at 1.08 V and -40 C. At ss and
 85 C the tails sit at the knee of saturation, so the enable switches under them are 600 um
 wide: every mV they drop comes off the loop gain there. A pseudo-differential
-common-emitter buffer drives two AC-coupled 50 ohm loads.
+common-emitter buffer drives two AC-coupled 50 ohm loads. Each side's current, 2.0 mA, is set
+by an NMOS current source under an emitter node held at RF ground by 3 pF, so the buffer's
+current does not grow with the tank's swing at the upper codes, and its output limits there
+instead. The tails do not hold their current that way: at the knee their lv NMOS gains about
+20% of current as the emitters' mean rises with the swing, so supply power grows with the
+code.
 
 The bias network is quiet, because its noise frequency-modulates the carrier. The tap's error
 amplifier runs a 40 uA input pair into 0.6 uA output branches, with a 20 pF Miller capacitor
@@ -47,7 +52,8 @@ microseconds after IREF starts (the datasheet gives it at each corner), and the 
       |                                                                       |
       +-------------------------- EMP      EMN ------------------------------+
                                    |        |
-                 cabo_buffer (VBB, ENABLE) ---> OUTP, OUTN, 50 ohm each
+      cabo_buffer: 3 x npn13G2 (Nx=10) a side, 5 ohm rppd, 3 pF to VSS, 2.0 mA NMOS source
+                   from VBB, enable switch ---> OUTP, OUTN, 50 ohm each
 
   IREF --> cabo_bias --> VBT (tail gates, 1.8 kHz filter), VREF 0.55 V, VBB, ITAP
 ```
@@ -166,8 +172,9 @@ original (`doc/notes/phase-noise-estimate.md`), so the model keeps its form.
 FM is the frequency modulation by every low-frequency node that moves the frequency. Each
 node's own term, (K v_n)^2 / (2 df^2) with K measured and v_n from `.noise`, is kept as the
 breakdown; the total comes from one `.noise` run of a source that sums K_i v_i over the nodes
-that act on the varactor and the pair directly (the gates, the ten channel nodes, CT, VBT, and
-VREF's path into the bank), so that a noise seen at two nodes adds in amplitude. The bench
+that act on the varactor, the pair and the buffer directly (the gates, the ten channel nodes,
+CT, VBT, VBB, which sets the buffer's current and so its load on the emitters, and VREF's path
+into the bank), so that a noise seen at two nodes adds in amplitude. The bench
 finds every code and tune where the model puts 5.85 GHz and prints the worst at 1 MHz and,
 on its own, at 100 kHz. Below the offset where the total crosses the beta line,
 4 ln 2 / (pi^2 df), the small-angle estimate does not hold, and the datasheet shades it.

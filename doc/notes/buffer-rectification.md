@@ -12,3 +12,6 @@ Second fix, kept: 0.6 pF input coupling and 15 ohm of degeneration (the replica'
 follows at 1:30). Code 0 at the ss, 85 C crossing gave -13.7 dBm and power at tt 22.6 mW in
 runs by hand with the whole VCO's tran deck. After the enable switch moved under the tail the
 sign-off run gives -12.8 dBm there (row output_ss_hot) and 21.8 mW at tt.
+
+The voltage-biased stage gave way to current sources once supply power was judged at every
+band code (`supply-power-at-the-upper-codes.md`).

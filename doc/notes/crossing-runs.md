@@ -121,3 +121,35 @@ Every row that these benches judge holds at both crossings. The tap's loop is no
 light-load unity gain is 7.7 kHz at ss, 85 C and 11 MHz at ff, -40 C, 1.08 V), which its phase
 margin shows but which also means CT answers a step in the pair's base current slowly; the
 tran bench's start-up row holds at every locked corner.
+
+## The current-source buffer, rerun
+
+The buffer and the bias cell changed for supply power (`supply-power-at-the-upper-codes.md`),
+so `make crossings` and the tran bench at both crossings (the last two commands of the first
+list) were run again outside CI on the circuits of the commit that brought that note. The
+passives opposite to the transistors were not rerun. The tran rows give the worst of codes 0,
+3 and 7 at mid-tune, and power the span over every code at VTUNE 0.6 V and 0.
+
+| Bench | ss, 85 C, 1.08 V | ff, -40 C, 1.08 V |
+|---|---|---|
+| openloop: f_low / f_high (GHz) | 4.671 / 5.960 | 5.049 / 6.386 |
+| openloop: least gain (dB) | 6.64 | 10.47 |
+| openloop: in-phase gain (dB) | -8.6 | -7.7 |
+| openloop: least band overlap (MHz) | 110 | 170 |
+| openloop: closure residual (%) | 0.24 | 0.07 |
+| openloop: code 3 upper-half tuning (MHz/V) | 279 | 290 |
+| stability: phase margin (deg) | 113 | 156 |
+| bias: IREF pin (V) / tail (mA) / VBT corner (kHz) | 0.50 / 5.29 / 1.5 | 0.44 / 5.62 / 2.3 |
+| tank: step / span (fF) | 69.7 / 128 | 55.1 / 124 |
+| buffer at 80 mV drive (dBm) | -15.6 | -14.7 |
+| tran: start-up (ns) | 8.75 (code 0) | 5.86 (code 0) |
+| tran: output of the weaker side (dBm) | -12.42 (code 0) | -11.86 (code 0) |
+| tran: peak Vce (V) | 1.100 (1.32 V) | 0.994 (1.08 V) |
+| tran: power (mW) | 18.4 to 19.8 | 17.9 to 20.2 |
+| tran: against the zero-phase point (%) | 0.20 to 0.46 | 0.79 to 0.96 |
+
+Every row that these benches judge holds at both crossings. The least room is still
+`tran_agreement` at ff, -40 C, 1.08 V, code 0 (0.96%) and the bottom of the range there
+(5.049 GHz). The buffer bench's fixed 80 mV drive now gives -15.6 and -14.7 dBm, against
+-17.2 and -15.1 before. At ff, -40 C, 1.32 V, mid-tune, the transient lies 0.95% (code 0) and
+0.79% (code 7) above the zero-phase point.
