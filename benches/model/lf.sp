@@ -3,9 +3,9 @@ CABO model: low-frequency nodes that move the frequency, at one code and tune
 * into a node either way, for its frequency sensitivity; and, for the divider taps and VREF,
 * which reach the varactor only through the channel nodes, the transfer to the gate and
 * channel nodes at the offsets. VBT and CT move the pair and VBB the buffer's load on it,
-* whose sensitivities come from large-signal runs, so here they give only noise. The emitters' noise gives the flicker
-* corner. Node names are those of the extracted core; each is brought out to a short name
-* through a 0 V source, which carries only the test current.
+* whose sensitivities come from large-signal runs, so here they give only noise. The
+* emitters' noise gives the flicker corner. Node names are those of the extracted core; each
+* is brought out to a short name through a 0 V source, which carries only the test current.
 .include header.spice
 .include cells.spice
 .include levels.sp
