@@ -71,7 +71,7 @@ microseconds after IREF starts (the datasheet gives it at each corner), and the 
 
 ## Results
 
-These figures are sign-off's table from the clean-clone CI run of commit 685d793 (`.ci/run`,
+These figures are sign-off's table from the clean-clone CI run of commit aefc5d0 (`.ci/run`,
 8 cores, an empty HOME, a read-only copy of `shared/` beside it). The core is the extracted
 layout: Magic's capacitance-only extraction of `build/layout/cabo_core.gds`, with each MOS's
 fingers merged and the couplings under 1 fF grounded (`doc/notes/drawn-core.md`); the buffer is
@@ -80,48 +80,56 @@ coil feed and outputs and the estimated inductance and resistance of the varacto
 (`layout/wiring.py`), which every figure below includes. Sign-off labels the rows "on the
 schematic" because the buffer has no layout. Phase noise, settling and the model's agreement
 come from the model, fitted at each corner to block runs of that extracted core.
-`doc/datasheet.md` is generated from the same run. The commits after 685d793 change only
-documents, a word of the datasheet's template, the layout's picture and `signoff/pending`.
+`doc/datasheet.md` is generated from the same run. The commits after aefc5d0 change only
+documents, a comment of the model bench's low-frequency deck, the layout's picture and
+`signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.329 GHz | tt | met |
-| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.174 GHz | ss_cold | met |
-| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 5.052 GHz | ff_hot | met |
-| Highest open-loop zero-phase frequency | at least 5.91 GHz | 5.981 GHz | ss_cold | met |
-| Least overlap of adjacent codes | at least 50 MHz | 113.3 MHz | ss_cold | met |
-| Least overlap, 10 mismatch samples | at least 50 MHz | 141.9 MHz | tt | met |
-| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 0.79% | ff_hot, code 0 | met |
-| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.55 dB | 85 C | met |
-| Open-loop gain, 10 mismatch samples (own row) | at least 6 dB | 8.28 dB | tt | met |
+| Whole VCO in band, code 3, mid-tune, typical | 5.09 to 5.91 GHz | 5.324 GHz | tt | met |
+| Whole VCO in band, code 3, mid-tune, every corner | 5.09 to 5.91 GHz | 5.169 GHz | ss_cold | met |
+| Lowest open-loop zero-phase frequency | at most 5.09 GHz | 5.046 GHz | ff_hot | met |
+| Highest open-loop zero-phase frequency | at least 5.91 GHz | 5.973 GHz | ss_cold | met |
+| Least overlap of adjacent codes | at least 50 MHz | 112.9 MHz | ss_cold | met |
+| Least overlap, 10 mismatch samples | at least 50 MHz | 141.1 MHz | tt | met |
+| Transient against open-loop frequency, codes 0, 3, 7 | at most 1% | 0.80% | ff_hot, code 0 | met |
+| Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.64 dB | 85 C | met |
+| Open-loop gain, 10 mismatch samples (own row) | at least 6 dB | 8.47 dB | tt | met |
 | Open-loop fixture closed on itself against the closed loop (own row) | at most 1% | 0.13% | ss_cold | met |
-| Pushing, 1.08 to 1.32 V, code 3 | at most 20 MHz/V (stretch 10) | 10.05 MHz/V | ff_hot | met (stretch missed by 0.05) |
-| Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 10.2 ns | ss_cold, code 3 | met |
-| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -11.2 dBm | ss_cold, code 0 | met |
-| Output at ss, 85 C, code 0 (own row) | at least -15 dBm | -13.0 dBm | ss, 85 C | met |
-| Output, 10 mismatch samples (own row) | at least -15 dBm | -10.2 dBm | tt | met |
-| Peak Vce of any npn13G2 at 1.32 V | at most 1.5 V | 1.24 V | ff_hot | met |
-| Supply power with buffer, typical | at most 24 mW | 23.40 mW | tt | met |
+| Pushing, 1.08 to 1.32 V, code 3 | at most 20 MHz/V (stretch 10) | 7.65 MHz/V | ff_hot | met (stretch met) |
+| Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 6.99 ns | ss_cold, code 0 | met |
+| Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -12.2 dBm | ss_cold, code 0 | met |
+| Output at ss, 85 C, code 0 (own row) | at least -15 dBm | -12.4 dBm | ss, 85 C | met |
+| Output, 10 mismatch samples (own row) | at least -15 dBm | -11.4 dBm | tt | met |
+| Peak Vce of any npn13G2 at 1.32 V | at most 1.5 V | 1.20 V | ss_cold | met |
+| Supply power with buffer, typical, every code, VTUNE 0.6 V | at most 24 mW | 22.83 mW | tt, code 7 | met |
+| Supply power with buffer, typical, every code, VTUNE 0 (own row) | at most 24 mW | 22.99 mW | tt, code 7 | met |
 | Centre-tap regulator phase margin | at least 45 deg | 112.6 deg | ss_cold | met |
-| Phase noise at 1 MHz from 5.85 GHz, model, every code and tune that reach it | at most -100 dBc/Hz (stretch -108 at tt) | -110.9 dBc/Hz | tt, code 7 | met (stretch met) |
-| Phase noise at 100 kHz from 5.85 GHz, model (own row) | at most -86 dBc/Hz | -84.1 dBc/Hz | tt, code 7 | missed, pending |
-| Model against the transient, code 3, VTUNE 0.6 V | at most 1% | 0.055% | tt | met |
-| In-phase open-loop gain (own row) | at most 0 dB | -7.32 dB | ss_cold | met |
+| Phase noise at 1 MHz from 5.85 GHz, model, every code and tune that reach it | at most -100 dBc/Hz (stretch -108 at tt) | -111.1 dBc/Hz | tt, code 7 | met (stretch met) |
+| Phase noise at 100 kHz from 5.85 GHz, model (own row) | at most -86 dBc/Hz | -84.3 dBc/Hz | tt, code 7 | missed, pending |
+| Model against the transient, code 3, VTUNE 0.6 V | at most 1% | 0.054% | tt | met |
+| In-phase open-loop gain (own row) | at most 0 dB | -7.38 dB | ss_cold | met |
 | IREF pin with 50 uA in (own row) | at most 0.9 V | 0.546 V | ss_cold | met |
-| Code 3 tuning gain, upper half of VTUNE (own row) | at least 100 MHz/V | 113.8 MHz/V | ff_hot | met |
+| Code 3 tuning gain, upper half of VTUNE (own row) | at least 100 MHz/V | 113.7 MHz/V | ff_hot | met |
 | Calibration logic's rows (bench, reset, route, slack at slow and fast) | as locked | not built | | pending |
 
-The model's phase noise at 1 MHz is -110.9, -112.8 and -111.4 dBc/Hz at tt, ss_cold and ff_hot
-(-107.4, -111.9 and -108.0 before the quiet bias, with the nodes summed as independent). At
-the worst point (tt, code 7, VTUNE 0.79 V) Leeson's term (-116.0) and segment 5's two channel
-nodes (-116.5 each) lead; the centre tap is at -134.7 and the gates at -123.6. At 100 kHz the
-worst is -84.1 dBc/Hz at tt, -86.3 at ss_cold and -84.6 at ff_hot against the own row's -86:
-Leeson's term is -90.5 there, and VREF's path into the band bank (-89.7), which none of the new
-filters reaches, leads the frequency modulation. The frequency settles within 10 MHz of its
-final value 709, 725 and 377 us after IREF starts at tt, ss_cold and ff_hot. The
-transient with a known white current across the tank (`make diffusion`) confirmed the model's
-Leeson constant within 0.4 dB. The model lands within 0.04 to 0.06% of the transient's
-frequency and 0.2 to 2.2% of its amplitude at the three corners.
+Supply power at tt grows with the code from 20.88 mW (code 0) to 22.83 mW (code 7) at
+VTUNE 0.6 V, and to 22.99 mW at code 7, VTUNE 0, where the tank swings most. The buffer holds
+its current (4.29 mA at code 0 and 4.39 mA at code 7, VTUNE 0, by ammeters in copies of the
+tran deck), so the growth is the core's, mostly its tails'
+(`doc/notes/supply-power-at-the-upper-codes.md`).
+
+The model's phase noise at 1 MHz is -111.1, -112.1 and -111.2 dBc/Hz at tt, ss_cold and
+ff_hot. At the worst point (tt, code 7, VTUNE 0.78 V) Leeson's term (-116.1) and segment 5's
+two channel nodes (-117.4 and -117.5) lead; the centre tap is at -134.2, the gates at -123.9 and
+VBB, the buffer's bias, at -125.7. At 100 kHz the worst is -84.3 dBc/Hz at tt, -86.5 at
+ss_cold and -84.9 at ff_hot against the own row's -86: Leeson's term is -90.7 there, and
+VREF's path into the band bank (-89.6), which none of the filters reaches, leads the frequency
+modulation. The frequency settles within 10 MHz of its final value 701, 734 and 177 us after
+IREF starts at tt, ss_cold and ff_hot. The transient with a known white current across the
+tank (`make diffusion`) confirmed the model's Leeson constant within 0.4 dB. The model lands
+within 0.04 to 0.05% of the transient's frequency and 0.2 to 2.3% of its amplitude at the
+three corners.
 
 The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS
 (`signoff/cabo_core.toml`); its area is 0.761 mm2, most of it filter capacitors, and it holds
@@ -136,8 +144,9 @@ resistance: the bank's strap, the emitter leg, C2's return, the tails' and switc
 and the collectors' supply. `make wiring` put their estimates into copies of the tt, ss_cold
 and ff_hot decks and model bench runs of f18f13b outside CI: every figure moved towards its
 limit and stayed inside it, with 6.12 dB of loop gain at ss, 85 C and the top of the range at
-5.920 GHz (`doc/notes/drawn-core.md`). The quiet bias did not move the RF parts of the drawing
-(the pair, the bank and the varactor's segments), so those estimates were not redone, and
+5.920 GHz (`doc/notes/drawn-core.md`). The quiet bias, and the NMOS diode that took the buffer
+replica's place in the bias cell, did not move the RF parts of the drawing (the pair, the bank
+and the varactor's segments), so those estimates were not redone, and
 `make wiring` was not rerun on the new core. The crossings (ss at 85 C, ff at -40 C and
 1.08 V) were rerun for the changed blocks (`doc/notes/crossing-runs.md`); every row they judge
 holds.
@@ -182,7 +191,8 @@ The bench also runs the whole VCO from IREF's step for 1 ms and gives the time u
 frequency, by the same sensitivities, stays within 10 MHz of its final value.
 
 `make model` prints the model's table at a corner; `doc/model-curves.md` records the tuning
-curves of every code in twentieths of VDD at the three corners from one such run, and
+curves of every code in twentieths of VDD at the three corners from the model bench of a CI
+run, and
 `doc/datasheet.md`, with its plots, is generated by `make datasheet` from a sign-off run.
 
 ## Use
@@ -257,12 +267,10 @@ its row `core_function`.
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs
 `make test`, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. In a clean clone on 8 cores with an empty HOME and a read-only copy of
-`shared/` beside it, the CI run of 685d793 took 3368 s and exited 0 (`signoff/cabo.toml`
-SIGNOFF OPEN on its pending rows, `signoff/cabo_core.toml` SIGNOFF PASS): 2093 s for the
-benches, of which the model bench at three corners is most, and 1002 s for the two circuit
-faults. That is over the 30 minutes that CI aims at. The runs of 7843108 to 70b9aa2, before the
-quiet bias, took 1123 to 1269 s; the model bench grew with the correlated-noise and settling
-runs, and its block runs are slower on the larger extracted core.
+`shared/` beside it, the CI run of aefc5d0 took 1347 s and exited 0 (`signoff/cabo.toml`
+SIGNOFF OPEN on its pending rows, `signoff/cabo_core.toml` SIGNOFF PASS): 793 s for the
+benches, of which the model bench at three corners is most, and 431 s for the two circuit
+faults.
 
 ## Planted faults
 
@@ -271,7 +279,7 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.32 dB at ss, 85 C and 4.14 dB at -40 C in the CI run of 70b9aa2; caught again in the CI run of 685d793 |
+| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.33 dB at ss, 85 C and 4.11 dB at -40 C in the CI run of aefc5d0 |
 | Varactor's feed kept a TopMetal2 space from the varactor's tank buses, which are left off TVP and TVN | `tests/faults/tank_strap_misses_varactor.patch` (in `signoff/cabo_core.toml`) | `lvs`, caught in the same run |
 | Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench): -97.8 dBc/Hz at tt in the CI run of 70b9aa2; with the quiet bias the row has 11 dB to spare and the fault no longer fails it, so it stands in `signoff/pending` |
 

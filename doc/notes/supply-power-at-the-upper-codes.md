@@ -43,7 +43,8 @@ source's gate is VBB, which cabo_bias now makes with a 10/0.5 um NMOS diode on t
 source that fed the replica, and the replica is gone. The bases sit on VDD through 5.2 kohm,
 since the source sets the current and the bases need only headroom: the sources keep 0.20 V
 at ss, -40 C, 1.08 V. The mean current now holds against the drive (4.20 mA at the operating
-point, 4.39 mA at code 7, VTUNE 0), so the output limits at the upper codes instead.
+point, 4.29 mA at code 0 and 4.39 mA at code 7, VTUNE 0), so the output limits at the upper
+codes instead.
 
 The emitter capacitance makes the buffer's input show a negative resistance, which adds to
 the core's loop gain (6.64 dB at ss, 85 C, code 0, against 6.55) and leaves the in-phase
@@ -59,7 +60,8 @@ core's 173,221 um2 the buffer's MIM was already past the kit's 174,800 um2 for a
 ## Results
 
 `signoff sim` of the tran, openloop and pushing benches at tt, ss_cold and ff_hot and of the
-model at tt, on the extracted core with the new bias, before the CI run:
+model at tt, on the extracted core with the new bias; the CI run of aefc5d0 gave the same
+figures:
 
 | Row | Before | After |
 |---|---|---|
