@@ -265,15 +265,21 @@ def rerun_case(case, root):
     wired = case.parent.parent.parent / "wired" / bench / case.name
     shutil.rmtree(wired, ignore_errors=True)
     shutil.copytree(case, wired)
-    (wired / "cells.spice").write_text(insert((case / "cells.spice").read_text(), unmodelled()))
+    # With the estimates in front of the current-source buffer, ngspice finds some of the
+    # open-loop bench's operating points only with more Newton steps and the tighter tolerance
+    # that the model bench's driven runs use. Its fallback, a transient operating point, left
+    # the closed fixture's 10 uH ringing (a 4.4% closure residual at ss, -40 C).
+    cells = insert((case / "cells.spice").read_text(), unmodelled())
+    (wired / "cells.spice").write_text(".option itl1=1000 reltol=1e-4\n" + cells)
     vdd = re.search(r"^\.param vdd=(\S+)", (case / "run.sp").read_text(), re.M)[1]
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(case.parent.parent.parent / "spice"), PDK="ihp-sg13g2")
     simulation = subprocess.run(["ngspice", "-b", "run.sp"], cwd=wired, env=environment, capture_output=True, text=True)
     (wired / "run.log").write_text(simulation.stdout + simulation.stderr)
     if simulation.returncode != 0:
         raise RuntimeError(f"{wired}: ngspice exited {simulation.returncode}")
-    # ngspice exits 0 after a failed analysis too, so the log is read for one
-    failed = re.search(r"(?im)^\s*(error|fatal)\b.*$|timestep too small|simulation\(s\) aborted",
+    # ngspice exits 0 after a failed analysis too, so the log is read for one, and for an
+    # operating point that fell back to a transient one, which need not be the DC state
+    failed = re.search(r"(?im)^\s*(error|fatal)\b.*$|timestep too small|simulation\(s\) aborted|transient op started",
                        simulation.stdout + simulation.stderr)
     if failed:
         raise RuntimeError(f"{wired}: ngspice reported {failed[0].strip()!r}")
