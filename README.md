@@ -81,8 +81,8 @@ coil feed and outputs and the estimated inductance and resistance of the varacto
 schematic" because the buffer has no layout. Phase noise, settling and the model's agreement
 come from the model, fitted at each corner to block runs of that extracted core.
 `doc/datasheet.md` is generated from the same run. The commits after aefc5d0 change only
-documents, a comment of the model bench's low-frequency deck, the layout's picture and
-`signoff/pending`.
+documents, a comment of the model bench's low-frequency deck, the options and a failure check
+of `layout/wiring.py`'s rerun (outside CI), the layout's picture and `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -141,15 +141,15 @@ cause and fix.
 
 The capacitance-only extraction cannot see the rest of the core's wiring inductance and
 resistance: the bank's strap, the emitter leg, C2's return, the tails' and switches' sources
-and the collectors' supply. `make wiring` put their estimates into copies of the tt, ss_cold
-and ff_hot decks and model bench runs of f18f13b outside CI: every figure moved towards its
-limit and stayed inside it, with 6.12 dB of loop gain at ss, 85 C and the top of the range at
-5.920 GHz (`doc/notes/drawn-core.md`). The quiet bias, and the NMOS diode that took the buffer
-replica's place in the bias cell, did not move the RF parts of the drawing (the pair, the bank
-and the varactor's segments), so those estimates were not redone, and
-`make wiring` was not rerun on the new core. The crossings (ss at 85 C, ff at -40 C and
-1.08 V) were rerun for the changed blocks (`doc/notes/crossing-runs.md`); every row they judge
-holds.
+and the collectors' supply. `make wiring` put their estimates into copies of the ss_cold and
+ff_hot decks and model bench runs of aefc5d0's circuits outside CI. Every row that those
+benches judge stays met, with 6.17 dB of loop gain at ss, 85 C and the top of the range at
+5.912 GHz, 2 MHz over the row; the model's 100 kHz figure at ff_hot, a row already missed,
+falls from -84.9 to -81.2 dBc/Hz (`doc/notes/drawn-core.md`). The estimates themselves were
+last taken from the drawing before the quiet bias, which, like the NMOS diode that took the
+buffer replica's place in the bias cell, moved none of the RF parts (the pair, the bank and
+the varactor's segments). The crossings (ss at 85 C, ff at -40 C and 1.08 V) were rerun for
+the changed blocks (`doc/notes/crossing-runs.md`); every row they judge holds.
 
 ## Model
 
@@ -258,11 +258,12 @@ benches ten times slower and added the model's edge effects to every finger
 the kit's MOS model divides its outer fringe capacitance by ng, so a finger-by-finger netlist,
 such as Magic's extraction or a chip's top-level extraction writes by default, counts it once
 per finger and reads the frequency low enough to miss the band's top edge at ss, 85 C. The coil
-feed and the output routing outside the core keep estimated wire loads. The extraction sees capacitance only: the inductance and resistance of
-the core's RF wiring are estimated by `layout/wiring.py` from the drawn geometry (Grover's
-formulas for bars, the kit's sheet and cut resistances), and `make wiring` shows what the part
-that no bench simulates does to each figure (`doc/notes/drawn-core.md`). `signoff/cabo_core.toml` holds the core alone: DRC, LVS, extraction and
-its row `core_function`.
+feed and the output routing outside the core keep estimated wire loads. The extraction sees
+capacitance only: the inductance and resistance of the core's RF wiring are estimated by
+`layout/wiring.py` from the drawn geometry (Grover's formulas for bars, the kit's sheet and cut
+resistances), and `make wiring` shows what the part that no bench simulates does to each
+figure (`doc/notes/drawn-core.md`). `signoff/cabo_core.toml` holds the core alone: DRC, LVS,
+extraction and its row `core_function`.
 
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs
 `make test`, runs `signoff run` on each configuration in `signoff/` and prints

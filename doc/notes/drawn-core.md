@@ -79,37 +79,46 @@ with the 0.855 nH coil, outside CI).
 
 | Figure (worst of the cases run) | Limit | ss_cold, extracted | ss_cold, with the estimates | ff_hot, extracted | ff_hot, with the estimates |
 |---|---|---|---|---|---|
-| Lowest zero-phase frequency (GHz) | at most 5.09 | 4.678 | 4.652 | 5.049 | 5.024 |
-| Highest zero-phase frequency (GHz) | at least 5.91 | 5.968 (85 C) | 5.920 (85 C) | 6.395 (-40 C) | 6.349 (-40 C) |
-| Least overlap (MHz) | at least 50 | 110.5 (85 C) | 104.4 (85 C) | 171.2 | 163.4 |
-| Least loop gain (dB) | at least 6 | 6.59 (85 C) | 6.12 (85 C) | 8.75 | 8.28 |
-| In-phase gain (dB) | at most 0 | -7.33 | -7.93 | -8.14 (-40 C) | -8.95 (-40 C) |
-| Fixture closed on itself (%) | at most 1 | 0.26 (85 C) | 0.25 (85 C) | 0.12 | 0.11 |
-| Transient against zero phase, codes 0, 3, 7 (%) | at most 1 | 0.55 (code 0) | 0.45 (code 0) | 0.81 (code 0) | 0.69 (code 0) |
-| Strongest second tone, codes 0, 3, 7 (dBc) | | -52.9 | -48.4 (code 7) | -52.6 | -49.0 (code 3) |
-| Start-up (ns) | at most 20 | 12.9 (code 3) | 14.7 (code 3) | 6.3 (code 0) | 6.6 (code 0) |
-| Output of the weaker side (dBm) | at least -15 | -13.0 (code 0, 85 C) | -13.6 (code 0, 85 C) | -10.4 (code 0) | -11.0 (code 0) |
-| Phase noise at 1 MHz from 5.85 GHz, model (dBc/Hz) | at most -100 | -111.9 | -111.3 | -108.0 | -107.7 |
-| Model against the transient, code 3 (%) | at most 1 | 0.047 | 0.066 | 0.057 | 0.033 |
+| Lowest zero-phase frequency (GHz) | at most 5.09 | 4.672 | 4.646 | 5.046 | 5.020 |
+| Highest zero-phase frequency (GHz) | at least 5.91 | 5.960 (85 C) | 5.912 (85 C) | 6.389 (-40 C) | 6.343 (-40 C) |
+| Least overlap (MHz) | at least 50 | 110.1 (85 C) | 104.0 (85 C) | 168.9 | 161.2 |
+| Least loop gain (dB) | at least 6 | 6.64 (85 C) | 6.17 (85 C) | 8.74 | 8.27 |
+| In-phase gain (dB) | at most 0 | -7.38 | -7.97 | -7.54 (-40 C) | -8.29 (-40 C) |
+| Fixture closed on itself (%) | at most 1 | 0.24 (85 C) | 0.24 (85 C) | 0.12 (-40 C) | 0.11 |
+| Transient against zero phase, codes 0, 3, 7 (%) | at most 1 | 0.57 (code 0) | 0.44 (code 0) | 0.80 (code 0) | 0.65 (code 0) |
+| Strongest second tone, codes 0, 3, 7 (dBc) | | -51.0 | -48.6 (code 0) | -51.6 (code 0) | -48.0 (code 3) |
+| Start-up (ns) | at most 20 | 8.75 (code 0, 85 C) | 9.63 (code 0, 85 C) | 5.92 (code 0) | 6.15 (code 0) |
+| Output of the weaker side (dBm) | at least -15 | -12.42 (code 0, 85 C) | -12.79 (code 0, 85 C) | -10.82 (code 0) | -11.09 (code 0) |
+| Phase noise at 1 MHz from 5.85 GHz, model (dBc/Hz) | at most -100 | -112.1 | -112.8 | -111.2 | -109.7 |
+| Phase noise at 100 kHz from 5.85 GHz, model (dBc/Hz) | at most -86 (own row) | -86.5 | -86.7 | -84.9 | -81.2 |
+| Model against the transient, code 3 (%) | at most 1 | 0.044 | 0.045 | 0.041 | 0.036 |
 
-At tt, where the phase noise is worst, `make wiring CORNER=tt` gives -107.40 dBc/Hz with the
-estimates against -107.40 without (the worst point moves from code 7 to code 6, as the
-straps pull every code down 0.7%), and the model's agreement 0.036% against 0.071%. The model
-bench's runs with the estimates were made at commit f18f13b's circuits.
+These are `make wiring CORNER=ss_cold` and `make wiring CORNER=ff_hot` on the circuits of commit
+aefc5d0, with the estimates of the table above (the tails' source wiring at 0.44 ohm); the tables
+are written to `build/runs/wiring_*.md`. The wired copies run with `.option itl1=1000
+reltol=1e-4`: without it ngspice found some of the open-loop bench's operating points only by
+its transient fallback, which left the closed fixture ringing (a 4.4% closure residual at ss,
+-40 C), and the rerun now fails on that fallback. `make wiring CORNER=tt` was last run on the
+circuits of f18f13b, where it gave -107.40 dBc/Hz at 1 MHz with the estimates and without.
 
-Every figure moves towards its limit and stays inside it, but two have little left: the least
-loop gain at ss, 85 C falls 0.47 dB to 6.12 dB, and the top of the range 0.8% to 5.920 GHz,
-0.17% over the row. Put in one group at a time, on the layout before the collectors' supply
-and the tails' source wiring were redrawn, the tails' source wiring (then 0.35 ohm) cost
-0.13 dB and the bank's strap 0.15 dB, and C2's return moved the top of the range 0.3%
-(`rebalance-after-the-redraw.md`). No code shows a second mode: the strongest line apart from
-the carrier's harmonics stays 48 dB down, at the level of the seeded noise kick. Runs: `make
-wiring CORNER=ss_cold` and `make wiring CORNER=ff_hot` on the core of this note, with the
-estimates of the table above (the tails' source wiring at 0.44 ohm); the tables are written
-to `build/runs/wiring_*.md`. A first pair of these runs, with the tails' source wiring
-counted at 0.35 ohm where the drawing then had 0.81 ohm, had overstated the margin; with
-0.81 ohm the least loop gain fell to 6.01 dB, which is why the source wiring was doubled in
-Metal3 and Metal4.
+Every row these benches judge stays met with the estimates, but two have little left: the
+least loop gain at ss, 85 C falls 0.47 dB to 6.17 dB, and the top of the range 0.8% to
+5.912 GHz, 2 MHz over the row. The model's 100 kHz figure, a row already missed, falls from
+-84.9 to -81.2 dBc/Hz at ff_hot, because the straps pull every code down 0.7% and the worst
+point moves to a steeper part of code 5's tuning curve; the circuits before the current-source
+buffer gave -84.6 and -79.5 dBc/Hz in the same pair of model runs. Put in one group at a time,
+on the layout before the collectors' supply and the tails' source wiring were redrawn, the
+tails' source wiring (then 0.35 ohm) cost 0.13 dB and the bank's strap 0.15 dB, and C2's
+return moved the top of the range 0.3% (`rebalance-after-the-redraw.md`). A first pair of
+runs, with the tails' source wiring counted at 0.35 ohm where the drawing then had 0.81 ohm,
+had overstated the margin; with 0.81 ohm the least loop gain fell to 6.01 dB, which is why
+the source wiring was doubled in Metal3 and Metal4.
+
+No code shows a second mode: the strongest line apart from the carrier's harmonics stays
+48 dB down in codes 0, 3 and 7, at the level of the seeded noise kick. Over every code the
+figure reads -39.6 dBc at ss_cold, code 6, with the estimates, but that line lies at 9.01
+times the carrier: the figure places the harmonics at multiples of the FFT bin nearest the
+carrier, and the ninth falls outside its 0.3 GHz window.
 
 Inductance is estimated for the straps and bars alone, as partial inductance of straight bars:
 the loops through the devices, the vias' own inductance and the coupling between different

@@ -76,4 +76,6 @@ figures:
 
 At ff, -40 C, 1.32 V, which no locked corner covers, the transient lies 0.95% (code 0) and
 0.79% (code 7) above the open-loop zero-phase point at mid-tune, against 0.93% and 0.74%
-before (tran bench, `--corner ff_hot --at temp=-40`).
+before (tran bench, `--corner ff_hot --at temp=-40`). With the estimated wiring that no bench
+simulates (`make wiring`, `drawn-core.md`), the least loop gain at ss, 85 C is 6.17 dB and
+the top of the range 5.912 GHz.
