@@ -141,14 +141,13 @@ cause and fix.
 
 The capacitance-only extraction cannot see the rest of the core's wiring inductance and
 resistance: the bank's strap, the emitter leg, C2's return, the tails' and switches' sources
-and the collectors' supply. `make wiring` put their estimates into copies of the ss_cold and
-ff_hot decks and model bench runs of aefc5d0's circuits outside CI. Every row that those
-benches judge stays met, with 6.17 dB of loop gain at ss, 85 C and the top of the range at
-5.912 GHz, 2 MHz over the row; the model's 100 kHz figure at ff_hot, a row already missed,
-falls from -84.9 to -81.2 dBc/Hz (`doc/notes/drawn-core.md`). The estimates themselves were
-last taken from the drawing before the quiet bias, which, like the NMOS diode that took the
-buffer replica's place in the bias cell, moved none of the RF parts (the pair, the bank and
-the varactor's segments). The crossings (ss at 85 C, ff at -40 C and 1.08 V) were rerun for
+and the collectors' supply. `make wiring` put their estimates into copies of the tt, ss_cold
+and ff_hot decks and model bench runs of aefc5d0's circuits outside CI. Every row that those
+benches judge stays met, with 6.17 dB of loop gain at ss, 85 C, the top of the range at
+5.912 GHz, 2 MHz over the row, and -110.0 dBc/Hz at 1 MHz at tt; the model's 100 kHz figure
+at ff_hot, a row already missed, falls from -84.9 to -81.2 dBc/Hz (`doc/notes/drawn-core.md`).
+The estimates were measured on the drawing of f18f13b, and an XOR of every layer shows the
+pair, the bank, the top-level straps and the varactor's feed unchanged since then. The crossings (ss at 85 C, ff at -40 C and 1.08 V) were rerun for
 the changed blocks (`doc/notes/crossing-runs.md`); every row they judge holds.
 
 ## Model

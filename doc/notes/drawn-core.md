@@ -98,8 +98,18 @@ aefc5d0, with the estimates of the table above (the tails' source wiring at 0.44
 are written to `build/runs/wiring_*.md`. The wired copies run with `.option itl1=1000
 reltol=1e-4`: without it ngspice found some of the open-loop bench's operating points only by
 its transient fallback, which left the closed fixture ringing (a 4.4% closure residual at ss,
--40 C), and the rerun now fails on that fallback. `make wiring CORNER=tt` was last run on the
-circuits of f18f13b, where it gave -107.40 dBc/Hz at 1 MHz with the estimates and without.
+-40 C), and the rerun now fails on that fallback. At tt, `make wiring CORNER=tt` on the same
+circuits gives -110.0 dBc/Hz at 1 MHz with the estimates against -111.1 without (the stretch
+row asks -108), -84.3 at 100 kHz with and without, supply power of at most 22.08 mW at 1.2 V
+(code 7, VTUNE 0) against 22.99, and the model's agreement 0.036% against 0.054%.
+
+The geometry that the estimates were taken from is the drawing's. An XOR of every layer of
+`build/layout/cabo_core.gds` against the GDS of commit f18f13b, from which the table was
+measured, finds no difference above y = -154.9 um (the pair, the bank, the top-level straps
+and the varactor's feed down to the varactor's top edge at -153 um) and none in TopMetal2 and
+TopVia2 down to -260 um, so the feed's lower end is unchanged too; the rest of the
+differences lie in the varactor's filters, the tap and the bias cell. Against commit 47c324d,
+before the current-source buffer, the drawing differs only inside the bias cell.
 
 Every row these benches judge stays met with the estimates, but two have little left: the
 least loop gain at ss, 85 C falls 0.47 dB to 6.17 dB, and the top of the range 0.8% to
@@ -115,8 +125,8 @@ had overstated the margin; with 0.81 ohm the least loop gain fell to 6.01 dB, wh
 the source wiring was doubled in Metal3 and Metal4.
 
 No code shows a second mode: the strongest line apart from the carrier's harmonics stays
-48 dB down in codes 0, 3 and 7, at the level of the seeded noise kick. Over every code the
-figure reads -39.6 dBc at ss_cold, code 6, with the estimates, but that line lies at 9.01
+47 dB down, at the level of the seeded noise kick. The figure reads -39.6 dBc at ss_cold,
+code 6, and -39.2 dBc at tt, code 7, with the estimates, but those lines lie at 9.01 and 8.99
 times the carrier: the figure places the harmonics at multiples of the FFT bin nearest the
 carrier, and the ninth falls outside its 0.3 GHz window.
 
