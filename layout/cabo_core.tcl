@@ -1315,12 +1315,13 @@ foreach s {-1 1} {
 }
 
 # The bank's rails into the pair's: VSS (Metal1, inside the bank) out at its sides and down,
-# VDD (Metal2, along its bottom) down on Metal3
+# VDD (Metal2, along its bottom) down on Metal3. The VSS strap keeps 0.3 um from the bank's
+# VDD rail: it is over 0.3 um wide and runs 1.6 um beside the rail, so M1.e asks 0.22 um.
 set b [at XB VSS]
 set bd [at XB VDD]
 foreach s {-1 1} {
     rect m1 21.0 [lindex $b 1] 23.5 [lindex $b 3] $s
-    rect m1 21.7 -118.5 23.5 [lindex $b 3] $s
+    rect m1 21.8 -118.5 23.5 [lindex $b 3] $s
     via 2 3 15.1 [expr {[lindex $bd 1] + 0.1}] 19.9 [expr {[lindex $bd 3] - 0.1}] $s
     rect m3 15.0 -106.0 20.0 [expr {[lindex $bd 3] - 0.04}] $s
 }

@@ -141,6 +141,7 @@ are at typical; the slow corner's metals are a few percent higher.
 |---|---|---|---|
 | The bank's PMOS well on its own net | LVS: port VDD lacks 3 sg13_lv_pmos | the stack from the bank's 1.6 um VDD rail to the spine was 0.6 um tall, and Magic put no TopVia1 cut in it | every rail lands on the spine in a pad 3 um tall with a 2 um stack |
 | EXTBlock notch between the pair's resistor stripes | DRC EXTB.b, 18 places | the marker that the GDS writer adds was grown from each stripe alone | the marker is grown from the merged bodies and its gaps under 0.31 um closed |
+| Bank's VSS strap too near its VDD rail | M1.e (0.22 um beside a line wider than 0.3 um over a run above 1 um), 2 places at the bank's lower corners; the kit's KLayout deck here passes it, since its M1.e check does not compare two wide lines | the 1.8 um strap ran 0.2 um from the end of the 1.6 um rail | the strap's inner edge is 0.3 um from the rail |
 | Benches ten times slower | openloop at one corner: 14 min against about 1 | Magic writes every MOS finger as a device, 645 PSP instances for 54 | `layout/merge_fingers.py` merges each device's fingers again, with Magic's summed junction areas, before the benches read it (`make extracted`) |
 | Transients ten times slower again, fingers merged | 3 ns of the tran deck: 214 s with Magic's 920 capacitors, 16 s with none, 21 s without those under 1 fF | the many coupling capacitors under 1 fF (632 of them, 133 fF of 5.58 pF) | `merge_fingers.py` moves each coupling under 1 fF to ground at both ends, one capacitor a net: 23 s; a CI run with them all was stopped after 35 min, its transients unfinished |
 | Range low on the extracted core | openloop, ss 85 C: top of the range 5.58 GHz (fingers apart) and 5.73 GHz (merged), against 5.91 GHz; it was 6.05 GHz on the schematic | the extracted wiring and junctions add to the tank, most where the bank is switched out: 98 fF a side on TP and TN against the 40 fF estimate, 12 fF of it to CT, and about 260 fF to AC ground on each emitter node against 20 fF | the coil is 0.836 nH instead of 0.9 nH at the same Q |
