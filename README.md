@@ -130,13 +130,16 @@ tank (`make diffusion`) confirmed the model's Leeson constant within 0.4 dB. The
 within 0.04 to 0.05% of the transient's frequency and 0.2 to 2.3% of its amplitude at the
 three corners.
 
-The drawn core has zero DRC errors in the kit's deck and matches its schematic in LVS
-(`signoff/cabo_core.toml`); its area is 0.761 mm2, most of it filter capacitors, and it holds
-173,221 um2 of cap_cmim against the kit's 174,800 um2 a chip (MIM.gR). `signoff/pending` lists
-what is not met or not built: the 100 kHz row, the calibration's rows, the drawn buffer and
-prescaler, the model's planted fault, which the quieter design no longer trips, and the term
-targets that the bias network still misses. `doc/notes/` keeps each design failure with its
-cause and fix.
+The drawn core has zero DRC errors in the kit's KLayout deck as `signoff` runs it (without
+density and antenna rules) and matches its schematic in LVS (`signoff/cabo_core.toml`). That
+deck's M1.e and Mn.e checks do not compare two wide lines, as test shapes show, and its M1.f,
+Mn.f and TM2.bR are built the same way; a flat KLayout space check of those five rules on the
+GDS of 94f4104, outside CI, finds no pair closer than they allow. Its area is 0.761 mm2, most
+of it filter capacitors, and it holds 173,221 um2 of cap_cmim against the kit's 174,800 um2 a
+chip (MIM.gR). `signoff/pending` lists what is not met or not built: the 100 kHz row, the
+calibration's rows, the drawn buffer and prescaler, the model's planted fault, which the
+quieter design no longer trips, and the term targets that the bias network still misses.
+`doc/notes/` keeps each design failure with its cause and fix.
 
 The capacitance-only extraction cannot see the rest of the core's wiring inductance and
 resistance: the bank's strap, the emitter leg, C2's return, the tails' and switches' sources
