@@ -71,7 +71,7 @@ microseconds after IREF starts (the datasheet gives it at each corner), and the 
 
 ## Results
 
-These figures are sign-off's table from the clean-clone CI run of commit d8e3e70 (`.ci/run`,
+These figures are sign-off's table from the clean-clone CI run of commit c530447 (`.ci/run`,
 8 cores, an empty HOME, a read-only copy of `shared/` beside it). The core is the extracted
 layout: Magic's capacitance-only extraction of `build/layout/cabo_core.gds`, with each MOS's
 fingers merged and the couplings under 1 fF grounded (`doc/notes/drawn-core.md`); the buffer is
@@ -80,8 +80,8 @@ coil feed and outputs and the estimated inductance and resistance of the varacto
 (`layout/wiring.py`), which every figure below includes. Sign-off labels the rows "on the
 schematic" because the buffer has no layout. Phase noise, settling and the model's agreement
 come from the model, fitted at each corner to block runs of that extracted core.
-`doc/datasheet.md` is generated from the same run. The commits after d8e3e70 change only
-documents. The CI run of aefc5d0, on the same circuits, gave the same figures.
+`doc/datasheet.md` is generated from the same run. The commits after c530447 change only
+documents.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -95,7 +95,7 @@ documents. The CI run of aefc5d0, on the same circuits, gave the same figures.
 | Open-loop gain, every code and tune end, ss, 1.08 V, -40 and 85 C | at least 6 dB | 6.64 dB | 85 C | met |
 | Open-loop gain, 10 mismatch samples (own row) | at least 6 dB | 8.47 dB | tt | met |
 | Open-loop fixture closed on itself against the closed loop (own row) | at most 1% | 0.13% | ss_cold | met |
-| Pushing, 1.08 to 1.32 V, code 3 | at most 20 MHz/V (stretch 10) | 7.65 MHz/V | ff_hot | met (stretch met) |
+| Pushing, 1.08 to 1.32 V, code 3 | at most 20 MHz/V (stretch 10) | 7.71 MHz/V | ff_hot | met (stretch met) |
 | Start-up to 90% of final amplitude, codes 0, 3, 7 | at most 20 ns | 6.99 ns | ss_cold, code 0 | met |
 | Output of the weaker side into 50 ohm, codes 0, 3, 7 | at least -15 dBm | -12.2 dBm | ss_cold, code 0 | met |
 | Output at ss, 85 C, code 0 (own row) | at least -15 dBm | -12.4 dBm | ss, 85 C | met |
@@ -120,7 +120,7 @@ tran deck), so the growth is the core's, mostly its tails'
 
 The model's phase noise at 1 MHz is -111.1, -112.1 and -111.2 dBc/Hz at tt, ss_cold and
 ff_hot. At the worst point (tt, code 7, VTUNE 0.78 V) Leeson's term (-116.1) and segment 5's
-two channel nodes (-117.4 and -117.5) lead; the centre tap is at -134.2, the gates at -123.9 and
+two channel nodes (-117.4 and -117.5) lead; the centre tap is at -134.3, the gates at -123.9 and
 VBB, the buffer's bias, at -125.7. At 100 kHz the worst is -84.3 dBc/Hz at tt, -86.5 at
 ss_cold and -84.9 at ff_hot against the own row's -86: Leeson's term is -90.7 there, and
 VREF's path into the band bank (-89.6), which none of the filters reaches, leads the frequency
@@ -269,9 +269,9 @@ extraction and its row `core_function`.
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs
 `make test`, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. In a clean clone on 8 cores with an empty HOME and a read-only copy of
-`shared/` beside it, the CI run of d8e3e70 took 1744 s and exited 0 (`signoff/cabo.toml`
-SIGNOFF OPEN on its pending rows, `signoff/cabo_core.toml` SIGNOFF PASS): 1053 s for the
-benches, of which the model bench at three corners is most, and 526 s for the two circuit
+`shared/` beside it, the CI run of c530447 took 1973 s and exited 0 (`signoff/cabo.toml`
+SIGNOFF OPEN on its pending rows, `signoff/cabo_core.toml` SIGNOFF PASS): 1141 s for the
+benches, of which the model bench at three corners is most, and 659 s for the two circuit
 faults.
 
 ## Planted faults
@@ -281,7 +281,7 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.33 dB at ss, 85 C and 4.11 dB at -40 C in the CI run of d8e3e70 |
+| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.33 dB at ss, 85 C and 4.11 dB at -40 C in the CI run of c530447 |
 | Varactor's feed kept a TopMetal2 space from the varactor's tank buses, which are left off TVP and TVN | `tests/faults/tank_strap_misses_varactor.patch` (in `signoff/cabo_core.toml`) | `lvs`, caught in the same run |
 | Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench): -97.8 dBc/Hz at tt in the CI run of 70b9aa2; with the quiet bias the row has 11 dB to spare and the fault no longer fails it, so it stands in `signoff/pending` |
 
