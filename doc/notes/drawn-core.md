@@ -105,11 +105,14 @@ row asks -108), -84.3 at 100 kHz with and without, supply power of at most 22.08
 
 The geometry that the estimates were taken from is the drawing's. An XOR of every layer of
 `build/layout/cabo_core.gds` against the GDS of commit f18f13b, from which the table was
-measured, finds no difference above y = -154.9 um (the pair, the bank, the top-level straps
-and the varactor's feed down to the varactor's top edge at -153 um) and none in TopMetal2 and
-TopVia2 down to -260 um, so the feed's lower end is unchanged too; the rest of the
-differences lie in the varactor's filters, the tap and the bias cell. Against commit 47c324d,
-before the current-source buffer, the drawing differs only inside the bias cell.
+measured, finds no difference above y = -154.8 um (the pair, the bank, the top-level straps
+and the varactor's feed down to the varactor's top edge at -153 um) but the bank's two Metal1
+VSS straps, whose inner edges moved from x = +-21.7 to +-21.8 um (y = -118 to -91 um) for
+M1.e and which are in none of the table's loops, and none in TopMetal2 and TopVia2 down to
+-260 um, so the feed's lower end is unchanged too; the rest of the differences lie in the
+varactor's filters, the tap and the bias cell. Against commit 38ce391 the drawing differs only
+in those two straps, and against 47c324d, before the current-source buffer, also inside the
+bias cell.
 
 Every row these benches judge stays met with the estimates, but two have little left: the
 least loop gain at ss, 85 C falls 0.47 dB to 6.17 dB, and the top of the range 0.8% to
