@@ -144,10 +144,10 @@ quieter design no longer trips, and the term targets that the bias network still
 The capacitance-only extraction cannot see the rest of the core's wiring inductance and
 resistance: the bank's strap, the emitter leg, C2's return, the tails' and switches' sources
 and the collectors' supply. `make wiring` put their estimates into copies of the tt, ss_cold
-and ff_hot decks and model bench runs of aefc5d0's circuits outside CI. Every row that those
+and ff_hot decks and model bench runs of 696a890's circuits outside CI. Every row that those
 benches judge stays met, with 6.17 dB of loop gain at ss, 85 C, the top of the range at
-5.912 GHz, 2 MHz over the row, and -110.0 dBc/Hz at 1 MHz at tt; the model's 100 kHz figure at
-ff_hot, a row already missed, falls from -84.9 to -81.2 dBc/Hz (`doc/notes/drawn-core.md`). The
+5.912 GHz, 2 MHz over the row, and -110.0 dBc/Hz at 1 MHz at tt; the model's 100 kHz figure
+at ff_hot, a row already missed, falls from -84.9 to -81.2 dBc/Hz (`doc/notes/drawn-core.md`). The
 estimates were measured on the drawing of f18f13b, and an XOR of every layer shows the pair,
 the bank, the top-level straps and the varactor's feed unchanged since then, but for the bank's
 two Metal1 VSS straps, 0.1 um narrower, which are in none of the estimated loops. The crossings

@@ -86,22 +86,22 @@ with the 0.855 nH coil, outside CI).
 | In-phase gain (dB) | at most 0 | -7.38 | -7.97 | -7.54 (-40 C) | -8.29 (-40 C) |
 | Fixture closed on itself (%) | at most 1 | 0.24 (85 C) | 0.24 (85 C) | 0.12 (-40 C) | 0.11 |
 | Transient against zero phase, codes 0, 3, 7 (%) | at most 1 | 0.57 (code 0) | 0.44 (code 0) | 0.80 (code 0) | 0.65 (code 0) |
-| Strongest second tone, codes 0, 3, 7 (dBc) | | -51.0 | -48.6 (code 0) | -51.6 (code 0) | -48.0 (code 3) |
-| Start-up (ns) | at most 20 | 8.75 (code 0, 85 C) | 9.63 (code 0, 85 C) | 5.92 (code 0) | 6.15 (code 0) |
-| Output of the weaker side (dBm) | at least -15 | -12.42 (code 0, 85 C) | -12.79 (code 0, 85 C) | -10.82 (code 0) | -11.09 (code 0) |
+| Strongest second tone, codes 0, 3, 7 (dBc) | | -51.3 (code 3) | -48.5 (code 0) | -51.2 (code 0) | -48.1 (code 3) |
+| Start-up (ns) | at most 20 | 8.75 (code 0, 85 C) | 9.62 (code 0, 85 C) | 5.92 (code 0) | 6.15 (code 0) |
+| Output of the weaker side (dBm) | at least -15 | -12.42 (code 0, 85 C) | -12.80 (code 0, 85 C) | -10.82 (code 0) | -11.09 (code 0) |
 | Phase noise at 1 MHz from 5.85 GHz, model (dBc/Hz) | at most -100 | -112.1 | -112.8 | -111.2 | -109.7 |
 | Phase noise at 100 kHz from 5.85 GHz, model (dBc/Hz) | at most -86 (own row) | -86.5 | -86.7 | -84.9 | -81.2 |
-| Model against the transient, code 3 (%) | at most 1 | 0.044 | 0.045 | 0.041 | 0.036 |
+| Model against the transient, code 3 (%) | at most 1 | 0.043 | 0.045 | 0.041 | 0.037 |
 
-These are `make wiring CORNER=ss_cold` and `make wiring CORNER=ff_hot` on the circuits of commit
-aefc5d0, with the estimates of the table above (the tails' source wiring at 0.44 ohm); the tables
-are written to `build/runs/wiring_*.md`. The wired copies run with `.option itl1=1000
-reltol=1e-4`: without it ngspice found some of the open-loop bench's operating points only by
-its transient fallback, which left the closed fixture ringing (a 4.4% closure residual at ss,
--40 C), and the rerun now fails on that fallback. At tt, `make wiring CORNER=tt` on the same
-circuits gives -110.0 dBc/Hz at 1 MHz with the estimates against -111.1 without (the stretch
-row asks -108), -84.3 at 100 kHz with and without, supply power of at most 22.08 mW at 1.2 V
-(code 7, VTUNE 0) against 22.99, and the model's agreement 0.036% against 0.054%.
+These are `make wiring CORNER=ss_cold` and `make wiring CORNER=ff_hot` on the circuits of
+commit 696a890, with the estimates of the table above (the tails' source wiring at 0.44 ohm);
+the tables are written to `build/runs/wiring_*.md`. The wired copies run with
+`.option itl1=1000 reltol=1e-4`: without it ngspice found some of the open-loop bench's operating points
+only by its transient fallback, which left the closed fixture ringing (a 4.4% closure residual
+at ss, -40 C), and the rerun now fails on that fallback. At tt, `make wiring CORNER=tt` on the
+same circuits gives -110.0 dBc/Hz at 1 MHz with the estimates against -111.1 without (the
+stretch row asks -108), -84.3 at 100 kHz with and without, supply power of at most 22.08 mW at
+1.2 V (code 7, VTUNE 0) against 22.99, and the model's agreement 0.036% against 0.054%.
 
 The geometry that the estimates were taken from is the drawing's. An XOR of every layer of
 `build/layout/cabo_core.gds` against the GDS of commit f18f13b, from which the table was
