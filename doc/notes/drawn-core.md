@@ -96,8 +96,8 @@ with the 0.855 nH coil, outside CI).
 These are `make wiring CORNER=ss_cold` and `make wiring CORNER=ff_hot` on the circuits of
 commit 696a890, with the estimates of the table above (the tails' source wiring at 0.44 ohm);
 the tables are written to `build/runs/wiring_*.md`. The wired copies run with
-`.option itl1=1000 reltol=1e-4`: without it ngspice found some of the open-loop bench's operating points
-only by its transient fallback, which left the closed fixture ringing (a 4.4% closure residual
+`.option itl1=1000 reltol=1e-4`: without it ngspice found some of the open-loop bench's
+operating points only by its transient fallback, which left the closed fixture ringing (a 4.4% closure residual
 at ss, -40 C), and the rerun now fails on that fallback. At tt, `make wiring CORNER=tt` on the
 same circuits gives -110.0 dBc/Hz at 1 MHz with the estimates against -111.1 without (the
 stretch row asks -108), -84.3 at 100 kHz with and without, supply power of at most 22.08 mW at
@@ -105,14 +105,13 @@ stretch row asks -108), -84.3 at 100 kHz with and without, supply power of at mo
 
 The geometry that the estimates were taken from is the drawing's. An XOR of every layer of
 `build/layout/cabo_core.gds` against the GDS of commit f18f13b, from which the table was
-measured, finds no difference above y = -154.8 um (the pair, the bank, the top-level straps
-and the varactor's feed down to the varactor's top edge at -153 um) but the bank's two Metal1
-VSS straps, whose inner edges moved from x = +-21.7 to +-21.8 um (y = -118 to -91 um) for
-M1.e and which are in none of the table's loops, and none in TopMetal2 and TopVia2 down to
--260 um, so the feed's lower end is unchanged too; the rest of the differences lie in the
-varactor's filters, the tap and the bias cell. Against commit 38ce391 the drawing differs only
-in those two straps, and against 47c324d, before the current-source buffer, also inside the
-bias cell.
+measured, finds only one difference above y = -154.8 um (the pair, the bank, the top-level
+straps and the varactor's feed down to the varactor's top edge at -153 um): the bank's two
+Metal1 VSS straps, whose inner edges are at x = +-21.8 um instead of +-21.7 um (y = -118 to
+-91 um) for M1.e. Neither strap is in any of the table's loops. It finds none in TopMetal2 and
+TopVia2 down to -260 um, so the feed's lower end is unchanged too; the rest of the differences
+lie in the varactor's filters, the tap and the bias cell. Against commit 38ce391 the drawing
+differs only in those two straps.
 
 Every row these benches judge stays met with the estimates, but two have little left: the
 least loop gain at ss, 85 C falls 0.47 dB to 6.17 dB, and the top of the range 0.8% to
