@@ -71,7 +71,7 @@ microseconds after IREF starts (the datasheet gives it at each corner), and the 
 
 ## Results
 
-These figures are sign-off's table from the clean-clone CI run of commit c530447 (`.ci/run`,
+These figures are sign-off's table from the clean-clone CI run of commit b6ad7b9 (`.ci/run`,
 8 cores, an empty HOME, a read-only copy of `shared/` beside it). The core is the extracted
 layout: Magic's capacitance-only extraction of `build/layout/cabo_core.gds`, with each MOS's
 fingers merged and the couplings under 1 fF grounded (`doc/notes/drawn-core.md`); the buffer is
@@ -80,8 +80,8 @@ coil feed and outputs and the estimated inductance and resistance of the varacto
 (`layout/wiring.py`), which every figure below includes. Sign-off labels the rows "on the
 schematic" because the buffer has no layout. Phase noise, settling and the model's agreement
 come from the model, fitted at each corner to block runs of that extracted core.
-`doc/datasheet.md` is generated from the same run. The commits after c530447 change only
-documents.
+`doc/datasheet.md` is generated from the same run. The commits after b6ad7b9 change only
+documents. The CI run of c530447, on the same circuits, gave the same figures.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -271,9 +271,9 @@ extraction and its row `core_function`.
 CI (`.ci/run`) installs what it uses, builds the netlists, draws and extracts the core, runs
 `make test`, runs `signoff run` on each configuration in `signoff/` and prints
 `signoff/pending`. In a clean clone on 8 cores with an empty HOME and a read-only copy of
-`shared/` beside it, the CI run of c530447 took 1973 s and exited 0 (`signoff/cabo.toml`
-SIGNOFF OPEN on its pending rows, `signoff/cabo_core.toml` SIGNOFF PASS): 1141 s for the
-benches, of which the model bench at three corners is most, and 659 s for the two circuit
+`shared/` beside it, the CI run of b6ad7b9 took 2001 s and exited 0 (`signoff/cabo.toml`
+SIGNOFF OPEN on its pending rows, `signoff/cabo_core.toml` SIGNOFF PASS): 1173 s for the
+benches, of which the model bench at three corners is most, and 636 s for the two circuit
 faults.
 
 ## Planted faults
@@ -283,7 +283,7 @@ first lines say that it is a deliberate test bug.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.33 dB at ss, 85 C and 4.11 dB at -40 C in the CI run of c530447 |
+| Tail mirror's reference drawn and netlisted with two fingers, halving the tail current | `tests/faults/tail_reference_doubled.patch` | row `loop_gain`: 2.33 dB at ss, 85 C and 4.11 dB at -40 C in the CI run of b6ad7b9 |
 | Varactor's feed kept a TopMetal2 space from the varactor's tank buses, which are left off TVP and TVN | `tests/faults/tank_strap_misses_varactor.patch` (in `signoff/cabo_core.toml`) | `lvs`, caught in the same run |
 | Varactor's channel resistors drawn and netlisted in rhigh instead of rppd, about 34 kohm instead of 6.5 kohm | `tests/faults/channel_resistors_rhigh.patch` | row `phase_noise` (model bench): -97.8 dBc/Hz at tt in the CI run of 70b9aa2; with the quiet bias the row has 11 dB to spare and the fault no longer fails it, so it stands in `signoff/pending` |
 
